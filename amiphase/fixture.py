@@ -1,0 +1,80 @@
+"""The testbench around the IP top for the command benches, written into the run folder."""
+
+import math
+import os
+from pathlib import Path
+
+from amiphase import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "netlist" / "amiphase.spice"
+PINS = ROOT / "bench" / "pins.inc"
+
+# Fixed input powers (available from 50 ohm), the same at every corner. They run from
+# 20 dB under the typical input compression point to past compression at every corner,
+# 3 dB apart around it.
+LEVELS_DBM = [-21.0, -10.0, -7.0, -4.0, -1.0, 2.0]
+
+IREF_AMPS = 10e-6  # as in bench/pins.inc
+RAMP_CYCLES = 1.0
+MAX_STEP = 1 / (measure.F0 * 80)
+
+
+class Corner:
+    """The corner signoff runs this command at, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SystemExit(f"not run by signoff: {missing} is not set") from None
+        for path in (self.header, self.netlist, TOP, PINS):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing")
+
+
+def emf_for_dbm(pavs_dbm):
+    """Peak open-circuit source voltage for an available power from 50 ohm."""
+    return math.sqrt(8 * measure.SOURCE_OHM * 1e-3 * 10 ** (pavs_dbm / 10))
+
+
+def envelope(levels_dbm=LEVELS_DBM):
+    """PWL points of the source amplitude, each level ramped in over one cycle."""
+    period = 1 / measure.F0
+    points = [(0.0, emf_for_dbm(levels_dbm[0]))]
+    for index, level in enumerate(levels_dbm[1:], start=1):
+        start = index * measure.CYCLES_PER_LEVEL * period
+        points.append((start, emf_for_dbm(levels_dbm[index - 1])))
+        points.append((start + RAMP_CYCLES * period, emf_for_dbm(level)))
+    points.append((len(levels_dbm) * measure.CYCLES_PER_LEVEL * period, emf_for_dbm(levels_dbm[-1])))
+    return " ".join(f"{time:.6e} {{drive*{value:.6e}}}" for time, value in points)
+
+
+def stop_time(levels_dbm=LEVELS_DBM):
+    return len(levels_dbm) * measure.CYCLES_PER_LEVEL / measure.F0
+
+
+def deck(corner, bias_code=7, vpp_code=4, extra=""):
+    return f"""amiphase command testbench at {corner.name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{TOP}"
+.option method=gear reltol=1e-4
+.param bcode={bias_code} vcode={vpp_code} drive=0
+.include "{PINS}"
+
+* RF SOURCE AND LOAD
+VENVELOPE envelope 0 PWL({envelope()})
+BSOURCE source 0 V=v(envelope)*sin(2*pi*{measure.F0}*time)
+RSOURCE source rfin {measure.SOURCE_OHM}
+RLOAD rfout 0 {measure.LOAD_OHM}
+
+XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 isense amiphase
+{extra}
+.end
+"""

@@ -1,0 +1,79 @@
+"""Trim, then one transient of six power levels, measured by DFT."""
+
+import resource
+import sys
+
+from amiphase import fixture, measure, trim
+
+# Node pairs across each device, inside the IP top (XDUT) and its core (XCORE)
+CORE = "xdut.xcore"
+HV_PAIRS = [
+    ("outp", "casp"), ("outp", "vcasp"), ("vcasp", "casp"),
+    ("outn", "casn"), ("outn", "vcasn"), ("vcasn", "casn"),
+]
+LV_PAIRS = [
+    ("casp", None), ("inp", None), ("inp", "casp"), ("inp", "vpp"),
+    ("casn", None), ("inn", None), ("inn", "casn"), ("inn", "vpp"),
+]
+NODES = {
+    "outp": "xdut.outp", "outn": "xdut.outn", "inp": "xdut.inp", "inn": "xdut.inn",
+    "vcasp": "xdut.vcasp", "vcasn": "xdut.vcasn", "vpp": "xdut.vpp",
+    "casp": f"{CORE}.casp", "casn": f"{CORE}.casn",
+}
+
+
+def run_transient(session, corner, codes):
+    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
+    # a quarter cycle past the last level, so rounding of the stop time never cuts its window
+    session.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {fixture.MAX_STEP:.4e}")
+    session.command("let source = v(source)")
+    session.command("let rfin = v(rfin)")
+    session.command("let rfout = v(rfout)")
+    session.command("let idd = -i(vvdd)")
+    for name, node in NODES.items():
+        session.command(f"let {name} = v({node})")
+    session.command("set wr_singlescale")
+    session.command("set wr_vecnames")
+    path = corner.folder / "amiphase_staircase.txt"
+    names = " ".join(["source", "rfin", "rfout", "idd", *NODES])
+    session.command(f"wrdata {path} {names}")
+    return path
+
+
+def main():
+    corner = fixture.Corner()
+    session = trim.open_session(corner)
+    codes = trim.run(session, corner)
+    print(trim.report(codes))
+
+    path = run_transient(session, corner, codes)
+    wave, levels, summary = measure.measure_staircase(path, corner.vdd, len(fixture.LEVELS_DBM), extra=list(NODES))
+
+    for index, level in enumerate(levels):
+        print(
+            f"level{index}: pavs {level.pavs_dbm:.2f} dBm, pin {level.pin_dbm:.2f} dBm, pout {level.pout_dbm:.2f} dBm, "
+            f"gain {level.gain_db:.2f} dB, pdc {level.pdc_mw:.2f} mW, pae {level.pae_pct:.1f} %, phase {level.phase_deg:.2f} deg"
+        )
+    figures = {
+        "op1db_dbm": summary.op1db_dbm,
+        "gain_db": summary.gain_db,
+        "pae_op1db_pct": summary.pae_op1db_pct,
+        "ampm_deg": summary.ampm_deg,
+        "pdc_op1db_mw": summary.pdc_op1db_mw,
+        "psat_dbm": summary.psat_dbm,
+        "peak_hv_v": measure.peak_difference(wave, HV_PAIRS),
+        "peak_lv_v": measure.peak_difference(wave, LV_PAIRS),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        print(f"staircase failed: {error}", file=sys.stderr)
+        sys.exit(1)

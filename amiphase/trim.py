@@ -1,0 +1,178 @@
+"""Tester-style trim: bias code on idle current, then the V_PP code from the sense current."""
+
+import csv
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from amiphase import fixture, trimsearch
+from amiphase.spice import Session
+
+TESTER_TEMP = 27.0
+IQ_TARGET = 8e-3
+IQ_TOLERANCE = 0.10
+SENSE_FRACTION = 0.1  # of IREF
+BIAS_CODES = range(16)
+VPP_CODES = range(8)
+IDLE_STOP = 4e-9
+IDLE_AVERAGE = 2e-9
+TABLE = Path(__file__).with_name("vpp_table.csv")
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# V_PP TABLE
+
+def read_table(path=TABLE):
+    """Sensed code -> {temperature: code to apply}."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path} is missing")
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.reader(rows)
+    header = next(reader, None)
+    if not header or header[0] != "sensed_code" or len(header) < 2:
+        raise TrimError(f"{path}: header must start with sensed_code and name temperatures")
+    try:
+        temperatures = [float(name.removeprefix("code_at_").replace("m", "-")) for name in header[1:]]
+        table = {}
+        for row in reader:
+            if len(row) != len(header):
+                raise TrimError(f"{path}: row {row} has {len(row)} fields")
+            codes = [int(value) for value in row[1:]]
+            if any(code not in VPP_CODES for code in codes):
+                raise TrimError(f"{path}: code out of range in {row}")
+            table[int(row[0])] = dict(zip(temperatures, codes))
+    except ValueError as error:
+        raise TrimError(f"{path}: {error}") from None
+    if sorted(table) != list(VPP_CODES):
+        raise TrimError(f"{path}: sensed codes {sorted(table)} do not cover {list(VPP_CODES)}")
+    return table
+
+
+def applied_code(table, sensed, temperature):
+    column = table[sensed]
+    nearest = min(column, key=lambda known: (abs(known - temperature), known))
+    return column[nearest]
+
+
+# SESSION STEPS
+
+def idle_current(session, stop=IDLE_STOP):
+    session.command(f"tran 10p {stop:g}")
+    time = session.vector("time")
+    current = -session.vector("i(vvdd)")
+    window = time >= stop - IDLE_AVERAGE
+    if window.sum() < 3:
+        raise TrimError("idle transient too short to average")
+    return float(np.mean(current[window]))
+
+
+def sense_current(session, stop=IDLE_STOP):
+    session.command(f"tran 10p {stop:g}")
+    time = session.vector("time")
+    # the sense PMOS drives its current into the positive terminal of VISENSE
+    current = session.vector("i(visense)")
+    return float(np.mean(current[time >= stop - IDLE_AVERAGE]))
+
+
+def apply(session, temperature=None, **params):
+    for name, value in params.items():
+        session.command(f"alterparam {name}={value}")
+    session.command("reset")
+    if temperature is not None:
+        session.command(f"option temp={temperature:g}")
+
+
+@dataclass
+class Trim:
+    bias_code: int
+    iq_27c: float
+    iq_error_pct_27c: float
+    missed: list
+    sensed_code: int
+    vpp_code_27c: int
+    vpp_code: int
+    idle: dict
+    sense: dict
+
+
+def run(session, corner, table=None):
+    """Trim at the tester temperature, then pick the code for the corner's own temperature."""
+    table = table if table is not None else read_table()
+
+    idle = {}
+    for code in BIAS_CODES:
+        apply(session, TESTER_TEMP, bcode=code)
+        idle[code] = idle_current(session)
+    result = trimsearch.bias_trim_result(idle, IQ_TARGET, IQ_TOLERANCE)
+
+    sense = {}
+    for code in VPP_CODES:
+        apply(session, TESTER_TEMP, bcode=result.code, vcode=code)
+        sense[code] = sense_current(session)
+    sensed = trimsearch.crossing_code(sense, SENSE_FRACTION * fixture.IREF_AMPS)
+
+    return Trim(
+        bias_code=result.code,
+        iq_27c=idle[result.code],
+        iq_error_pct_27c=abs(result.error_pct),
+        missed=list(result.missed or []),
+        sensed_code=sensed,
+        vpp_code_27c=applied_code(table, sensed, TESTER_TEMP),
+        vpp_code=applied_code(table, sensed, corner.temp),
+        idle=idle,
+        sense=sense,
+    )
+
+
+def report(trim):
+    lines = [f"idle_27c_code{code}_ma = {current * 1e3:.4f}" for code, current in trim.idle.items()]
+    lines += [f"isense_27c_code{code}_ua = {current * 1e6:.4f}" for code, current in trim.sense.items()]
+    for code, current in trim.missed:
+        lines.append(f"trim miss: bias code {code} gives {current * 1e3:.4f} mA against {IQ_TARGET * 1e3:g} mA")
+    lines += [
+        f"bias_code = {trim.bias_code}",
+        f"sensed_code = {trim.sensed_code}",
+        f"vpp_code_27c = {trim.vpp_code_27c}",
+        f"vpp_code = {trim.vpp_code}",
+    ]
+    return "\n".join(lines)
+
+
+def open_session(corner, bias_code=7, vpp_code=4, extra=""):
+    """Write the testbench into the run folder and load it."""
+    for stale in corner.folder.glob("amiphase_*"):
+        stale.unlink()
+    path = corner.folder / "amiphase_tb.sp"
+    path.write_text(fixture.deck(corner, bias_code, vpp_code, extra))
+    log = (corner.folder / "amiphase_ngspice.log").open("w")
+    session = Session(log=log)
+    session.load(path)
+    return session
+
+
+def main():
+    corner = fixture.Corner()
+    session = open_session(corner)
+    trim = run(session, corner)
+    print(report(trim))
+
+    # idle current at the corner's own temperature with the tester's codes
+    apply(session, None, bcode=trim.bias_code, vcode=trim.vpp_code)
+    iq = idle_current(session)
+    print(f"iq_ma = {iq * 1e3:.4f}")
+    print(f"iq_error_pct = {abs(iq - IQ_TARGET) / IQ_TARGET * 100:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        print(f"trim failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,22 @@
+* SUPPLY AND REFERENCE
+VVDD vdd 0 {vdd}
+IIREF iref 0 10u
+RIREF iref 0 1meg
+VISENSE isense 0 0
+
+* TRIM PINS
+* Static pins at the codes the tester trim picks at typical, through 1 kohm with 50 ps edges
+VBIAS0 bias0_drive 0 PULSE({vdd*(floor(bcode/1)-2*floor(bcode/2))} {vdd*(floor(bcode/1)-2*floor(bcode/2))} 0 50p 50p 1 2)
+VBIAS1 bias1_drive 0 PULSE({vdd*(floor(bcode/2)-2*floor(bcode/4))} {vdd*(floor(bcode/2)-2*floor(bcode/4))} 0 50p 50p 1 2)
+VBIAS2 bias2_drive 0 PULSE({vdd*(floor(bcode/4)-2*floor(bcode/8))} {vdd*(floor(bcode/4)-2*floor(bcode/8))} 0 50p 50p 1 2)
+VBIAS3 bias3_drive 0 PULSE({vdd*(floor(bcode/8)-2*floor(bcode/16))} {vdd*(floor(bcode/8)-2*floor(bcode/16))} 0 50p 50p 1 2)
+RBIAS0 bias0_drive bias0 1k
+RBIAS1 bias1_drive bias1 1k
+RBIAS2 bias2_drive bias2 1k
+RBIAS3 bias3_drive bias3 1k
+VVPP0 vpp0_drive 0 PULSE({vdd*(floor(vcode/1)-2*floor(vcode/2))} {vdd*(floor(vcode/1)-2*floor(vcode/2))} 0 50p 50p 1 2)
+VVPP1 vpp1_drive 0 PULSE({vdd*(floor(vcode/2)-2*floor(vcode/4))} {vdd*(floor(vcode/2)-2*floor(vcode/4))} 0 50p 50p 1 2)
+VVPP2 vpp2_drive 0 PULSE({vdd*(floor(vcode/4)-2*floor(vcode/8))} {vdd*(floor(vcode/4)-2*floor(vcode/8))} 0 50p 50p 1 2)
+RVPP0 vpp0_drive vppsel0 1k
+RVPP1 vpp1_drive vppsel1 1k
+RVPP2 vpp2_drive vppsel2 1k

@@ -1,0 +1,29 @@
+* amiphase-driver IP top
+
+.subckt amiphase RFIN RFOUT VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VPPSEL2 VPPSEL1 VPPSEL0 ISENSE
+
+* RF PATH
+Xinput RFIN INP INN VSS in_resonator
+Xcore INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS pa_core
+Xoutput OUTP OUTN RFOUT VDD VSS out_xfmr
+
+* BIAS
+Xbias IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN VDD VSS bias_dac
+Xcascode VCASP VCASN VDD VSS casc_bias
+Xvpp VPPSEL2 VPPSEL1 VPPSEL0 VPP VDD VSS vpp_gen
+
+* WIRE LOADS
+* Estimates for the routes between the drawn core and the schematic blocks.
+Xwire_inp INP VSS cparasitic c=25f
+Xwire_inn INN VSS cparasitic c=25f
+Xwire_outp OUTP VSS cparasitic c=40f
+Xwire_outn OUTN VSS cparasitic c=40f
+Xwire_vcasp VCASP VSS cparasitic c=15f
+Xwire_vcasn VCASN VSS cparasitic c=15f
+Xwire_grep GREP VSS cparasitic c=20f
+Xwire_vpp VPP VSS cparasitic c=30f
+Xwire_isense ISENSE VSS cparasitic c=30f
+Xwire_rfin RFIN VSS cparasitic c=20f
+Xwire_rfout RFOUT VSS cparasitic c=20f
+
+.ends amiphase

@@ -1,0 +1,19 @@
+.subckt casc_bias VCASP VCASN VDD VSS
+
+* FEEDS
+xfeedp VDD VCASP VSS rppd w=1u l=11.3u ; 3 kohm keeps the 2f0 common-mode current off VDD
+xfeedn VDD VCASN VSS rppd w=1u l=11.3u ; 3 kohm keeps the 2f0 common-mode current off VDD
+
+* VCASP DECOUPLING
+xcapp1 VCASP VSS cap_cmim w=70u l=70u ; four 7.35 pF plates, 26.5 pF at cap_bcs
+xcapp2 VCASP VSS cap_cmim w=70u l=70u
+xcapp3 VCASP VSS cap_cmim w=70u l=70u
+xcapp4 VCASP VSS cap_cmim w=70u l=70u
+
+* VCASN DECOUPLING
+xcapn1 VCASN VSS cap_cmim w=70u l=70u ; four 7.35 pF plates, 26.5 pF at cap_bcs
+xcapn2 VCASN VSS cap_cmim w=70u l=70u
+xcapn3 VCASN VSS cap_cmim w=70u l=70u
+xcapn4 VCASN VSS cap_cmim w=70u l=70u
+
+.ends casc_bias
