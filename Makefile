@@ -1,13 +1,16 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typical test pytest signoff cascode-f1 vpp-table clean
+.PHONY: setup typical test pytest signoff cascode-f1 vpp-table clean
+
+setup:
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
 # whole circuit at the typical corner: trim, then the six-level staircase
-typical:
+typical: setup
 	signoff sim signoff/amiphase.toml staircase --corner tt
 
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,6 +23,7 @@ signoff:
 # F1 cascode decision run, outside CI
 cascode-f1:
 	signoff sim signoff/amiphase.toml cascode_f1 --corner ss_cold
+	signoff sim signoff/amiphase.toml cascode_f1 --corner tt
 
 clean:
 	rm -rf build tests/cases/out

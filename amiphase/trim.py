@@ -13,11 +13,11 @@ from amiphase.spice import Session
 TESTER_TEMP = 27.0
 IQ_TARGET = 8e-3
 IQ_TOLERANCE = 0.10
-SENSE_FRACTION = 0.1  # of IREF
+SENSE_FRACTION = 0.03  # of IREF, between taps at tt and ss so that no corner senses an end code
 BIAS_CODES = range(16)
 VPP_CODES = range(8)
-IDLE_STOP = 4e-9
-IDLE_AVERAGE = 2e-9
+IDLE_STOP = 2e-9
+IDLE_AVERAGE = 1e-9
 TABLE = Path(__file__).with_name("vpp_table.csv")
 
 

@@ -1,3 +1,7 @@
+* A 1 Tohm shunt on every node keeps the first transient step solvable where a
+* code pin only sees gate capacitance (it draws 1 pA at 1 V)
+.option rshunt=1e12
+
 * SUPPLY AND REFERENCE
 VVDD vdd 0 {vdd}
 IIREF iref 0 10u

@@ -7,27 +7,18 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends vpp_gen_inv
 
-.subckt vpp_gen_nand3 A B C Y VDD VSS
-* three NMOS in series at 1 um, about the pull-down strength of the inverter
-XMNA Y A mid1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB mid1 B mid2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNC mid2 C VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* PMOS at the inverter's width
-XMPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPC Y C VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends vpp_gen_nand3
+* TAP SELECT
 
-* TAP SWITCH
-
-.subckt vpp_gen_switch TAP VPP ON ON_N VDD VSS
-* The PMOS carries every tap at ss_cold, where the NMOS is nearly off above 0.6 V. At 12 um it keeps
-* the on-resistance near 2.4 kohm at the lowest tap at ss_cold, a fifth of that tap's 10.8 kohm.
-XMP VPP ON_N TAP VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* The NMOS only helps the lowest taps (a fifth less resistance at tt and ff), so it stays at a third
-* of the PMOS width to keep the off leakage down.
-XMN VPP ON TAP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends vpp_gen_switch
+.subckt vpp_gen_select LOW HIGH OUT SEL SEL_N VDD VSS
+* Two transmission gates: OUT follows LOW while SEL is low, HIGH while it is high. The PMOS
+* carries every tap at ss_cold, where the NMOS is nearly off above 0.6 V. Three levels in series
+* give about 7 kohm at the lowest tap at ss_cold, which only the sub-microampere sense current
+* flows through.
+XPLOW OUT SEL LOW VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XNLOW OUT SEL_N LOW VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPHIGH OUT SEL_N HIGH VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XNHIGH OUT SEL HIGH VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends vpp_gen_select
 
 * V_PP GENERATOR
 
@@ -42,34 +33,16 @@ XB1 bit1_n bit1 VDD VSS vpp_gen_inv
 XB2N VPPSEL2 bit2_n VDD VSS vpp_gen_inv
 XB2 bit2_n bit2 VDD VSS vpp_gen_inv
 
-* ONE-HOT DECODE
-XD0 bit2_n bit1_n bit0_n on0_n VDD VSS vpp_gen_nand3
-XD1 bit2_n bit1_n bit0 on1_n VDD VSS vpp_gen_nand3
-XD2 bit2_n bit1 bit0_n on2_n VDD VSS vpp_gen_nand3
-XD3 bit2_n bit1 bit0 on3_n VDD VSS vpp_gen_nand3
-XD4 bit2 bit1_n bit0_n on4_n VDD VSS vpp_gen_nand3
-XD5 bit2 bit1_n bit0 on5_n VDD VSS vpp_gen_nand3
-XD6 bit2 bit1 bit0_n on6_n VDD VSS vpp_gen_nand3
-XD7 bit2 bit1 bit0 on7_n VDD VSS vpp_gen_nand3
-XE0 on0_n on0 VDD VSS vpp_gen_inv
-XE1 on1_n on1 VDD VSS vpp_gen_inv
-XE2 on2_n on2 VDD VSS vpp_gen_inv
-XE3 on3_n on3 VDD VSS vpp_gen_inv
-XE4 on4_n on4 VDD VSS vpp_gen_inv
-XE5 on5_n on5 VDD VSS vpp_gen_inv
-XE6 on6_n on6 VDD VSS vpp_gen_inv
-XE7 on7_n on7 VDD VSS vpp_gen_inv
-
-* TAP SELECT
-* Switch n-wells stay at VDD. An n-well at VPP would forward-bias the off switches of every tap above it.
-XS0 tap0 VPP on0 on0_n VDD VSS vpp_gen_switch
-XS1 tap1 VPP on1 on1_n VDD VSS vpp_gen_switch
-XS2 tap2 VPP on2 on2_n VDD VSS vpp_gen_switch
-XS3 tap3 VPP on3 on3_n VDD VSS vpp_gen_switch
-XS4 tap4 VPP on4 on4_n VDD VSS vpp_gen_switch
-XS5 tap5 VPP on5 on5_n VDD VSS vpp_gen_switch
-XS6 tap6 VPP on6 on6_n VDD VSS vpp_gen_switch
-XS7 tap7 VPP on7 on7_n VDD VSS vpp_gen_switch
+* BINARY TREE
+* The bits steer the taps directly, so no one-hot decode is needed. Switch n-wells stay at VDD,
+* because an n-well at VPP would forward-bias every off switch whose tap lies above VPP.
+XL00 tap0 tap1 pair0 bit0 bit0_n VDD VSS vpp_gen_select
+XL01 tap2 tap3 pair1 bit0 bit0_n VDD VSS vpp_gen_select
+XL02 tap4 tap5 pair2 bit0 bit0_n VDD VSS vpp_gen_select
+XL03 tap6 tap7 pair3 bit0 bit0_n VDD VSS vpp_gen_select
+XL10 pair0 pair1 quad0 bit1 bit1_n VDD VSS vpp_gen_select
+XL11 pair2 pair3 quad1 bit1 bit1_n VDD VSS vpp_gen_select
+XL20 quad0 quad1 VPP bit2 bit2_n VDD VSS vpp_gen_select
 
 * RESISTOR STRING
 * 51 equal units of 790 ohm at tt (37 uA at ff_cold, 1.35 V, against 40 uA). Taps sit at 28, 31 ... 49

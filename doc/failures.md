@@ -2,3 +2,50 @@
 
 Each entry is a failure met while designing, with its cause and fix.
 
+## Power stage compresses early with the cascode gate at VDD
+
+The cascode decision run passed the plan's rule at ss_cold (the cascode node at 0.134 V at
+20 mA with 1000 um of HV device), but the first-cut staircase compressed at 3.9 dBm at tt and
+-2.2 dBm at ss_hot. At the current peak the cascode node falls to 0.15 V (tt) while the
+common-source gate is near 0.9 V, so the common-source device is in triode and its gm collapses.
+The 0.1 V rule only says that the peak current passes, not that the common-source device stays
+in saturation. Wider HV devices (1.5 to 3 mm), wider common-source devices (175 to 350 um) and
+loads from 70 to 280 ohm were all simulated at tt and ss_hot. None reached 7 dBm at ss_hot (best
+-0.1 dBm), because the slow corners idle the cascode node at 0.29 to 0.31 V. The cascode gate
+must rise above VDD at the current peak, which leads to the bootstrapped cascode.
+
+## Replica ratio off by 16 %
+
+A 1.75 um replica (1/100 of 175 um) gave a mirror ratio of 116, because a single narrow finger
+carries 13 % less current per micron than the 3.5 um fingers of the power stage. The replica was
+widened until 40 uA gives 8 mA at tt.
+
+## Trim transient stopped at one bias code
+
+At ss_hot the trim's idle transient at 27 C stopped at its first step with 'timestep too small'
+on a code pin, at bias code 9 only. The pin node sees only gate capacitance behind 1 kohm. A
+1 Tohm shunt on every node (`.option rshunt=1e12` in bench/pins.inc) removed it without moving
+any current by more than 1 pA.
+
+## Sense current crossed at the end code
+
+With the sense threshold at 0.1 of IREF, the slow corners crossed at the top V_PP code, so the
+true crossing could lie beyond the range. The threshold is now 0.03 of IREF (0.3 uA), which
+falls between taps at tt and ss.
+
+## V_PP switch wells
+
+The plan put the PMOS n-wells at V_PP. For the tap switches that forward-biases every off switch
+whose tap lies above V_PP, so the switch wells sit at VDD. The compensation and sense PMOS keep
+their wells at V_PP.
+
+## Wire loads instanced as capacitors
+
+The estimated wire loads were first written as C elements of the kit's cparasitic, which is a
+subcircuit, and ngspice stopped with 'unknown parameter'. They are X instances now.
+
+## Staircase record cut short
+
+The transient stopped at the printed stop time, which rounded 2 fs short of the end of the last
+level, and the measurement refused the window. The transient now runs a quarter cycle past the
+last level.
