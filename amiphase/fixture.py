@@ -59,7 +59,42 @@ def stop_time(levels_dbm=LEVELS_DBM):
     return len(levels_dbm) * measure.CYCLES_PER_LEVEL / measure.F0
 
 
-def deck(corner, bias_code=7, vpp_code=4, extra=""):
+def staircase_terminations():
+    return f"""* RF SOURCE AND LOAD
+VENVELOPE envelope 0 PWL({envelope()})
+BSOURCE source 0 V=v(envelope)*sin(2*pi*{measure.F0}*time)
+RSOURCE source rfin {measure.SOURCE_OHM}
+RLOAD rfout 0 {measure.LOAD_OHM}
+"""
+
+
+PORTS = """* TWO-PORT
+VPORT1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+VPORT2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+"""
+
+NOISE = """* NOISE SOURCE AND LOAD
+VSOURCE source 0 dc 0 ac 1
+RSOURCE source rfin 50
+RLOAD rfout 0 50
+"""
+
+# One ampere into both sides in phase, so each node's voltage is the common-mode
+# impedance per side. A passive one-port keeps its real part positive.
+COMMON_MODE = """* COMMON-MODE PROBES
+.param at_gate=0 at_cascode=0 at_drain=0
+RSOURCE rfin 0 50
+RLOAD rfout 0 50
+IGATEP 0 xdut.inp dc 0 ac {at_gate}
+IGATEN 0 xdut.inn dc 0 ac {at_gate}
+ICASP 0 xdut.xcore.casp dc 0 ac {at_cascode}
+ICASN 0 xdut.xcore.casn dc 0 ac {at_cascode}
+IDRAINP 0 xdut.outp dc 0 ac {at_drain}
+IDRAINN 0 xdut.outn dc 0 ac {at_drain}
+"""
+
+
+def deck(corner, terminations, bias_code=7, vpp_code=4):
     return f"""amiphase command testbench at {corner.name}
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -68,13 +103,7 @@ def deck(corner, bias_code=7, vpp_code=4, extra=""):
 .param bcode={bias_code} vcode={vpp_code} drive=0
 .include "{PINS}"
 
-* RF SOURCE AND LOAD
-VENVELOPE envelope 0 PWL({envelope()})
-BSOURCE source 0 V=v(envelope)*sin(2*pi*{measure.F0}*time)
-RSOURCE source rfin {measure.SOURCE_OHM}
-RLOAD rfout 0 {measure.LOAD_OHM}
-
+{terminations}
 XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 isense amiphase
-{extra}
 .end
 """

@@ -111,17 +111,21 @@ class Session:
         length = info.contents.length
         return np.ctypeslib.as_array(info.contents.real, shape=(length,)).copy()
 
-    def complex(self, name):
-        """Last point of a complex vector (an AC result)."""
+    def complex_vector(self, name):
+        """A complex vector (an AC or S-parameter result) as numpy."""
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.complex or info.contents.length <= 0:
             raise SpiceError(f"no complex vector '{name}' in the current plot")
         pairs = ctypes.cast(info.contents.complex, ctypes.POINTER(ctypes.c_double))
-        last = 2 * (info.contents.length - 1)
-        value = complex(pairs[last], pairs[last + 1])
-        if not np.isfinite(value):
+        flat = np.ctypeslib.as_array(pairs, shape=(2 * info.contents.length,))
+        values = flat[0::2] + 1j * flat[1::2]
+        if not np.all(np.isfinite(values)):
             raise SpiceError(f"'{name}' is not finite")
-        return value
+        return values.copy()
+
+    def complex(self, name):
+        """Last point of a complex vector."""
+        return complex(self.complex_vector(name)[-1])
 
     def value(self, name):
         data = self.vector(name)

@@ -144,12 +144,12 @@ def report(trim):
     return "\n".join(lines)
 
 
-def open_session(corner, bias_code=7, vpp_code=4, extra=""):
+def open_session(corner, terminations=None):
     """Write the testbench into the run folder and load it."""
     for stale in corner.folder.glob("amiphase_*"):
         stale.unlink()
     path = corner.folder / "amiphase_tb.sp"
-    path.write_text(fixture.deck(corner, bias_code, vpp_code, extra))
+    path.write_text(fixture.deck(corner, terminations or fixture.staircase_terminations()))
     log = (corner.folder / "amiphase_ngspice.log").open("w")
     session = Session(log=log)
     session.load(path)

@@ -119,3 +119,53 @@ Findings of the plan review
      - minor
      - At least 25 pF per HV gate, placed beside it.
      - casc_bias netlist (four 70 um cap_cmim per gate)
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - V_PP follows the supply through the ratiometric taps, but its target does not. A part
+       trimmed at 1.2 V and run at 1.35 V sits about 0.09 V high.
+     - serious
+     - Open. The V_PP table needs a supply column beside temperature, and the benches must
+       trim at one tester supply and apply the table's code for the corner's supply. Until
+       then every corner trims at its own supply.
+     - signoff/pending (vpp_table_supply)
+   * - C2
+     - Returning each VCAS capacitor to its common-source gate couples output to input through
+       the HV gate-drain capacitance, so gain above 10 dB and mu above 1 exclude each other.
+     - serious
+     - Confirmed by simulation. The bootstrap gave 2.4 to 4.8 dB of gain and 14 to 19 deg of
+       AM-PM at every corner. The VCAS capacitors stay to ground.
+     - runs/op1db_attempts.md (attempt 3)
+   * - C3
+     - Benches that keep the 27 C V_PP code at -40 and 85 C judge a setting the product never
+       uses.
+     - serious
+     - The staircase applies the table's code for the corner's temperature (vpp_code) and
+       prints the 27 C code beside it (vpp_code_27c).
+     - staircase and trim benches at ss_cold and ss_hot
+   * - C4
+     - S11 and mu at the corners are simulated with the typical part's codes, so the
+       compensation PMOS sits at the wrong point of its C(V) step.
+     - serious
+     - The sparam, noise and stability_cm benches trim first in the same ngspice session and
+       run at the codes that the trim and the V_PP table give for the corner. sparam also runs
+       at the highest bias code.
+     - sparam, noise and stability_cm benches at every corner
+   * - C5
+     - A model driven by gate voltage alone cannot follow compression set by the drain
+       reaching the cascode knee.
+     - serious
+     - Not built yet. The model must take the cascode's drain current and output capacitance
+       against both gate and drain voltage and solve them with Z1 and Z2 of the load.
+     - signoff/pending (model)

@@ -1,0 +1,87 @@
+"""Small-signal benches at the codes the trim and V_PP table give at each corner."""
+
+import math
+import sys
+
+import numpy as np
+
+from amiphase import fixture, trim
+
+HIGHEST_BIAS = 15
+SWEEP = "lin 991 0.1g 10g"
+
+
+def mu(s11, s12, s21, s22):
+    """Edwards-Sinsky stability factor, elementwise; above 1 is unconditionally stable."""
+    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+def two_port(session):
+    return [session.complex_vector(f"s_{row}_{column}") for row, column in ((1, 1), (1, 2), (2, 1), (2, 2))]
+
+
+# BENCHES
+
+def sparam(session, codes):
+    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+    session.command("sp lin 1 2.44g 2.44g")
+    s11, _, s21, _ = two_port(session)
+    print(f"s11_db = {db(s11[-1]):.4f}")
+    print(f"s21_db = {db(s21[-1]):.4f}")
+    session.command(f"sp {SWEEP}")
+    print(f"mu_min = {float(np.min(mu(*two_port(session)))):.5f}")
+
+    trim.apply(session, None, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
+    session.command(f"sp {SWEEP}")
+    print(f"mu_min = {float(np.min(mu(*two_port(session)))):.5f}")
+
+
+def noise(session, codes):
+    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+    # the spectrum is the current plot after the analysis, whatever its number
+    session.command("noise v(rfout) vsource lin 1 2.44g 2.44g")
+    density = session.vector("onoise_spectrum")[-1]
+    # noise power delivered into the 50 ohm load, per hertz
+    print(f"floor_dbm_hz = {10 * math.log10(density ** 2 / 50 / 1e-3):.4f}")
+
+
+def stability_cm(session, codes):
+    # every value printed as cm_re_min_ohm is judged: gates, cascode nodes, drains
+    for probe, node in (("at_gate", "xdut.inp"), ("at_cascode", "xdut.xcore.casp"), ("at_drain", "xdut.outp")):
+        probes = {"at_gate": 0, "at_cascode": 0, "at_drain": 0, probe: 1}
+        trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code, **probes)
+        session.command(f"ac {SWEEP}")
+        print(f"cm_re_min_ohm = {float(np.min(session.complex_vector(f'v({node})').real)):.4f}")
+
+
+BENCHES = {
+    "sparam": (sparam, fixture.PORTS),
+    "noise": (noise, fixture.NOISE),
+    "stability_cm": (stability_cm, fixture.COMMON_MODE),
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m amiphase.smallsignal {{{'|'.join(BENCHES)}}}")
+    bench, terminations = BENCHES[argv[0]]
+    corner = fixture.Corner()
+    session = trim.open_session(corner, terminations)
+    codes = trim.run(session, corner)
+    print(trim.report(codes))
+    bench(session, codes)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except Exception as error:  # every failure must end the bench with a non-zero status
+        print(f"{' '.join(sys.argv[1:])} failed: {error}", file=sys.stderr)
+        sys.exit(1)
