@@ -13,7 +13,7 @@ PINS = ROOT / "bench" / "pins.inc"
 # Fixed input powers (available from 50 ohm), the same at every corner. They run from
 # 20 dB under the typical input compression point to past compression at every corner,
 # 3 dB apart around it.
-LEVELS_DBM = [-21.0, -10.0, -7.0, -4.0, -1.0, 2.0]
+LEVELS_DBM = [-25.0, -12.0, -9.0, -6.0, -3.0, 0.0]
 
 IREF_AMPS = 10e-6  # as in bench/pins.inc
 RAMP_CYCLES = 1.0
