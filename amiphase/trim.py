@@ -13,7 +13,7 @@ from amiphase.spice import Session
 TESTER_TEMP = 27.0
 IQ_TARGET = 8e-3
 IQ_TOLERANCE = 0.10
-SENSE_FRACTION = 0.03  # of IREF, between taps at tt and ss so that no corner senses an end code
+SENSE_FRACTION = 0.1  # of IREF, between taps at tt, ss and ff so that no corner senses an end code
 BIAS_CODES = range(16)
 VPP_CODES = range(8)
 IDLE_STOP = 2e-9

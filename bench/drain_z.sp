@@ -46,17 +46,9 @@ let z2p_im = imag(v(OUTP))
 let z2n_re = real(v(OUTN))
 let z2n_im = imag(v(OUTN))
 
-* TARGETS FOR R 55 OHM PER SIDE, ALPHA 0.75
-let z1_target_re = 55
-let z1_target_im = 55*0.75
-let z2_target_im = -0.75*3*pi/8*55
-
 echo "z2p_re = $&z2p_re"
 echo "z2p_im = $&z2p_im"
 echo "z2n_re = $&z2n_re"
 echo "z2n_im = $&z2n_im"
-echo "z1_target_re = $&z1_target_re"
-echo "z1_target_im = $&z1_target_im"
-echo "z2_target_im = $&z2_target_im"
 .endc
 .end

@@ -50,3 +50,51 @@ Each VCAS capacitor (29 pF) returned to its own common-source gate, networks re-
 The HV gate-drain capacitance (0.31 pF at 1000 um) couples the output to the input through the
 bootstrapped gate, which limits |y21/y12| of the core to 8.7 to 9.4 dB. Reciprocal networks
 can't raise that, so gain stays below 10 dB with mu above 1. The bootstrap was rejected.
+
+## Attempt 4: smaller compensation PMOS, common-source 175 to 400 um
+
+Compensation PMOS from 117 um up to 2.6 times the common-source width, R 100 to 220 ohm
+differential, alpha 0.25 to 0.75. At 300 um of common-source device the old PMOS ratio costs
+2.4 dB of gain, but from 350 um up most of the gate loss is in the common-source device
+itself.
+
+| Size | tt gain | tt OP1dB | ss_hot gain | ss_hot OP1dB |
+|---|---|---|---|---|
+| CS 350, PMOS 400, R 180, alpha 0.25 | 11.5 | 6.0 | 10.5 | 1.2 |
+| CS 400, PMOS 460 | 10.5 | 6.4 | | |
+
+With an ideal cascode gate source at 1.45 V (a check only, since the gate must come from VDD)
+the best of these reached 7.15 dBm at tt, and at 1.6 V it fell to 5.8 dBm because the drain ran
+out of swing first.
+
+## Attempt 5: wide common-source device near weak inversion
+
+Common-source 350 to 700 um at 4 mA per side, PMOS 0.6 to 2.5 times its width, R 100 to 220
+ohm differential, and 260 fF neutralising capacitors from each gate to the opposite cascode
+node. OP1dB at tt stayed between 5.5 and 6.6 dBm across the whole set; only the gain moved.
+
+| Size | tt gain | tt OP1dB |
+|---|---|---|
+| CS 400, PMOS 241, neutralised, R 160, alpha 0.25 | 12.1 | 6.2 |
+| CS 450, not neutralised | 10.3 | 6.4 |
+| CS 700, not neutralised | 6.7 | 6.6 |
+
+At OP1dB the drain is at 0.48 V (the HV knee, near VDD less the HV threshold) while the
+cascode node is at 0.07 V, so the swing and the current run out together.
+
+## Committed design
+
+Attempt 5's first row, integrated with the bias blocks, trimmed and measured by the staircase
+bench (`signoff sim signoff/amiphase.toml staircase --corner CORNER`, schematic).
+
+| Corner | Gain | OP1dB | PAE | AM-PM | Psat |
+|---|---|---|---|---|---|
+| tt | 12.27 | 5.79 | 19.5 | 0.84 | 8.23 |
+| ss_hot | 11.87 | 0.40 | 8.6 | 2.17 | 5.01 |
+| ss_cold | 13.38 | 1.57 | 11.3 | 2.44 | 6.26 |
+| ff_cold | 11.91 | 9.35 | 29.3 | 2.80 | 10.04 |
+
+Six attempts leave OP1dB short of 7 dBm at tt and the slow corners. The stage is limited by the
+stack itself at this supply: with the cascode gate at VDD, the common-source device enters
+triode at the current peak at the same drive where the drain reaches the HV knee. The row stays
+open in signoff/pending with these figures.
