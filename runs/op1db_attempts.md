@@ -61,7 +61,7 @@ itself.
 | Size | tt gain | tt OP1dB | ss_hot gain | ss_hot OP1dB |
 |---|---|---|---|---|
 | CS 350, PMOS 400, R 180, alpha 0.25 | 11.5 | 6.0 | 10.5 | 1.2 |
-| CS 400, PMOS 460 | 10.5 | 6.4 | | |
+| CS 400 | 10.5 | 6.4 | | |
 
 With an ideal cascode gate source at 1.45 V (a check only, since the gate must come from VDD)
 the best of these reached 7.15 dBm at tt, and at 1.6 V it fell to 5.8 dBm because the drain ran
