@@ -22,42 +22,42 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def two_port(session):
-    return [session.complex_vector(f"s_{row}_{column}") for row, column in ((1, 1), (1, 2), (2, 1), (2, 2))]
+def two_port(simulator):
+    return [simulator.complex_vector(f"s_{row}_{column}") for row, column in ((1, 1), (1, 2), (2, 1), (2, 2))]
 
 
 # BENCHES
 
-def sparam(session, codes):
-    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code)
-    session.command("sp lin 1 2.44g 2.44g")
-    s11, _, s21, _ = two_port(session)
+def sparam(simulator, codes):
+    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+    simulator.command("sp lin 1 2.44g 2.44g")
+    s11, _, s21, _ = two_port(simulator)
     print(f"s11_db = {db(s11[-1]):.4f}")
     print(f"s21_db = {db(s21[-1]):.4f}")
-    session.command(f"sp {SWEEP}")
-    print(f"mu_min = {float(np.min(mu(*two_port(session)))):.5f}")
+    simulator.command(f"sp {SWEEP}")
+    print(f"mu_min = {float(np.min(mu(*two_port(simulator)))):.5f}")
 
-    trim.apply(session, None, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
-    session.command(f"sp {SWEEP}")
-    print(f"mu_min = {float(np.min(mu(*two_port(session)))):.5f}")
+    trim.apply(simulator, None, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
+    simulator.command(f"sp {SWEEP}")
+    print(f"mu_min = {float(np.min(mu(*two_port(simulator)))):.5f}")
 
 
-def noise(session, codes):
-    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+def noise(simulator, codes):
+    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code)
     # the spectrum is the current plot after the analysis, whatever its number
-    session.command("noise v(rfout) vsource lin 1 2.44g 2.44g")
-    density = session.vector("onoise_spectrum")[-1]
+    simulator.command("noise v(rfout) vsource lin 1 2.44g 2.44g")
+    density = simulator.vector("onoise_spectrum")[-1]
     # noise power delivered into the 50 ohm load, per hertz
     print(f"floor_dbm_hz = {10 * math.log10(density ** 2 / 50 / 1e-3):.4f}")
 
 
-def stability_cm(session, codes):
+def stability_cm(simulator, codes):
     # every value printed as cm_re_min_ohm is judged: gates, cascode nodes, drains
     for probe, node in (("at_gate", "xdut.inp"), ("at_cascode", "xdut.xcore.casp"), ("at_drain", "xdut.outp")):
         probes = {"at_gate": 0, "at_cascode": 0, "at_drain": 0, probe: 1}
-        trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code, **probes)
-        session.command(f"ac {SWEEP}")
-        print(f"cm_re_min_ohm = {float(np.min(session.complex_vector(f'v({node})').real)):.4f}")
+        trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code, **probes)
+        simulator.command(f"ac {SWEEP}")
+        print(f"cm_re_min_ohm = {float(np.min(simulator.complex_vector(f'v({node})').real)):.4f}")
 
 
 BENCHES = {
@@ -72,10 +72,10 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m amiphase.smallsignal {{{'|'.join(BENCHES)}}}")
     bench, terminations = BENCHES[argv[0]]
     corner = fixture.Corner()
-    session = trim.open_session(corner, terminations)
-    codes = trim.run(session, corner)
+    simulator = trim.open_simulator(corner, terminations)
+    codes = trim.run(simulator, corner)
     print(trim.report(codes))
-    bench(session, codes)
+    bench(simulator, codes)
     return 0
 
 

@@ -1,4 +1,4 @@
-"""One ngspice session in this process, through the shared library."""
+"""One ngspice simulator in this process, through the shared library."""
 
 import ctypes
 import ctypes.util
@@ -46,7 +46,7 @@ def _library():
         raise SpiceError(f"libngspice not found ({error})") from None
 
 
-class Session:
+class Simulator:
     """Loads a deck once; commands then run in it, and every error raises."""
 
     def __init__(self, log=None):

@@ -22,31 +22,31 @@ NODES = {
 }
 
 
-def run_transient(session, corner, codes):
-    trim.apply(session, None, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
+def run_transient(simulator, corner, codes):
+    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
     # a quarter cycle past the last level, so rounding of the stop time never cuts its window
-    session.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {fixture.MAX_STEP:.4e}")
-    session.command("let source = v(source)")
-    session.command("let rfin = v(rfin)")
-    session.command("let rfout = v(rfout)")
-    session.command("let idd = -i(vvdd)")
+    simulator.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {fixture.MAX_STEP:.4e}")
+    simulator.command("let source = v(source)")
+    simulator.command("let rfin = v(rfin)")
+    simulator.command("let rfout = v(rfout)")
+    simulator.command("let idd = -i(vvdd)")
     for name, node in NODES.items():
-        session.command(f"let {name} = v({node})")
-    session.command("set wr_singlescale")
-    session.command("set wr_vecnames")
+        simulator.command(f"let {name} = v({node})")
+    simulator.command("set wr_singlescale")
+    simulator.command("set wr_vecnames")
     path = corner.folder / "amiphase_staircase.txt"
     names = " ".join(["source", "rfin", "rfout", "idd", *NODES])
-    session.command(f"wrdata {path} {names}")
+    simulator.command(f"wrdata {path} {names}")
     return path
 
 
 def main():
     corner = fixture.Corner()
-    session = trim.open_session(corner)
-    codes = trim.run(session, corner)
+    simulator = trim.open_simulator(corner)
+    codes = trim.run(simulator, corner)
     print(trim.report(codes))
 
-    path = run_transient(session, corner, codes)
+    path = run_transient(simulator, corner, codes)
     wave, levels, summary = measure.measure_staircase(path, corner.vdd, len(fixture.LEVELS_DBM), extra=list(NODES))
 
     for index, level in enumerate(levels):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from amiphase import fixture, trimsearch
-from amiphase.spice import Session
+from amiphase.spice import Simulator
 
 TESTER_TEMP = 27.0
 IQ_TARGET = 8e-3
@@ -60,32 +60,32 @@ def applied_code(table, sensed, temperature):
     return column[nearest]
 
 
-# SESSION STEPS
+# SIMULATOR STEPS
 
-def idle_current(session, stop=IDLE_STOP):
-    session.command(f"tran 10p {stop:g}")
-    time = session.vector("time")
-    current = -session.vector("i(vvdd)")
+def idle_current(simulator, stop=IDLE_STOP):
+    simulator.command(f"tran 10p {stop:g}")
+    time = simulator.vector("time")
+    current = -simulator.vector("i(vvdd)")
     window = time >= stop - IDLE_AVERAGE
     if window.sum() < 3:
         raise TrimError("idle transient too short to average")
     return float(np.mean(current[window]))
 
 
-def sense_current(session, stop=IDLE_STOP):
-    session.command(f"tran 10p {stop:g}")
-    time = session.vector("time")
+def sense_current(simulator, stop=IDLE_STOP):
+    simulator.command(f"tran 10p {stop:g}")
+    time = simulator.vector("time")
     # the sense PMOS drives its current into the positive terminal of VISENSE
-    current = session.vector("i(visense)")
+    current = simulator.vector("i(visense)")
     return float(np.mean(current[time >= stop - IDLE_AVERAGE]))
 
 
-def apply(session, temperature=None, **params):
+def apply(simulator, temperature=None, **params):
     for name, value in params.items():
-        session.command(f"alterparam {name}={value}")
-    session.command("reset")
+        simulator.command(f"alterparam {name}={value}")
+    simulator.command("reset")
     if temperature is not None:
-        session.command(f"option temp={temperature:g}")
+        simulator.command(f"option temp={temperature:g}")
 
 
 @dataclass
@@ -101,20 +101,20 @@ class Trim:
     sense: dict
 
 
-def run(session, corner, table=None):
+def run(simulator, corner, table=None):
     """Trim at the tester temperature, then pick the code for the corner's own temperature."""
     table = table if table is not None else read_table()
 
     idle = {}
     for code in BIAS_CODES:
-        apply(session, TESTER_TEMP, bcode=code)
-        idle[code] = idle_current(session)
+        apply(simulator, TESTER_TEMP, bcode=code)
+        idle[code] = idle_current(simulator)
     result = trimsearch.bias_trim_result(idle, IQ_TARGET, IQ_TOLERANCE)
 
     sense = {}
     for code in VPP_CODES:
-        apply(session, TESTER_TEMP, bcode=result.code, vcode=code)
-        sense[code] = sense_current(session)
+        apply(simulator, TESTER_TEMP, bcode=result.code, vcode=code)
+        sense[code] = sense_current(simulator)
     sensed = trimsearch.crossing_code(sense, SENSE_FRACTION * fixture.IREF_AMPS)
 
     return Trim(
@@ -144,27 +144,27 @@ def report(trim):
     return "\n".join(lines)
 
 
-def open_session(corner, terminations=None):
+def open_simulator(corner, terminations=None):
     """Write the testbench into the run folder and load it."""
     for stale in corner.folder.glob("amiphase_*"):
         stale.unlink()
     path = corner.folder / "amiphase_tb.sp"
     path.write_text(fixture.deck(corner, terminations or fixture.staircase_terminations()))
     log = (corner.folder / "amiphase_ngspice.log").open("w")
-    session = Session(log=log)
-    session.load(path)
-    return session
+    simulator = Simulator(log=log)
+    simulator.load(path)
+    return simulator
 
 
 def main():
     corner = fixture.Corner()
-    session = open_session(corner)
-    trim = run(session, corner)
+    simulator = open_simulator(corner)
+    trim = run(simulator, corner)
     print(report(trim))
 
     # idle current at the corner's own temperature with the tester's codes
-    apply(session, None, bcode=trim.bias_code, vcode=trim.vpp_code)
-    iq = idle_current(session)
+    apply(simulator, None, bcode=trim.bias_code, vcode=trim.vpp_code)
+    iq = idle_current(simulator)
     print(f"iq_ma = {iq * 1e3:.4f}")
     print(f"iq_error_pct = {abs(iq - IQ_TARGET) / IQ_TARGET * 100:.3f}")
     return 0

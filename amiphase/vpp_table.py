@@ -36,13 +36,13 @@ XCORE INP INN VDD VDD VDD VDD GREP VPP ISENSE 0 pa_core
 """
 
 
-def flatness(session, temperature, tap, bias):
+def flatness(simulator, temperature, tap, bias):
     """(max - min) / mean of one side's gate capacitance over bias +- SWING."""
     capacitance = []
     for vgate in np.linspace(bias - SWING, bias + SWING, GATE_POINTS):
-        trim.apply(session, temperature, vgate=f"{vgate:.4f}", vtap=f"{tap:.4f}")
-        session.command("ac lin 1 2.44e9 2.44e9")
-        current = session.complex("i(vgatep)")
+        trim.apply(simulator, temperature, vgate=f"{vgate:.4f}", vtap=f"{tap:.4f}")
+        simulator.command("ac lin 1 2.44e9 2.44e9")
+        current = simulator.complex("i(vgatep)")
         capacitance.append(-current.imag / OMEGA)
     capacitance = np.array(capacitance)
     return (capacitance.max() - capacitance.min()) / capacitance.mean()
@@ -50,14 +50,14 @@ def flatness(session, temperature, tap, bias):
 
 def main():
     corner = fixture.Corner()
-    session = trim.open_session(corner)
+    simulator = trim.open_simulator(corner)
     table = {code: {27.0: code} for code in trim.VPP_CODES}
 
     # typical bias code, then per temperature: sensed code, taps and gate bias
     idle = {}
     for code in trim.BIAS_CODES:
-        trim.apply(session, trim.TESTER_TEMP, bcode=code)
-        idle[code] = trim.idle_current(session)
+        trim.apply(simulator, trim.TESTER_TEMP, bcode=code)
+        idle[code] = trim.idle_current(simulator)
     bias_code = trimsearch.bias_trim_result(idle, trim.IQ_TARGET, trim.IQ_TOLERANCE).code
     print(f"bias_code = {bias_code}")
 
@@ -66,20 +66,20 @@ def main():
         sense = {}
         taps[temperature] = {}
         for code in trim.VPP_CODES:
-            trim.apply(session, temperature, bcode=bias_code, vcode=code)
-            sense[code] = trim.sense_current(session)
-            taps[temperature][code] = float(session.vector("v(xdut.vpp)")[-1])
-            grep[temperature] = float(session.vector("v(xdut.grep)")[-1])
+            trim.apply(simulator, temperature, bcode=bias_code, vcode=code)
+            sense[code] = trim.sense_current(simulator)
+            taps[temperature][code] = float(simulator.vector("v(xdut.vpp)")[-1])
+            grep[temperature] = float(simulator.vector("v(xdut.grep)")[-1])
         sensed[temperature] = trimsearch.crossing_code(sense, trim.SENSE_FRACTION * fixture.IREF_AMPS)
         print(f"sensed_code_{temperature:g}c = {sensed[temperature]}")
         print(f"grep_{temperature:g}c_v = {grep[temperature]:.4f}")
 
     gate = corner.folder / "amiphase_gate_cv.sp"
     gate.write_text(gate_deck(corner))
-    session.load(gate)
+    simulator.load(gate)
     best = {}
     for temperature in TEMPERATURES:
-        spread = {code: flatness(session, temperature, tap, grep[temperature]) for code, tap in taps[temperature].items()}
+        spread = {code: flatness(simulator, temperature, tap, grep[temperature]) for code, tap in taps[temperature].items()}
         best[temperature] = min(spread, key=spread.get)
         for code, value in spread.items():
             print(f"cgate_spread_{temperature:g}c_code{code}_pct = {100 * value:.2f}")

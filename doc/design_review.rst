@@ -23,75 +23,83 @@ Findings of the plan review
        ss_cold (1.2 V, -40 C) without 2 to 4 mm of width.
      - serious
      - Sized from a DC sweep of one half at ss_cold. 1000 um per side passes 20 mA with the
-       common-source drain at 0.134 V (0.104 V at 24.6 mA), so the literal VCAS holds
-       within 1 mm. The VCAS capacitors stay to ground.
-     - runs/f1_cascode.txt (bench cascode_f1, schematic)
+       cascode node at 0.134 V (0.104 V at 24.6 mA), so the literal VCAS holds the plan's
+       0.1 V rule and the VCAS capacitors stay to ground. The staircase later showed that the
+       rule is too weak: the common-source device is in triode at the current peak, and
+       OP1dB misses 7 dBm (doc/failures.md). The bootstrap fallback fails gain and AM-PM
+       (C2).
+     - runs/f1_cascode.txt (bench cascode_f1); runs/op1db_attempts.md
    * - F2
      - The replica current cannot choose the V_PP code, because nothing senses the PMOS
        threshold.
      - serious
      - Sense PMOS in pa_core (source and n-well at V_PP, gate at GREP, drain at ISENSE).
-       The trim takes the code where ISENSE first exceeds 0.1 of IREF.
-     - trim bench at every corner; sf and fs crossings not run yet
+       The trim takes the lowest code where ISENSE exceeds 0.1 of IREF, which falls between
+       taps at tt (code 3), ss (6) and ff (1).
+     - trim bench at every corner; the alignment against C(V), sf and fs is open
    * - F3
      - Ratiometric taps of 0.70 to 1.12 V do not reach the 1.11 to 1.19 V that ss_cold
        needs.
      - serious
-     - Taps from 0.55 to 0.96 of VDD, transmission-gate switches. The compensation and
-       sense PMOS n-wells sit at V_PP. The switch PMOS n-wells sit at VDD, because a well
-       at V_PP would forward-bias the off switches of every higher tap.
-     - vpp_taps bench (top tap 1.153 V at ss_cold, 1.2 V); trim's pick printed at every corner
+     - Taps from 0.55 to 0.96 of VDD through a binary tree of transmission gates. The
+       compensation and sense PMOS n-wells sit at V_PP. The switch n-wells sit at VDD,
+       because a well at V_PP would forward-bias every off switch whose tap lies above it.
+     - vpp_taps bench (top tap 1.153 V at ss_cold, 1.2 V); no corner senses an end code
    * - F4
      - A trim at each corner's own temperature hides what fixed tester codes do.
      - serious
-     - The trim runs at 27 C at the corner's process and supply in the same ngspice
-       session. The staircase applies the V_PP table's code for the corner's temperature
+     - The trim runs at 27 C at the corner's process and supply, inside the corner's own
+       ngspice run. The staircase applies the V_PP table's code for the corner's temperature
        and prints the 27 C code beside it.
-     - staircase at ss_cold and ss_hot
+     - staircase and trim at ss_cold and ss_hot
    * - F5
      - Widely spaced levels read AM-PM below OP1dB and put OP1dB up to 0.95 dB low.
      - serious
-     - Levels 3 dB apart around compression, phase interpolated with the power's
-       fraction, an unbracketed compression point is an error.
+     - Levels 3 dB apart around compression at every corner (-25, -12, -9, -6, -3, 0 dBm),
+       phase interpolated with the power's fraction, an unbracketed compression point is
+       an error.
      - tests/test_measure.py (synthetic staircases, OP1dB on and between levels)
    * - F6
      - mu cannot see common-mode instability through the baluns.
      - serious
-     - One cap_cmim of at least 25 pF per HV gate. Common-mode impedance bench at the
-       gates, cascode nodes and drains, held by a project row.
-     - stability_cm bench at every corner; transient kick at ff_cold not run yet
+     - One cap_cmim of 29 pF per HV gate. Common-mode impedance bench at the gates, cascode
+       nodes and drains, held by a project row (least real part 0.85 ohm, at ss_hot).
+     - stability_cm bench at every corner; the transient kick at ff_cold is open
    * - F7
      - A centre tap tied to the supply makes Z2 inductive and costs about 5 dB.
      - serious
      - Centre tap fed through a parallel trap at 2f0. contour.py includes the common-mode
-       path.
-     - drain_z bench; staircase at ss_hot
+       path. Z2 at each drain is 4.4 - j24.1 ohm against -j23.6.
+     - drain_z bench (runs/budgets.md); staircase at ss_hot
    * - F8
      - Gain and OP1dB do not both close at ss_hot with an 800 ohm gate resistance.
      - serious
-     - About 1.6 kohm differential at the gates, 175 um common-source devices, 100 to 110
-       ohm differential load with k of 0.8 or more.
-     - sparam and staircase at ss_hot and ff_cold
+     - Confirmed in part. The compensated gate with rfmode = 1 shows 0.5 to 1 kohm
+       differential, so the 1.6 kohm tap is out of reach. Gain closes (11.9 dB at ss_hot)
+       with 400 um common-source devices and a 160 ohm differential load, but OP1dB does
+       not.
+     - sparam and staircase at every corner
    * - F9
      - A compensation PMOS of 0.5 um does not follow 2.44 GHz, and rfmode = 0 hides it.
      - serious
-     - PMOS length 0.13 um, every RF device with rfmode = 1.
-     - runs/rfmode.txt (typical staircase with rfmode 1 and 0)
+     - PMOS length 0.13 um, every RF device with rfmode = 1. rfmode = 0 reads 5 dB more gain
+       and 6.9 deg of AM-PM where rfmode = 1 gives 0.84 deg.
+     - runs/rfmode.md
    * - F10
      - CI would run twelve staircases of 5 CPU-minutes.
      - serious
-     - The trim and the staircase share one ngspice session, faults are aimed at short
-       benches.
-     - runs/cpu_time.txt
+     - The trim and the staircase share one ngspice run, and the tap tree cut the
+       staircase to 85 CPU-seconds at tt. Faults are aimed at short benches.
+     - runs/budgets.md
    * - M1
      - alpha = 1 peaks the HV drain at 3.4 V at ff_cold.
      - minor
-     - Design at alpha near 0.75.
+     - Designed at alpha 0.25, chosen for OP1dB. The HV peak is 1.73 V at ff_cold.
      - staircase peak_hv_v at ff_cold
    * - M2
      - An uncascoded replica puts the quiescent current 6 to 36 % low at ss_cold.
      - minor
-     - Replica cascoded by an HV device at VCAS.
+     - Replica cascoded by an HV device at VCAS. Idle current at ss_cold is within 1.6 %.
      - trim bench at ss_cold
    * - M3
      - A trim that stops at the first code within 10 % can land at -9.9 %.
@@ -112,13 +120,42 @@ Findings of the plan review
    * - M6
      - A resonator sized from the estimated gate capacitance tunes near 3.5 GHz.
      - minor
-     - Sized from the simulated C(V) of the compensated gate.
+     - Sized from the simulated gate admittance of the compensated gate.
      - gate_cv bench
    * - M7
      - The common-mode second harmonic drives 12 to 50 mA into VCAS.
      - minor
-     - At least 25 pF per HV gate, placed beside it.
-     - casc_bias netlist (four 70 um cap_cmim per gate)
+     - 29 pF per HV gate (four 70 um cap_cmim), placed beside it.
+     - casc_bias netlist
+
+Changes to the plan
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Change
+     - Severity
+     - Reason and check
+     - Covered by
+   * - N1
+     - Common-source devices of 400 um instead of 150 to 200 um, a compensation PMOS of 0.6
+       times that width, and cross-coupled 260 fF cap_cmim from each gate to the opposite
+       cascode node.
+     - change
+     - The wider device needs less overdrive at the current peak (about 1 dB more OP1dB than
+       220 um). The capacitors cancel the Miller loss of the common-source gate-drain
+       capacitance, which adds about 1 dB of gain and halves AM-PM. The gate conductance stays positive to
+       30 GHz, so they do not over-cancel. mu stays above 1 at every corner.
+     - sparam and stability_cm benches at every corner
+   * - N2
+     - LSB of the bias DAC at 6.45 % of the code-7 current instead of at most 6 %.
+     - change
+     - Fifteen steps over 0.6 to 1.5 times the typical current need 6 % each with no margin.
+       The range was kept, because the trim relies on it at every corner.
+     - dac_codes bench
 
 Cases from a second reading
 ---------------------------
@@ -158,7 +195,7 @@ Cases from a second reading
      - S11 and mu at the corners are simulated with the typical part's codes, so the
        compensation PMOS sits at the wrong point of its C(V) step.
      - serious
-     - The sparam, noise and stability_cm benches trim first in the same ngspice session and
+     - The sparam, noise and stability_cm benches trim first in the same ngspice run and
        run at the codes that the trim and the V_PP table give for the corner. sparam also runs
        at the highest bias code.
      - sparam, noise and stability_cm benches at every corner

@@ -29,9 +29,26 @@ any current by more than 1 pA.
 
 ## Sense current crossed at the end code
 
-With the sense threshold at 0.1 of IREF, the slow corners crossed at the top V_PP code, so the
-true crossing could lie beyond the range. The threshold is now 0.03 of IREF (0.3 uA), which
-falls between taps at tt and ss.
+With the sense threshold at 0.1 of IREF, the slow corners of the first cut crossed at the top
+V_PP code, so the true crossing could lie beyond the range. The threshold went to 0.03 of
+IREF. The resized core has a sense PMOS of half the width, and at 0.03 the fast corner then
+crossed at code 0. The threshold is back at 0.1 of IREF (1 uA), which falls between taps at
+every corner (tt code 3, ss code 6, ff code 1).
+
+## V_PP table column from a flat minimum
+
+The first table took the code for -40 and 85 C from the flattest gate C(V) at each
+temperature. With the smaller compensation PMOS that minimum is shallow (26.92 % against
+26.93 % spread for two neighbouring taps at -40 C), so the column moved by two taps on a tie.
+The temperature shift now comes from the sense crossing itself, which follows Vth,n + |Vth,p|,
+and C(V) only sets the offset at 27 C.
+
+## False operating point in development runs
+
+Development staircases with an ideal bias current and some PMOS sizes settled on an operating
+point with a gate at -2.5e17 V and 128 mA, with no error from ngspice. A nodeset on the gates
+removed it there. The committed benches bias the gates through the DAC and its feed, and the
+trim prints the idle current of every code, which shows such a point at once.
 
 ## V_PP switch wells
 

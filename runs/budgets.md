@@ -9,7 +9,7 @@ Measured with /usr/bin/time around the command, one ngspice thread.
 
 | Bench | User CPU | Note |
 |---|---|---|
-| staircase | 85 s | trim (24 short transients) and the six-level transient in one session; budget 120 s |
+| staircase | 85 s | trim (24 short transients) and the six-level transient in one ngspice run; budget 120 s |
 | trim | 28 s | the same trim, then the idle current at the corner |
 | sparam | 19 s | trim, then .sp at f0, 0.1 to 10 GHz, and again at bias code 15 |
 | noise | 24 s | trim, then .noise at f0 |
