@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 from amiphase import measure
@@ -18,6 +19,16 @@ LEVELS_DBM = [-25.0, -12.0, -9.0, -6.0, -3.0, 0.0]
 IREF_AMPS = 10e-6  # as in bench/pins.inc
 RAMP_CYCLES = 1.0
 MAX_STEP = 1 / (measure.F0 * 80)
+
+
+def run_command(name, main):
+    """Run a command bench's main and turn every failure into a non-zero exit, never a figure."""
+    try:
+        status = main()
+    except Exception as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)
 
 
 class Corner:

@@ -80,8 +80,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"{' '.join(sys.argv[1:])} failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.run_command(" ".join(sys.argv[1:]), lambda: main(sys.argv[1:]))

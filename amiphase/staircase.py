@@ -1,7 +1,6 @@
 """Trim, then one transient of six power levels, measured by DFT."""
 
 import resource
-import sys
 
 from amiphase import fixture, measure, trim
 
@@ -72,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"staircase failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.run_command("staircase", main)

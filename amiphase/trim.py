@@ -1,7 +1,6 @@
 """Tester-style trim: bias code on idle current, then the V_PP code from the sense current."""
 
 import csv
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -171,8 +170,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:  # every failure must end the bench with a non-zero status
-        print(f"trim failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.run_command("trim", main)

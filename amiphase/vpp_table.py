@@ -8,7 +8,6 @@ it. A part whose sense current crosses one code higher than the typical part is 
 one tap more at every temperature.
 """
 
-import sys
 
 import numpy as np
 
@@ -51,7 +50,6 @@ def flatness(simulator, temperature, tap, bias):
 def main():
     corner = fixture.Corner()
     simulator = trim.open_simulator(corner)
-    table = {code: {27.0: code} for code in trim.VPP_CODES}
 
     # typical bias code, then per temperature: sensed code, taps and gate bias
     idle = {}
@@ -102,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:  # a failed generation must not leave a table behind
-        print(f"vpp table failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    fixture.run_command("vpp table", main)
