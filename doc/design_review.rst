@@ -6,6 +6,9 @@ concrete cases through it by hand and reported only faults they could show. The 
 each finding, what was done about it, and the test or run that covers it. A second set of
 cases, found later by reading the plan against the specification, follows the first.
 
+Every figure below comes from the schematic. Corner figures are from the sign-off run named in
+the README's results table, and the others name their record in runs/.
+
 Findings of the plan review
 ---------------------------
 
