@@ -20,7 +20,35 @@ tester-style trim sets its bias and V_PP codes, which are pins.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, in the CI run of commit 5c5e7ce (`bash .ci/run`,
+which calls `signoff run signoff/amiphase.toml`). Each column is one corner of the locked
+limits, and every corner trims its codes as a tester does at 27 C and applies the V_PP table's
+code for its own temperature.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| OP1dB into 50 ohm (dBm) | at least 7 | **5.79** | **0.41** | **1.57** | 9.35 |
+| Small-signal gain (dB) | at least 10 | 12.27 | 11.81 | 13.38 | 11.91 |
+| PAE at OP1dB (%) | at least 15 | 19.5 | **8.6** | **11.3** | 29.3 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 0.84 | 1.68 | 2.44 | 2.80 |
+| mu, least from 0.1 to 10 GHz | above 1 | 1.00055 | 1.00067 | 1.00067 | 1.00045 |
+| S11 at 2.44 GHz (dB) | at most -7 | -26.2 | -23.6 | -31.8 | -15.1 |
+| DC power at OP1dB (mW) | at most 35 at tt | 18.1 | | | |
+| Quiescent current error after trim (%) | at most 10 | 2.5 | 1.0 | 1.5 | 5.7 |
+| Psat, top level (dBm) | stretch, at least 10 | 8.23 | 5.00 | 6.26 | 10.04 |
+| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.73 |
+| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.96 |
+| Output noise floor (dBm/Hz) | reported | -156.9 | -156.6 | -157.1 | -158.1 |
+| Common-mode real part, least (ohm) | project row, above 0 | 1.02 | 0.85 | 0.90 | 1.25 |
+| Bias code, V_PP code applied | | 7, 3 | 7, 5 | 7, 7 | 5, 2 |
+
+The idle current imbalance between the halves is at most 6.7 % over 30 mismatch samples at tt
+(limit 10 %). Figures in bold miss their limit and stand in signoff/pending. OP1dB is short of
+7 dBm at tt and at the slow corners: with the cascode gate at VDD the common-source device
+enters triode at the current peak at about the drive where the drain reaches the HV knee. Six
+recorded attempts are in runs/op1db_attempts.md. The model and its agreement rows, the drawn
+core, the planted faults, the attenuator and the datasheet are not built yet, and are listed
+in signoff/pending too.
 
 ## Running it
 

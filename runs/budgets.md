@@ -47,7 +47,7 @@ The top tap reaches 1.153 V at 1.2 V, above the 1.15 V that the slow cold part n
 
 ## Trim at each corner
 
-From the whole `signoff run` on the same netlists (trim and staircase benches).
+From the CI run of commit 5c5e7ce (`bash .ci/run`, trim and staircase benches, schematic).
 
 | Corner | Bias code | Idle current at the corner | Sensed code | V_PP code applied |
 |---|---|---|---|---|

@@ -85,12 +85,12 @@ cascode node is at 0.07 V, so the swing and the current run out together.
 ## Committed design
 
 Attempt 5's first row, integrated with the bias blocks, trimmed and measured by the staircase
-bench (`signoff sim signoff/amiphase.toml staircase --corner CORNER`, schematic).
+bench in the CI run of commit 5c5e7ce (`bash .ci/run`, schematic).
 
 | Corner | Gain | OP1dB | PAE | AM-PM | Psat |
 |---|---|---|---|---|---|
 | tt | 12.27 | 5.79 | 19.5 | 0.84 | 8.23 |
-| ss_hot | 11.87 | 0.40 | 8.6 | 2.17 | 5.01 |
+| ss_hot | 11.81 | 0.41 | 8.6 | 1.68 | 5.00 |
 | ss_cold | 13.38 | 1.57 | 11.3 | 2.44 | 6.26 |
 | ff_cold | 11.91 | 9.35 | 29.3 | 2.80 | 10.04 |
 
