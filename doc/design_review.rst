@@ -67,7 +67,7 @@ Findings of the plan review
      - serious
      - One cap_cmim of 29 pF per HV gate. Common-mode impedance bench at the gates, cascode
        nodes and drains, held by a project row (least real part 0.85 ohm, at ss_hot).
-     - stability_cm bench at every corner; the transient kick at ff_cold is open
+     - stability_cm bench at every corner; runs/cm_kick.md (kick at ff_cold)
    * - F7
      - A centre tap tied to the supply makes Z2 inductive and costs about 5 dB.
      - serious
