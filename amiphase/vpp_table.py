@@ -47,6 +47,36 @@ def flatness(simulator, temperature, tap, bias):
     return (capacitance.max() - capacitance.min()) / capacitance.mean()
 
 
+def sweep_taps(simulator, temperature, bias_code):
+    """Sensed code, tap voltages and gate bias of the whole circuit at one temperature."""
+    sense, taps, grep = {}, {}, None
+    for code in trim.VPP_CODES:
+        trim.apply(simulator, temperature, bcode=bias_code, vcode=code)
+        sense[code] = trim.sense_current(simulator)
+        taps[code] = float(simulator.vector("v(xdut.vpp)")[-1])
+        grep = float(simulator.vector("v(xdut.grep)")[-1])
+    sensed = trimsearch.crossing_code(sense, trim.SENSE_FRACTION * fixture.IREF_AMPS)
+    print(f"sensed_code_{temperature:g}c = {sensed}")
+    print(f"grep_{temperature:g}c_v = {grep:.4f}")
+    return sensed, taps, grep
+
+
+def flattest_code(simulator, temperature, taps, grep):
+    """Tap whose gate C(V) spread is least, on pa_core loaded into the simulator."""
+    spread = {code: flatness(simulator, temperature, tap, grep) for code, tap in taps.items()}
+    for code, value in spread.items():
+        print(f"cgate_spread_{temperature:g}c_code{code}_pct = {100 * value:.2f}")
+    best = min(spread, key=spread.get)
+    print(f"best_code_{temperature:g}c = {best}")
+    return best
+
+
+def load_gate_deck(simulator, corner):
+    gate = corner.folder / "amiphase_gate_cv.sp"
+    gate.write_text(gate_deck(corner))
+    simulator.load(gate)
+
+
 def main():
     corner = fixture.Corner()
     simulator = trim.open_simulator(corner)
@@ -58,30 +88,12 @@ def main():
         idle[code] = trim.idle_current(simulator)
     bias_code = trimsearch.bias_trim_result(idle, trim.IQ_TARGET, trim.IQ_TOLERANCE).code
     print(f"bias_code = {bias_code}")
-
     sensed, taps, grep = {}, {}, {}
     for temperature in TEMPERATURES:
-        sense = {}
-        taps[temperature] = {}
-        for code in trim.VPP_CODES:
-            trim.apply(simulator, temperature, bcode=bias_code, vcode=code)
-            sense[code] = trim.sense_current(simulator)
-            taps[temperature][code] = float(simulator.vector("v(xdut.vpp)")[-1])
-            grep[temperature] = float(simulator.vector("v(xdut.grep)")[-1])
-        sensed[temperature] = trimsearch.crossing_code(sense, trim.SENSE_FRACTION * fixture.IREF_AMPS)
-        print(f"sensed_code_{temperature:g}c = {sensed[temperature]}")
-        print(f"grep_{temperature:g}c_v = {grep[temperature]:.4f}")
+        sensed[temperature], taps[temperature], grep[temperature] = sweep_taps(simulator, temperature, bias_code)
 
-    gate = corner.folder / "amiphase_gate_cv.sp"
-    gate.write_text(gate_deck(corner))
-    simulator.load(gate)
-    best = {}
-    for temperature in TEMPERATURES:
-        spread = {code: flatness(simulator, temperature, tap, grep[temperature]) for code, tap in taps[temperature].items()}
-        best[temperature] = min(spread, key=spread.get)
-        for code, value in spread.items():
-            print(f"cgate_spread_{temperature:g}c_code{code}_pct = {100 * value:.2f}")
-        print(f"best_code_{temperature:g}c = {best[temperature]}")
+    load_gate_deck(simulator, corner)
+    best = {temperature: flattest_code(simulator, temperature, taps[temperature], grep[temperature]) for temperature in TEMPERATURES}
 
     # table rows move one for one with the sensed code
     tester = trim.TESTER_TEMP

@@ -39,7 +39,8 @@ Findings of the plan review
      - Sense PMOS in pa_core (source and n-well at V_PP, gate at GREP, drain at ISENSE).
        The trim takes the lowest code where ISENSE exceeds 0.1 of IREF, which falls between
        taps at tt (code 3), ss (6) and ff (1).
-     - trim bench at every corner; the alignment against C(V), sf and fs is open
+     - trim bench at every corner; runs/vpp_alignment.md (one tap off on a flat minimum at
+       three corners, still open); sf and fs not run
    * - F3
      - Ratiometric taps of 0.70 to 1.12 V do not reach the 1.11 to 1.19 V that ss_cold
        needs.
