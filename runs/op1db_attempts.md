@@ -94,7 +94,7 @@ bench in the CI run of commit 5c5e7ce (`bash .ci/run`, schematic).
 | ss_cold | 13.38 | 1.57 | 11.3 | 2.44 | 6.26 |
 | ff_cold | 11.91 | 9.35 | 29.3 | 2.80 | 10.04 |
 
-Six attempts leave OP1dB short of 7 dBm at tt and the slow corners. The stage is limited by the
+Five attempts leave OP1dB short of 7 dBm at tt and the slow corners. The stage is limited by the
 stack itself at this supply: with the cascode gate at VDD, the common-source device enters
 triode at the current peak at the same drive where the drain reaches the HV knee. The row stays
 open in signoff/pending with these figures.
