@@ -20,8 +20,8 @@ tester-style trim sets its bias and V_PP codes, which are pins.
 
 ## Results
 
-Every figure below is from the schematic, in the CI run of commit 5c5e7ce (`bash .ci/run`,
-which calls `signoff run signoff/amiphase.toml`). Each column is one corner of the locked
+Every figure below is from the schematic, in the CI runs of commits 5c5e7ce and fe1488b (`bash .ci/run`,
+which calls `signoff run signoff/amiphase.toml`), which gave the same figures. Each column is one corner of the locked
 limits, and every corner trims its codes as a tester does at 27 C and applies the V_PP table's
 code for its own temperature.
 
