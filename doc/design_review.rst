@@ -31,7 +31,7 @@ Findings of the plan review
        rule is too weak: the common-source device is in triode at the current peak, and
        OP1dB misses 7 dBm (doc/failures.md). The bootstrap fallback fails gain and AM-PM
        (C2).
-     - runs/f1_cascode.txt (bench cascode_f1); runs/op1db_attempts.md
+     - runs/f1_cascode.txt (bench cascode_f1); runs/op1db/
    * - F2
      - The replica current cannot choose the V_PP code, because nothing senses the PMOS
        threshold.
@@ -187,7 +187,7 @@ Cases from a second reading
      - serious
      - Confirmed by simulation. The bootstrap gave 2.4 to 4.8 dB of gain and 14 to 19 deg of
        AM-PM at every corner. The VCAS capacitors stay to ground.
-     - runs/op1db_attempts.md (attempt 3)
+     - runs/op1db/attempt_3.md
    * - C3
      - Benches that keep the 27 C V_PP code at -40 and 85 C judge a setting the product never
        uses.

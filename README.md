@@ -46,7 +46,7 @@ The idle current imbalance between the halves is at most 6.7 % over 30 mismatch 
 (limit 10 %). Figures in bold miss their limit and stand in signoff/pending. OP1dB is short of
 7 dBm at tt and at the slow corners: with the cascode gate at VDD the common-source device
 enters triode at the current peak at about the drive where the drain reaches the HV knee. Five
-recorded attempts are in runs/op1db_attempts.md. The model and its agreement rows, the drawn
+recorded attempts are in runs/op1db/. The model and its agreement rows, the drawn
 core, the planted faults, the attenuator and the datasheet are not built yet, and are listed
 in signoff/pending too.
 

@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures are from the
-schematic, in the benches named or in the development runs of runs/op1db_attempts.md.
+schematic, in the benches named or in the development runs of runs/op1db/.
 
 ## Power stage compresses early with the cascode gate at VDD
 
