@@ -1,13 +1,17 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: setup typical test pytest signoff cascode-f1 vpp-table clean
+.PHONY: setup typical test pytest signoff layout layout-png cascode-f1 vpp-table vpp-ampm crossings clean
 
 setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
 
-# whole circuit at the typical corner: trim, then the six-level staircase
-typical: setup
+# Whole circuit at the typical corner: trim, then the six-level staircase. signoff sim
+# prints every figure and exits non-zero while a printed row is unmet, so make then
+# reports an error after the figures; signoff run judges the rows.
+typical: setup layout
 	signoff sim signoff/amiphase.toml staircase --corner tt
 
 test: setup pytest signoff
@@ -15,20 +19,49 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit 1; \
 	done
 
+# pa_core drawn by its klayout.db script; the GDS stays in build/
+layout:
+	mkdir -p build/gds
+	klayout -zz -r layout/pa_core.py
+
+# doc/pa_core_layout.png is generated here and committed
+layout-png: layout
+	klayout -zz -r layout/plot.py
+
 # F1 cascode decision run, outside CI
 cascode-f1:
-	signoff sim signoff/amiphase.toml cascode_f1 --corner ss_cold
-	signoff sim signoff/amiphase.toml cascode_f1 --corner tt
+	signoff sim signoff/amiphase.toml cascode_f1 --corner ss_cold,tt
+
+# V_PP table from block simulations at tt; the generated file is committed
+vpp-table: layout
+	signoff sim signoff/amiphase.toml vpp_table --corner tt --out build/vpp_table
+	cp build/vpp_table/spec/vpp_table/tt/vpp_table.csv amiphase/vpp_table.csv
+
+# AM-PM at every V_PP code, outside CI (runs/vpp_ampm.md)
+vpp-ampm: layout
+	signoff sim signoff/amiphase.toml vpp_ampm --corner tt,ss_cold,ff_cold -j 3 --out build/vpp_ampm
+
+# Each block's shortest bench at every corner of bench/crossings.toml, and the trim with its
+# V_PP alignment at sf and fs, outside CI. A failed run or a missed row is recorded in
+# runs/crossings.md, so the sims' exit status is left to the script, which exits non-zero after
+# writing the record while anything failed or missed.
+CROSSINGS_BLOCKS := signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio \
+  --schematic -j 4 --out build/crossings/blocks
+CROSSINGS_TRIM := signoff sim bench/crossings.toml trim vpp_alignment \
+  --corner sf,fs --schematic -j 4 --out build/crossings/trim
+
+crossings:
+	mkdir -p build/crossings
+	echo '$(CROSSINGS_BLOCKS)' > build/crossings/blocks.log
+	-$(CROSSINGS_BLOCKS) >> build/crossings/blocks.log 2>&1
+	echo '$(CROSSINGS_TRIM)' > build/crossings/trim.log
+	-$(CROSSINGS_TRIM) >> build/crossings/trim.log 2>&1
+	$(PYTHON) -m amiphase.crossings build/crossings/blocks.log build/crossings/trim.log
 
 clean:
 	rm -rf build tests/cases/out
-
-# V_PP table from block simulations at tt; the generated file is committed
-vpp-table:
-	signoff sim signoff/amiphase.toml vpp_table --corner tt
-	cp build/signoff/amiphase.sim.vpp_table/spec/vpp_table/tt/vpp_table.csv amiphase/vpp_table.csv

@@ -9,9 +9,9 @@ def main():
     codes = trim.run(simulator, corner)
     print(trim.report(codes))
 
-    _, taps, grep = vpp_table.sweep_taps(simulator, corner.temp, codes.bias_code)
+    _, taps, grep = vpp_table.sweep_taps(simulator, corner.vdd, corner.temp, codes.bias_code)
     vpp_table.load_gate_deck(simulator, corner)
-    best = vpp_table.flattest_code(simulator, corner.temp, taps, grep)
+    best = vpp_table.flattest_code(simulator, corner.vdd, corner.temp, taps, grep)
     print(f"vpp_applied_v = {taps[codes.vpp_code]:.4f}")
     print(f"vpp_flattest_v = {taps[best]:.4f}")
     print(f"alignment_taps = {abs(codes.vpp_code - best)}")

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "netlist" / "amiphase.spice"
 PINS = ROOT / "bench" / "pins.inc"
 
-# Fixed input powers (available from 50 ohm), the same at every corner. They run from
-# 20 dB under the typical input compression point to past compression at every corner,
-# 3 dB apart around it.
-LEVELS_DBM = [-25.0, -12.0, -9.0, -6.0, -3.0, 0.0]
+# Fixed input powers (available from 50 ohm), the same at every corner. The lowest lies more
+# than 20 dB under the input compression point of every corner, and the others are 3 dB apart
+# from the slow corners' compression (near -15 dBm) to past ff_cold's (near -5.5 dBm).
+LEVELS_DBM = [-40.0, -16.0, -13.0, -10.0, -7.0, -4.0]
 
 IREF_AMPS = 10e-6  # as in bench/pins.inc
 RAMP_CYCLES = 1.0

@@ -12,6 +12,7 @@ LOAD_OHM = 50.0
 CYCLES_PER_LEVEL = 30
 MEASURED_CYCLES = 10
 SAMPLES_PER_CYCLE = 256
+BACKOFF_DB = 20.0  # least distance of the lowest level under the input compression point
 
 
 class MeasureError(ValueError):
@@ -139,6 +140,7 @@ class Staircase:
     ampm_deg: float
     psat_dbm: float
     phase_op1db_deg: float
+    ip1db_dbm: float
     fraction: float
     bracket: int
 
@@ -165,6 +167,12 @@ def compression(levels):
         return values[lower] + fraction * (values[upper] - values[lower])
 
     phase_op1db = at_op1db(phase)
+    ip1db = at_op1db(drive)
+    if drive[0] > ip1db - BACKOFF_DB:
+        raise MeasureError(
+            f"lowest level {drive[0]:.2f} dBm lies {ip1db - drive[0]:.2f} dB under the input compression point "
+            f"{ip1db:.2f} dBm, less than {BACKOFF_DB:g} dB"
+        )
     return Staircase(
         gain_db=reference,
         op1db_dbm=at_op1db([level.pout_dbm for level in levels]),
@@ -173,6 +181,7 @@ def compression(levels):
         ampm_deg=max([abs(value) for value in phase[1:upper]] + [abs(phase_op1db)]),
         psat_dbm=levels[-1].pout_dbm,
         phase_op1db_deg=phase_op1db,
+        ip1db_dbm=ip1db,
         fraction=fraction,
         bracket=upper,
     )

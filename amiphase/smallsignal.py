@@ -28,22 +28,30 @@ def two_port(simulator):
 
 # BENCHES
 
-def sparam(simulator, codes):
-    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+def sparam(simulator, corner, codes):
+    trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code)
     simulator.command("sp lin 1 2.44g 2.44g")
     s11, _, s21, _ = two_port(simulator)
     print(f"s11_db = {db(s11[-1]):.4f}")
     print(f"s21_db = {db(s21[-1]):.4f}")
+    least_mu(simulator)
+
+    trim.at_corner(simulator, corner, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
+    least_mu(simulator)
+
+
+def least_mu(simulator):
     simulator.command(f"sp {SWEEP}")
-    print(f"mu_min = {float(np.min(mu(*two_port(simulator)))):.5f}")
+    values = mu(*two_port(simulator))
+    index = int(np.argmin(values))
+    # The least mu sits where the networks are nearly lossless, so its frequency is printed beside it
+    print(f"mu_min = {float(values[index]):.5f}")
+    frequency = simulator.complex_vector("frequency").real
+    print(f"mu_min_freq_ghz = {frequency[index] / 1e9:.3f}")
 
-    trim.apply(simulator, None, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
-    simulator.command(f"sp {SWEEP}")
-    print(f"mu_min = {float(np.min(mu(*two_port(simulator)))):.5f}")
 
-
-def noise(simulator, codes):
-    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code)
+def noise(simulator, corner, codes):
+    trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code)
     # the spectrum is the current plot after the analysis, whatever its number
     simulator.command("noise v(rfout) vsource lin 1 2.44g 2.44g")
     density = simulator.vector("onoise_spectrum")[-1]
@@ -51,11 +59,11 @@ def noise(simulator, codes):
     print(f"floor_dbm_hz = {10 * math.log10(density ** 2 / 50 / 1e-3):.4f}")
 
 
-def stability_cm(simulator, codes):
+def stability_cm(simulator, corner, codes):
     # every value printed as cm_re_min_ohm is judged: gates, cascode nodes, drains
     for probe, node in (("at_gate", "xdut.inp"), ("at_cascode", "xdut.xcore.casp"), ("at_drain", "xdut.outp")):
         probes = {"at_gate": 0, "at_cascode": 0, "at_drain": 0, probe: 1}
-        trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code, **probes)
+        trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code, **probes)
         simulator.command(f"ac {SWEEP}")
         print(f"cm_re_min_ohm = {float(np.min(simulator.complex_vector(f'v({node})').real)):.4f}")
 
@@ -75,7 +83,7 @@ def main(argv):
     simulator = trim.open_simulator(corner, terminations)
     codes = trim.run(simulator, corner)
     print(trim.report(codes))
-    bench(simulator, codes)
+    bench(simulator, corner, codes)
     return 0
 
 

@@ -21,8 +21,10 @@ NODES = {
 }
 
 
-def run_transient(simulator, corner, codes):
-    trim.apply(simulator, None, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
+def run_transient(simulator, corner, codes, condition=None):
+    """The six levels at the corner, or at condition (supply, temperature) of the corner's process."""
+    vdd, temperature = condition or (corner.vdd, corner.temp)
+    trim.apply(simulator, temperature, vdd=vdd, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
     # a quarter cycle past the last level, so rounding of the stop time never cuts its window
     simulator.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {fixture.MAX_STEP:.4e}")
     simulator.command("let source = v(source)")

@@ -10,13 +10,16 @@ from amiphase import fixture, trimsearch
 from amiphase.spice import Simulator
 
 TESTER_TEMP = 27.0
+TESTER_VDD = 1.275
 IQ_TARGET = 8e-3
 IQ_TOLERANCE = 0.10
 SENSE_FRACTION = 0.1  # of IREF, between taps at tt, ss and ff so that no corner senses an end code
 BIAS_CODES = range(16)
 VPP_CODES = range(8)
-IDLE_STOP = 2e-9
-IDLE_AVERAGE = 1e-9
+# The transient starts from the operating point and the pins are static, so it is flat
+# after the first few steps; 1 ns gives the same codes as 2 ns did at every corner.
+IDLE_STOP = 1e-9
+IDLE_AVERAGE = 0.5e-9
 TABLE = Path(__file__).with_name("vpp_table.csv")
 
 
@@ -27,36 +30,45 @@ class TrimError(RuntimeError):
 # V_PP TABLE
 
 def read_table(path=TABLE):
-    """Sensed code -> {temperature: code to apply}."""
+    """(sensed code, supply, temperature) -> code to apply."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path} is missing")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     reader = csv.reader(rows)
     header = next(reader, None)
-    if not header or header[0] != "sensed_code" or len(header) < 2:
-        raise TrimError(f"{path}: header must start with sensed_code and name temperatures")
+    if header != ["sensed_code", "vdd", "temp", "code"]:
+        raise TrimError(f"{path}: header must be sensed_code,vdd,temp,code, not {header}")
+    table = {}
     try:
-        temperatures = [float(name.removeprefix("code_at_").replace("m", "-")) for name in header[1:]]
-        table = {}
         for row in reader:
-            if len(row) != len(header):
+            if len(row) != 4:
                 raise TrimError(f"{path}: row {row} has {len(row)} fields")
-            codes = [int(value) for value in row[1:]]
-            if any(code not in VPP_CODES for code in codes):
+            key = (int(row[0]), float(row[1]), float(row[2]))
+            code = int(row[3])
+            if key[0] not in VPP_CODES or code not in VPP_CODES:
                 raise TrimError(f"{path}: code out of range in {row}")
-            table[int(row[0])] = dict(zip(temperatures, codes))
+            if key in table:
+                raise TrimError(f"{path}: {row[:3]} appears twice")
+            table[key] = code
     except ValueError as error:
         raise TrimError(f"{path}: {error}") from None
-    if sorted(table) != list(VPP_CODES):
-        raise TrimError(f"{path}: sensed codes {sorted(table)} do not cover {list(VPP_CODES)}")
+    supplies = sorted({key[1] for key in table})
+    temperatures = sorted({key[2] for key in table})
+    grid = {(sensed, vdd, temp) for sensed in VPP_CODES for vdd in supplies for temp in temperatures}
+    if not table or set(table) != grid:
+        missing = sorted(grid - set(table))[:4]
+        raise TrimError(f"{path}: entries do not cover every sensed code, supply and temperature (missing {missing})")
     return table
 
 
-def applied_code(table, sensed, temperature):
-    column = table[sensed]
-    nearest = min(column, key=lambda known: (abs(known - temperature), known))
-    return column[nearest]
+def applied_code(table, sensed, vdd, temperature):
+    """Entry at the nearest supply, then the nearest temperature, of the table's grid."""
+    supplies = sorted({key[1] for key in table})
+    temperatures = sorted({key[2] for key in table})
+    supply = min(supplies, key=lambda known: (abs(known - vdd), known))
+    temp = min(temperatures, key=lambda known: (abs(known - temperature), known))
+    return table[(sensed, supply, temp)]
 
 
 # SIMULATOR STEPS
@@ -80,6 +92,7 @@ def sense_current(simulator, stop=IDLE_STOP):
 
 
 def apply(simulator, temperature=None, **params):
+    """Set parameters (vdd among them) and the temperature, then reload the circuit."""
     for name, value in params.items():
         simulator.command(f"alterparam {name}={value}")
     simulator.command("reset")
@@ -94,25 +107,33 @@ class Trim:
     iq_error_pct_27c: float
     missed: list
     sensed_code: int
-    vpp_code_27c: int
+    vpp_code_tester: int
     vpp_code: int
     idle: dict
     sense: dict
 
 
+def at_tester(simulator, **codes):
+    apply(simulator, TESTER_TEMP, vdd=TESTER_VDD, **codes)
+
+
+def at_corner(simulator, corner, **codes):
+    apply(simulator, corner.temp, vdd=corner.vdd, **codes)
+
+
 def run(simulator, corner, table=None):
-    """Trim at the tester temperature, then pick the code for the corner's own temperature."""
+    """Trim at the tester condition, then pick the code for the corner's own supply and temperature."""
     table = table if table is not None else read_table()
 
-    idle = {}
-    for code in BIAS_CODES:
-        apply(simulator, TESTER_TEMP, bcode=code)
-        idle[code] = idle_current(simulator)
-    result = trimsearch.bias_trim_result(idle, IQ_TARGET, IQ_TOLERANCE)
+    def idle_at(code):
+        at_tester(simulator, bcode=code)
+        return idle_current(simulator)
+
+    result, idle = trimsearch.bisect_code(idle_at, IQ_TARGET, IQ_TOLERANCE, len(BIAS_CODES))
 
     sense = {}
     for code in VPP_CODES:
-        apply(simulator, TESTER_TEMP, bcode=result.code, vcode=code)
+        at_tester(simulator, bcode=result.code, vcode=code)
         sense[code] = sense_current(simulator)
     sensed = trimsearch.crossing_code(sense, SENSE_FRACTION * fixture.IREF_AMPS)
 
@@ -122,8 +143,8 @@ def run(simulator, corner, table=None):
         iq_error_pct_27c=abs(result.error_pct),
         missed=list(result.missed or []),
         sensed_code=sensed,
-        vpp_code_27c=applied_code(table, sensed, TESTER_TEMP),
-        vpp_code=applied_code(table, sensed, corner.temp),
+        vpp_code_tester=applied_code(table, sensed, TESTER_VDD, TESTER_TEMP),
+        vpp_code=applied_code(table, sensed, corner.vdd, corner.temp),
         idle=idle,
         sense=sense,
     )
@@ -137,7 +158,7 @@ def report(trim):
     lines += [
         f"bias_code = {trim.bias_code}",
         f"sensed_code = {trim.sensed_code}",
-        f"vpp_code_27c = {trim.vpp_code_27c}",
+        f"vpp_code_tester = {trim.vpp_code_tester}",
         f"vpp_code = {trim.vpp_code}",
     ]
     return "\n".join(lines)
@@ -161,8 +182,8 @@ def main():
     trim = run(simulator, corner)
     print(report(trim))
 
-    # idle current at the corner's own temperature with the tester's codes
-    apply(simulator, None, bcode=trim.bias_code, vcode=trim.vpp_code)
+    # idle current at the corner with the tester's codes
+    at_corner(simulator, corner, bcode=trim.bias_code, vcode=trim.vpp_code)
     iq = idle_current(simulator)
     print(f"iq_ma = {iq * 1e3:.4f}")
     print(f"iq_error_pct = {abs(iq - IQ_TARGET) / IQ_TARGET * 100:.3f}")

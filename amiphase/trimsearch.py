@@ -107,3 +107,51 @@ def crossing_code(sense_currents, threshold, code_count=None, slack=MONOTONIC_SL
         if current > threshold:
             return code
     raise TrimSearchError(f"no code exceeds {threshold:.6g} A: {pairs}")
+
+
+# BISECTION OVER A MONOTONIC DAC
+
+def bisect_code(measure, target, tolerance, code_count, slack=MONOTONIC_SLACK):
+    """Nearest code to the target, simulating about log2(code_count) + 2 codes.
+
+    measure(code) returns the current of one code; the currents must rise with the code. The
+    search finds the lowest code at or above the target, then compares it with the code below
+    (M3: the nearest code is kept, not the first one inside the tolerance). Both neighbours of
+    the pick are read as well, so a DAC that is not monotonic there fails instead of giving a
+    code. Returns the result and every reading taken.
+    """
+    target = _positive(target, "target")
+    if not isinstance(code_count, numbers.Integral) or code_count < 2:
+        raise TrimSearchError(f"code_count must be an integer of 2 or more, got {code_count!r}")
+    taken = {}
+
+    def read(code):
+        if code not in taken:
+            current = measure(code)
+            if isinstance(current, bool) or not isinstance(current, numbers.Real) or not math.isfinite(current):
+                raise TrimSearchError(f"code {code}: reading {current!r} is not a finite number")
+            taken[code] = float(current)
+        return taken[code]
+
+    low, high = 0, code_count - 1
+    while low < high:
+        middle = (low + high) // 2
+        if read(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+
+    # neighbours of the first code at or above the target
+    for code in (low - 1, low, low + 1):
+        if 0 <= code < code_count:
+            read(code)
+    pairs = sorted(taken.items())
+    for (code_a, current_a), (code_b, current_b) in zip(pairs, pairs[1:]):
+        if current_b < current_a - slack * max(abs(current_a), target):
+            raise TrimSearchError(f"current falls from code {code_a} to {code_b}, so the DAC is not monotonic: {pairs}")
+
+    candidates = {code: taken[code] for code in (low - 1, low) if code in taken}
+    code = min(candidates, key=lambda key: (abs(candidates[key] - target), candidates[key], key))
+    error = (taken[code] - target) / target
+    missed = pairs if abs(error) > _positive(tolerance, "tolerance") else []
+    return BiasTrimResult(code=code, current=taken[code], error_pct=100 * error, missed=missed), dict(taken)

@@ -1,19 +1,21 @@
-"""Writes the V_PP table: sensed code at 27 C -> code to apply at each temperature.
+"""Writes the V_PP table: code sensed at the tester condition -> code to apply at each supply and temperature.
 
-At 27 C the tap whose gate C(V) is flattest over the drive swing (pa_core alone) sets the
-offset between the sensed and the applied code. The shift with temperature is the shift of
-the sense crossing itself, simulated on the whole circuit, because the sense current follows
-Vth,n + |Vth,p| as the compensation does. The flattest tap at -40 and 85 C is printed beside
-it. A part whose sense current crosses one code higher than the typical part is taken to need
-one tap more at every temperature.
+At the tester condition the code with the least staircase AM-PM on the whole circuit sets the
+offset between the sensed and the applied code. The flattest gate C(V) is not used for that,
+because on the RF device view it can lie several taps from the least AM-PM. The shift with supply
+and temperature is the shift of the sense crossing itself, simulated on the whole circuit,
+because the sense current follows Vth,n + |Vth,p| and the taps follow VDD as the compensation
+needs. A part whose sense current crosses one code higher than the typical part is taken to need
+one tap more everywhere.
 """
 
 
 import numpy as np
 
-from amiphase import fixture, trim, trimsearch
+from amiphase import fixture, trim, trimsearch, vpp_ampm
 
 TEMPERATURES = (-40.0, 27.0, 85.0)
+SUPPLIES = (1.2, 1.275, 1.35)
 SWING = 0.55  # gate swing each side of the bias near OP1dB
 GATE_POINTS = 23
 OMEGA = 2 * np.pi * 2.44e9
@@ -26,7 +28,7 @@ def gate_deck(corner):
 .param vgate=0.6 vtap=0.9
 VDD VDD 0 {{vdd}}
 VPP VPP 0 {{vtap}}
-IREPLICA VDD GREP 40u
+IREPLICA VDD GREP 500u
 VSENSE ISENSE 0 0
 VGATEP INP 0 dc {{vgate}} ac 1
 VGATEN INN 0 0.6
@@ -47,27 +49,30 @@ def flatness(simulator, temperature, tap, bias):
     return (capacitance.max() - capacitance.min()) / capacitance.mean()
 
 
-def sweep_taps(simulator, temperature, bias_code):
-    """Sensed code, tap voltages and gate bias of the whole circuit at one temperature."""
+def sweep_taps(simulator, vdd, temperature, bias_code):
+    """Sensed code, tap voltages and gate bias of the whole circuit at one supply and temperature."""
     sense, taps, grep = {}, {}, None
     for code in trim.VPP_CODES:
-        trim.apply(simulator, temperature, bcode=bias_code, vcode=code)
+        trim.apply(simulator, temperature, vdd=vdd, bcode=bias_code, vcode=code)
         sense[code] = trim.sense_current(simulator)
         taps[code] = float(simulator.vector("v(xdut.vpp)")[-1])
         grep = float(simulator.vector("v(xdut.grep)")[-1])
     sensed = trimsearch.crossing_code(sense, trim.SENSE_FRACTION * fixture.IREF_AMPS)
-    print(f"sensed_code_{temperature:g}c = {sensed}")
-    print(f"grep_{temperature:g}c_v = {grep:.4f}")
+    print(f"sensed_code_{vdd:g}v_{temperature:g}c = {sensed}")
+    print(f"grep_{vdd:g}v_{temperature:g}c_v = {grep:.4f}")
     return sensed, taps, grep
 
 
-def flattest_code(simulator, temperature, taps, grep):
+def flattest_code(simulator, vdd, temperature, taps, grep):
     """Tap whose gate C(V) spread is least, on pa_core loaded into the simulator."""
-    spread = {code: flatness(simulator, temperature, tap, grep) for code, tap in taps.items()}
+    spread = {}
+    for code, tap in taps.items():
+        trim.apply(simulator, temperature, vdd=vdd)
+        spread[code] = flatness(simulator, temperature, tap, grep)
     for code, value in spread.items():
-        print(f"cgate_spread_{temperature:g}c_code{code}_pct = {100 * value:.2f}")
+        print(f"cgate_spread_{vdd:g}v_{temperature:g}c_code{code}_pct = {100 * value:.2f}")
     best = min(spread, key=spread.get)
-    print(f"best_code_{temperature:g}c = {best}")
+    print(f"best_code_{vdd:g}v_{temperature:g}c = {best}")
     return best
 
 
@@ -81,31 +86,39 @@ def main():
     corner = fixture.Corner()
     simulator = trim.open_simulator(corner)
 
-    # typical bias code, then per temperature: sensed code, taps and gate bias
-    idle = {}
-    for code in trim.BIAS_CODES:
-        trim.apply(simulator, trim.TESTER_TEMP, bcode=code)
-        idle[code] = trim.idle_current(simulator)
-    bias_code = trimsearch.bias_trim_result(idle, trim.IQ_TARGET, trim.IQ_TOLERANCE).code
+    # bias code at the tester condition
+    def idle_at(code):
+        trim.at_tester(simulator, bcode=code)
+        return trim.idle_current(simulator)
+
+    bias_code = trimsearch.bisect_code(idle_at, trim.IQ_TARGET, trim.IQ_TOLERANCE, len(trim.BIAS_CODES))[0].code
     print(f"bias_code = {bias_code}")
+
+    # sensed code, taps and gate bias over the grid
+    grid = [(vdd, temperature) for vdd in SUPPLIES for temperature in TEMPERATURES]
     sensed, taps, grep = {}, {}, {}
-    for temperature in TEMPERATURES:
-        sensed[temperature], taps[temperature], grep[temperature] = sweep_taps(simulator, temperature, bias_code)
+    for point in grid:
+        sensed[point], taps[point], grep[point] = sweep_taps(simulator, *point, bias_code)
 
-    load_gate_deck(simulator, corner)
-    best = {temperature: flattest_code(simulator, temperature, taps[temperature], grep[temperature]) for temperature in TEMPERATURES}
+    # least AM-PM at the tester condition
+    tester = (trim.TESTER_VDD, trim.TESTER_TEMP)
+    codes = trim.Trim(bias_code, 0.0, 0.0, [], sensed[tester], 0, 0, {}, {})
+    ampm = {code: summary.ampm_deg for code, summary in vpp_ampm.ampm_by_code(simulator, corner, codes, tester).items()}
+    for code, value in ampm.items():
+        print(f"ampm_tester_code{code}_deg = {value:.4f}")
+    best = min(ampm, key=ampm.get)
+    print(f"best_code_tester = {best}")
 
-    # table rows move one for one with the sensed code
-    tester = trim.TESTER_TEMP
-    offset = {temperature: best[tester] - sensed[tester] + sensed[temperature] - sensed[tester] for temperature in TEMPERATURES}
+    # rows move one for one with the sensed code
+    offset = {point: best - sensed[tester] + sensed[point] - sensed[tester] for point in grid}
     lines = [
-        "# Generated by amiphase/vpp_table.py (make vpp-table) from block simulations at tt.",
-        "# First cut: the model's table will replace it. Do not edit by hand.",
-        "sensed_code," + ",".join(f"code_at_{temperature:g}".replace("-", "m") for temperature in TEMPERATURES),
+        "# Generated by amiphase/vpp_table.py (make vpp-table) from block simulations at tt. Do not edit by hand.",
+        "sensed_code,vdd,temp,code",
     ]
     for code in trim.VPP_CODES:
-        row = [min(max(code + offset[temperature], 0), max(trim.VPP_CODES)) for temperature in TEMPERATURES]
-        lines.append(",".join(str(value) for value in [code, *row]))
+        for vdd, temperature in grid:
+            applied = min(max(code + offset[(vdd, temperature)], 0), max(trim.VPP_CODES))
+            lines.append(f"{code},{vdd:g},{temperature:g},{applied}")
     (corner.folder / "vpp_table.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

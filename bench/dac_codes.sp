@@ -5,8 +5,8 @@ dac_codes: bias DAC current into a stand-in replica, all 16 codes
 
 * REPLICA STAND-IN
 .subckt replica_standin GREP VCAS VSS
-xlv drain GREP VSS VSS sg13_lv_nmos w=1.75u l=0.13u ng=1 as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xhv GREP VCAS drain VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xlv drain GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xhv GREP VCAS drain VSS sg13_hv_nmos w=250u l=0.45u ng=5 as=47.5p ad=47.5p ps=251.9u pd=251.9u
 .ends replica_standin
 
 * SUPPLIES AND REFERENCE
@@ -61,7 +61,7 @@ let dnl = abs(step / lsb_avg - 1)
 let nearest = 0
 let k = 1
 while k < 16
-  if abs(icode[k] - 40) < abs(icode[nearest] - 40)
+  if abs(icode[k] - 470) < abs(icode[nearest] - 470)
     let nearest = k
   end
   let k = k + 1
@@ -84,7 +84,7 @@ let vgrep_code15_v = vgrep[15]
 let idd_block_ua = idd[7]
 print lsb_max_pct lsb_min_pct range_lo range_hi dnl_max_lsb
 print vgrep_code0_v vgrep_code7_v vgrep_code15_v idd_block_ua
-echo nearest_40ua_code = $&nearest
+echo nearest_470ua_code = $&nearest
 .endc
 
 .end

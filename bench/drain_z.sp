@@ -3,7 +3,7 @@ drain_z
 * SUPPLIES AND BIAS
 VDD VDD 0 {vdd}
 VPP VPP 0 0.87
-IREPLICA VDD GREP 40u
+IREPLICA VDD GREP 500u
 VSENSE ISENSE 0 0
 XFEEDP GREP INP 0 rppd w=1u l=38u
 XFEEDN GREP INN 0 rppd w=1u l=38u

@@ -3,7 +3,7 @@ gate_cv
 * SUPPLIES AND BIAS
 VDD VDD 0 {vdd}
 VPP VPP 0 0.87
-IREPLICA VDD GREP 40u
+IREPLICA VDD GREP 500u
 VSENSE ISENSE 0 0
 
 * GATE DRIVE
@@ -18,6 +18,7 @@ let npoints = 27
 let vgate = vector(npoints)
 let ctotal = vector(npoints)
 let cpmos = vector(npoints)
+let gtotal = vector(npoints)
 let omega = 2*pi*2.44e9
 
 * C(V) SWEEP
@@ -34,6 +35,7 @@ while k < npoints
   let vgate[$&k] = vg
   let ctotal[$&k] = imag({$acplot}.ytotal)/omega
   let cpmos[$&k] = imag({$acplot}.ypmos)/omega
+  let gtotal[$&k] = real({$acplot}.ytotal)
   destroy $acplot
   let k = k + 1
 end
@@ -53,5 +55,12 @@ echo "cgate_flatness_pct = $&cgate_flatness_pct"
 echo "cnmos_min_ff = $&cnmos_min_ff"
 echo "cnmos_max_ff = $&cnmos_max_ff"
 echo "cnmos_flatness_pct = $&cnmos_flatness_pct"
+
+* GATE CONDUCTANCE
+* at 0.5 V, near the idle gate bias
+let ggate_500mv_ms = gtotal[12]*1e3
+let cgate_500mv_ff = ctotal[12]*1e15
+echo "ggate_500mv_ms = $&ggate_500mv_ms"
+echo "cgate_500mv_ff = $&cgate_500mv_ff"
 .endc
 .end

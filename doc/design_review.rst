@@ -52,14 +52,14 @@ Findings of the plan review
    * - F4
      - A trim at each corner's own temperature hides what fixed tester codes do.
      - serious
-     - The trim runs at 27 C at the corner's process and supply, inside the corner's own
-       ngspice run. The staircase applies the V_PP table's code for the corner's temperature
-       and prints the 27 C code beside it.
+     - The trim runs at 27 C and 1.275 V at the corner's process, inside the corner's own
+       ngspice run. The staircase applies the V_PP table's code for the corner's supply and
+       temperature and prints the tester's code beside it.
      - staircase and trim at ss_cold and ss_hot
    * - F5
      - Widely spaced levels read AM-PM below OP1dB and put OP1dB up to 0.95 dB low.
      - serious
-     - Levels 3 dB apart around compression at every corner (-25, -12, -9, -6, -3, 0 dBm),
+     - Levels 3 dB apart around compression at every corner (-40, -16, -13, -10, -7, -4 dBm),
        phase interpolated with the power's fraction, an unbracketed compression point is
        an error.
      - tests/test_measure.py (synthetic staircases, OP1dB on and between levels)
@@ -177,10 +177,10 @@ Cases from a second reading
      - V_PP follows the supply through the ratiometric taps, but its target does not. A part
        trimmed at 1.2 V and run at 1.35 V sits about 0.09 V high.
      - serious
-     - Open. The V_PP table needs a supply column beside temperature, and the benches must
-       trim at one tester supply and apply the table's code for the corner's supply. Until
-       then every corner trims at its own supply.
-     - signoff/pending (vpp_table_supply)
+     - The V_PP table has a supply column beside temperature. Every bench trims at the tester
+       condition (27 C, 1.275 V) and applies the table's code for its corner's supply and
+       temperature (L4).
+     - trim and staircase at every corner; tests/test_trim_table.py
    * - C2
      - Returning each VCAS capacitor to its common-source gate couples output to input through
        the HV gate-drain capacitance, so gain above 10 dB and mu above 1 exclude each other.
@@ -192,8 +192,8 @@ Cases from a second reading
      - Benches that keep the 27 C V_PP code at -40 and 85 C judge a setting the product never
        uses.
      - serious
-     - The staircase applies the table's code for the corner's temperature (vpp_code) and
-       prints the 27 C code beside it (vpp_code_27c).
+     - The staircase applies the table's code for the corner's supply and temperature
+       (vpp_code) and prints the tester's code beside it (vpp_code_tester).
      - staircase and trim benches at ss_cold and ss_hot
    * - C4
      - S11 and mu at the corners are simulated with the typical part's codes, so the
@@ -210,3 +210,98 @@ Cases from a second reading
      - Not built yet. The model must take the cascode's drain current and output capacitance
        against both gate and drain voltage and solve them with Z1 and Z2 of the load.
      - signoff/pending (model)
+
+Review of the first landing and of the revised plan
+---------------------------------------------------
+
+The first landing was read against its waveforms, and the revised plan was read once more for
+faults between the parts still to be built. Figures are from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - With the cascode gate at VDD the common-source device enters triode at the current peak,
+       so OP1dB and PAE at OP1dB miss at the slow corners.
+     - serious
+     - None within the specified stack. The cascode was chosen again on the finger-by-finger
+       view (1 mm as 20 fingers of 50 um). tt comes within a dB of 7 dBm, but the slow corners
+       stay near 0 dBm. The rows are listed as out of reach with their best figures.
+     - staircase rows at every corner; runs/op1db/attempt_1.md to attempt_6.md
+   * - L2
+     - The compensation barely moves AM-PM on the RF view, and the trim does not pick the best
+       code.
+     - serious
+     - AM-PM against every V_PP code is recorded at tt, ss_cold and ff_cold. The table's
+       generator takes the code of least staircase AM-PM at the tester condition instead of the
+       flattest gate C(V).
+     - make vpp-ampm (runs/vpp_ampm.md); make vpp-table
+   * - L3
+     - The lowest staircase level is not 20 dB under compression at ss_hot.
+     - minor
+     - Lowest level at -40 dBm, and a staircase whose lowest level lies less than 20 dB under
+       its input compression point is an error.
+     - tests/test_measure.py (19.6 dB refused, 20.4 dB accepted)
+   * - L4
+     - The V_PP table has no supply column, so a part trimmed at one supply sits 0.09 V off at
+       another.
+     - serious
+     - The trim runs at 27 C and 1.275 V at the corner's process. The table gives the code per
+       sensed code, supply and temperature, and every bench applies the code for its corner.
+     - trim and staircase at every corner; tests/test_trim_table.py
+   * - L5
+     - mu is least at 0.1 GHz, where the networks are lossless.
+     - minor
+     - The sparam bench prints the frequency of the least mu beside it.
+     - sparam at every corner
+   * - L6
+     - The extracted core must be compared with the schematic it replaces.
+     - serious
+     - The staircase at tt on both views is recorded, and differences are traced to the layout.
+     - runs/extracted_vs_schematic.md
+   * - L7
+     - The RF figures depend by several dB on how the RF devices are described.
+     - serious
+     - The schematic describes every RF finger as its own instance, as the extraction
+       simulates it, and the networks were retuned on that view.
+     - runs/finger_view.md; corners in CI on the extracted core
+   * - L8
+     - The replica and the sense device do not repeat the unit finger of the devices they copy.
+     - minor
+     - The replica is one common-source finger under five cascode fingers, and the sense
+       device one compensation finger, all of the main devices' width and length.
+     - pa_core's own row (replica_ratio) at every corner on the extracted core
+   * - R1
+     - At the slow corners -30 dBm is less than 20 dB under compression.
+     - minor
+     - Lowest level at -40 dBm, checked by the measurement itself.
+     - tests/test_measure.py
+   * - R2
+     - A model from DC and C(V) tables behaves like rfmode = 0.
+     - serious
+     - Not built yet. The model will take admittances from rfmode = 1 AC runs of the
+       signed-off view.
+     - signoff/pending (model)
+   * - R3
+     - A whole-cascode table hides the common-source drain.
+     - serious
+     - Not built yet. The model will solve the cascode node as a third unknown.
+     - signoff/pending (model)
+   * - R4
+     - A core simulated finger by finger breaks the CPU budget.
+     - serious
+     - Finger counts chosen for CPU time together with gate resistance, and the bias trim
+       searches the DAC by bisection with a check of its neighbours, on transients of 1 ns.
+     - runs/budgets.md; tests/test_trimsearch.py
+   * - R5
+     - A model that senses at its own corner indexes the wrong row of the V_PP table.
+     - serious
+     - The trim senses at the tester condition and the table is indexed by that code. The
+       model's own sense sweep is not built yet.
+     - trim at every corner; signoff/pending (model)

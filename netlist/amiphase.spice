@@ -13,7 +13,8 @@ Xcascode VCASP VCASN VDD VSS casc_bias
 Xvpp VPPSEL2 VPPSEL1 VPPSEL0 VPP VDD VSS vpp_gen
 
 * WIRE LOADS
-* Estimates for the routes between the drawn core and the schematic blocks.
+* Estimates for the routes outside the drawn core, between it and the schematic blocks.
+* The core's own wiring comes from its extraction.
 Xwire_inp INP VSS cparasitic c=25f
 Xwire_inn INN VSS cparasitic c=25f
 Xwire_outp OUTP VSS cparasitic c=40f

@@ -9,22 +9,22 @@ RHALFN HALFN_LOSS OUTN 1.748
 
 * SECONDARY
 LSECONDARY SECONDARY SECONDARY_LOSS 1.464n
-RSECONDARY SECONDARY_LOSS VSS 2.245
+RSECONDARY SECONDARY_LOSS VSS 2.244
 KHALVES LHALFP LHALFN 0.8
 KHALFP LHALFP LSECONDARY 0.8
 KHALFN LHALFN LSECONDARY 0.8
 
 * OUTPUT MATCH
-* 0.35 pF
-XCSHUNT SECONDARY VSS cap_cmim w=15.31u l=15.31u
-* 2.47 pF, sets Z1 = 80 ohm (1 + j0.25) at each drain
-XCSERIES SECONDARY RFOUT cap_cmim w=40.53u l=40.53u
+* 0.55 pF
+XCSHUNT SECONDARY VSS cap_cmim w=19.07u l=19.07u
+* 2.43 pF, sets Z1 = 80 ohm (1 + j0.25) at each drain
+XCSERIES SECONDARY RFOUT cap_cmim w=40.21u l=40.21u
 
 * SECOND HARMONIC
 * Each drain cap sets Z2 together with the drain capacitance. The trap keeps
 * the centre tap from shorting the common-mode second harmonic to VDD.
-XCDRAINP OUTP VSS cap_cmim w=25.05u l=25.05u
-XCDRAINN OUTN VSS cap_cmim w=25.05u l=25.05u
+XCDRAINP OUTP VSS cap_cmim w=19.27u l=19.27u
+XCDRAINN OUTN VSS cap_cmim w=19.27u l=19.27u
 LTRAP CT TRAP_LOSS 1.000n
 RTRAP TRAP_LOSS VDD 1.533
 * 1.06 pF, resonates LTRAP at 4.88 GHz

@@ -1,38 +1,111 @@
 .subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS
 
-* POWER STAGE
-* 400 um runs 10 uA/um at idle, so the peak current needs less overdrive and
-* OP1dB rises by 0.8 dB over 262 um. Wider devices lose gain faster than they gain OP1dB.
-XCSP CASP INP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=114 as=77.05p ad=76p ps=450.9u pd=443.3u rfmode=1
-* The cascode stays at 1 mm. A wider device adds drain loss and lowers OP1dB.
-XCGP OUTP VCASP CASP VSS sg13_hv_nmos w=1000u l=0.45u ng=200 as=191.5p ad=190p ps=1087u pd=1076u rfmode=1
-* Same as the P side
-XCSN CASN INN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=114 as=77.05p ad=76p ps=450.9u pd=443.3u rfmode=1
-* Same as the P side
-XCGN OUTN VCASN CASN VSS sg13_hv_nmos w=1000u l=0.45u ng=200 as=191.5p ad=190p ps=1087u pd=1076u rfmode=1
+* One instance a finger, as the extraction simulates the drawn core. Every RF finger
+* shares half of each neighbouring diffusion strip, so as = ad = 0.19 um times the width.
 
-* GATE COMPENSATION
-* 0.6 times the CS width. With the neutralisation below this gives the least AM-PM
-* at tt, and a wider PMOS only adds gate loss.
-XCMP VPP INP VPP VPP sg13_lv_pmos w=241.5u l=0.13u ng=69 as=46.41p ad=46.41p ps=271.5u pd=271.5u rfmode=1
+* P SIDE
+* Common source, 8 fingers of 40 um. 320 um at 4 mA sits near weak inversion, so the
+* current expands with the drive.
+XCSP1 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP2 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP3 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP4 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP5 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP6 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP7 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSP8 CASP INP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+* Cascode, 20 fingers of 50 um. The HV gate poly has 20 ohm/sq on the RF view, and wider
+* fingers put enough resistance in series with the gate that the cascode node swings and
+* the stage compresses early (runs/op1db/attempt_6.md).
+XCGP1 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP2 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP3 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP4 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP5 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP6 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP7 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP8 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP9 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP10 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP11 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP12 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP13 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP14 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP15 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP16 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP17 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP18 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP19 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGP20 OUTP VCASP CASP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+* Compensation, 8 fingers of 20 um, half the common-source width. A larger PMOS over-
+* compensates at ff_cold, where AM-PM is worst, and narrow fingers keep the gate loss down.
+XCMP1 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP2 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP3 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP4 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP5 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP6 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP7 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMP8 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+
+* N SIDE
 * Same as the P side
-XCMN VPP INN VPP VPP sg13_lv_pmos w=241.5u l=0.13u ng=69 as=46.41p ad=46.41p ps=271.5u pd=271.5u rfmode=1
+XCSN1 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN2 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN3 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN4 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN5 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN6 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN7 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCSN8 CASN INN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u rfmode=1
+XCGN1 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN2 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN3 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN4 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN5 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN6 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN7 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN8 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN9 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN10 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN11 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN12 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN13 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN14 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN15 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN16 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN17 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN18 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN19 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCGN20 OUTN VCASN CASN VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XCMN1 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN2 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN3 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN4 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN5 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN6 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN7 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
+XCMN8 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u rfmode=1
 
 * NEUTRALISATION
-* 260 fF from each gate to the opposite CS drain cancels the Miller loss through
-* the CS gate-drain capacitance, which lowers the gate conductance and adds 1 dB of gain.
+* 260 fF from each gate to the opposite CS drain cancels the Miller loss through the CS
+* gate-drain capacitance. 330 fF lowers AM-PM at ff_cold but takes mu under 1 near f0.
 XCNP INP CASN cap_cmim w=13.11u l=13.11u
-* Same value on the N side
 XCNN INN CASP cap_cmim w=13.11u l=13.11u
 
 * BIAS REPLICA
-* 1/100 of one CS with 2.29 um fingers, which holds the idle current at 8.07 mA total at tt
-XREPCS REP GREP VSS VSS sg13_lv_nmos w=4.57u l=0.13u ng=2 as=1.554p ad=0.8686p ps=10.5u pd=5.331u
-* 1/100 of the cascode
-XREPCG GREP VCASP REP VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* One common-source finger (1/8 of one side) under five cascode fingers (1/4 of one side).
+* The cascode runs at half the main density, so at ff_cold it stays out of triode with its
+* drain at GREP and the replica's drain sits near the main cascode node.
+XREPCS REP GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XREPCG1 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
+XREPCG2 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
+XREPCG3 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
+XREPCG4 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
+XREPCG5 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
 
 * VPP SENSE
-* 1/100 of one compensation PMOS
-XSENSE ISENSE GREP VPP VPP sg13_lv_pmos w=2.415u l=0.13u ng=1 as=0.8211p ad=0.8211p ps=5.51u pd=5.51u
+* One finger of the compensation PMOS
+XSENSE ISENSE GREP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .ends pa_core

@@ -71,9 +71,9 @@ def test_phase_step_of_known_sign():
 # STAIRCASE (OP1DB BRACKETED AND INTERPOLATED)
 
 @pytest.mark.parametrize("offsets", [
-    [-20, -9, -6, -3, 0, 3],            # OP1dB on a level
-    [-20, -10.5, -7.5, -4.5, -1.5, 1.5],  # OP1dB between levels
-    [-20, -11, -8, -5, -2, 1],
+    [-25, -9, -6, -3, 0, 3],            # OP1dB on a level
+    [-25, -10.5, -7.5, -4.5, -1.5, 1.5],  # OP1dB between levels
+    [-25, -11, -8, -5, -2, 1],
 ])
 def test_staircase_op1db_and_ampm(offsets):
     amplifier = synthetic.Amplifier()
@@ -96,6 +96,19 @@ def test_uncompressed_staircase_is_an_error():
         measure.measure_staircase(path, 1.275, 6)
 
 
+@pytest.mark.parametrize("backoff, refused", [(19.6, True), (20.4, False)])
+def test_lowest_level_must_be_20_db_under_compression(backoff, refused):
+    # gain falls 1 dB exactly on level 2, so the input compression point is level 2's drive
+    gains = [20.0, 19.6, 19.0, 18.0]
+    drive = [-backoff, -3.0, 0.0, 3.0]
+    levels = [_level(g, 0.0, pout=d + g) for g, d in zip(gains, drive)]
+    if refused:
+        with pytest.raises(MeasureError, match="less than 20 dB"):
+            measure.compression(levels)
+    else:
+        assert measure.compression(levels).ip1db_dbm == pytest.approx(0.0)
+
+
 # WORST PICKED IN BOTH ORDERS
 
 def _level(gain, phase, pout=0.0):
@@ -106,7 +119,7 @@ def _level(gain, phase, pout=0.0):
 def test_ampm_takes_largest_magnitude_below_op1db(phases, worst):
     # gains fall 0, 0.2, 0.5, 1.5 dB so OP1dB lies halfway between levels 2 and 3
     gains = [20.0, 19.8, 19.5, 18.5]
-    levels = [_level(g, p, pout=float(k)) for k, (g, p) in enumerate(zip(gains, phases))]
+    levels = [_level(g, p, pout=float(k) - 30 * (k == 0)) for k, (g, p) in enumerate(zip(gains, phases))]
     summary = measure.compression(levels)
     at_op1db = abs(phases[2] + 0.5 * (phases[3] - phases[2]) - phases[0])
     assert summary.ampm_deg == pytest.approx(max(worst, at_op1db))
@@ -114,7 +127,7 @@ def test_ampm_takes_largest_magnitude_below_op1db(phases, worst):
 
 
 def test_phase_wraps_across_180():
-    levels = [_level(20.0, 179.0, 0), _level(19.5, -179.0, 1), _level(18.0, -178.0, 2)]
+    levels = [_level(20.0, 179.0, -30), _level(19.5, -179.0, 1), _level(18.0, -178.0, 2)]
     summary = measure.compression(levels)
     assert summary.ampm_deg == pytest.approx(2.0 + (3.0 - 2.0) / 3, abs=1e-9)
 

@@ -190,3 +190,57 @@ def test_numpy_readings_are_accepted():
 def test_bad_target_raises(target):
     with pytest.raises(ValueError):
         trimsearch.nearest_code(linear_dac(5.3e-3, 0.5e-3), target)
+
+
+# BISECTION
+
+class CountingDac:
+    def __init__(self, currents):
+        self.currents = currents
+        self.reads = []
+
+    def __call__(self, code):
+        self.reads.append(code)
+        return self.currents[code]
+
+
+@pytest.mark.parametrize("first, step", [(4e-3, 0.5e-3), (5.3e-3, 0.5e-3), (5.2e-3, 0.5e-3), (6e-3, 0.13e-3), (9e-3, 0.1e-3), (1e-3, 0.2e-3)])
+def test_bisection_gives_the_full_sweep_code(first, step):
+    currents = linear_dac(first, step)
+    dac = CountingDac(currents)
+    expected = trimsearch.bias_trim_result(currents, TARGET, 0.10)
+
+    result, taken = trimsearch.bisect_code(dac, TARGET, 0.10, 16)
+
+    assert result.code == expected.code
+    assert result.error_pct == pytest.approx(expected.error_pct)
+    assert bool(result.missed) == bool(expected.missed)
+    assert len(set(dac.reads)) <= 7
+    assert taken == {code: currents[code] for code in set(dac.reads)}
+
+
+def test_bisection_keeps_the_nearest_code_not_the_first_inside():
+    currents = linear_dac(5.3e-3, 0.5e-3)  # code 4 reads -8.75 %, code 5 reads -2.5 %
+    result, _ = trimsearch.bisect_code(CountingDac(currents), TARGET, 0.10, 16)
+    assert result.code == 5
+
+
+def test_bisection_on_a_dac_that_falls_near_the_pick_fails():
+    currents = linear_dac(5.2e-3, 0.5e-3)
+    currents[5] = 8.5e-3  # above code 6 (8.2 mA), next to the pick
+    with pytest.raises(TrimSearchError, match="not monotonic"):
+        trimsearch.bisect_code(CountingDac(currents), TARGET, 0.10, 16)
+
+
+def test_bisection_with_a_garbled_reading_fails():
+    currents = linear_dac(5.2e-3, 0.5e-3)
+    currents[7] = float("nan")
+    with pytest.raises(TrimSearchError, match="finite"):
+        trimsearch.bisect_code(CountingDac(currents), TARGET, 0.10, 16)
+
+
+def test_bisection_miss_lists_the_codes_read():
+    currents = linear_dac(1e-3, 0.1e-3)  # 2.5 mA at the top code
+    result, taken = trimsearch.bisect_code(CountingDac(currents), TARGET, 0.10, 16)
+    assert result.code == 15
+    assert result.missed == sorted(taken.items())

@@ -1,7 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures are from the
-schematic, in the benches named or in the development runs of runs/op1db/.
+schematic, in the benches named or in the development runs of runs/op1db/ and
+runs/finger_view.md.
 
 ## Power stage compresses early with the cascode gate at VDD
 
@@ -67,3 +68,38 @@ subcircuit, and ngspice stopped with 'unknown parameter'. They are X instances n
 The transient stopped at the printed stop time, which rounded 2 fs short of the end of the last
 level, and the measurement refused the window. The transient now runs a quarter cycle past the
 last level.
+
+## Gain lost when the RF devices were described finger by finger
+
+The sign-off simulates the drawn core one instance a finger. Described that way (10 fingers of
+40 um per common-source side, 10 of 100 um per cascode, 6 of 40 um per compensation PMOS), the
+committed networks gave 10.6 dB of gain at tt against 12.3 dB, and OP1dB fell from 5.8 to about
+1 dBm. The single-finger instances carry the RF model's per-finger terms: about 27 % more gate
+capacitance, which detuned the input resonator, and the gate resistance of each finger. The
+networks were retuned and the fingers chosen again (runs/finger_view.md).
+
+## Cascode gate resistance
+
+With the cascode as 8 fingers of 125 um per side, the stage compressed near -3 dBm output at tt
+and below -5 dBm at the slow corners. The HV gate poly has 20 ohm/sq on the RF view, so each
+side's cascode gate sat behind tens of ohms and the cascode node carried signal (0.11 to
+0.46 V at -18 dBm input at ss_hot). The plan's reasoning that a gate at RF ground allows wide
+fingers holds only for the bus, not for the poly of each finger. The cascode is now 20 fingers
+of 50 um, contacted at both ends in the layout (runs/op1db/attempt_6.md).
+
+## AM-PM over 5 degrees at ff_cold
+
+Once the cascode fingers were narrow, OP1dB at tt reached 7 dBm but AM-PM at ff_cold rose to
+5.5 to 6.4 degrees, with the phase leading by up to 6 degrees just under compression. Every V_PP
+code left it above 5.8 degrees. A smaller compensation PMOS (8 fingers of 20 um) with larger
+neutralising capacitors (14.6 um squares) brought it to 4.5 degrees and costs about 1 dB of
+OP1dB at tt.
+
+## Replica cascode in triode at ff_cold
+
+With one replica cascode finger at the same current density as the main cascode, the replica
+ratio missed by 6.4 % at ff_cold (limit 5 %). The replica's diode connection puts its cascode's
+drain at GREP, 0.46 V at ff_cold, only 49 mV above the replica's cascode node, so the replica
+cascode ran in triode and the replica's common-source drain sat 80 mV under the main one. The
+replica cascode now runs at half the main density (five fingers for one common-source finger),
+which keeps it in saturation.
