@@ -15,7 +15,7 @@ CS_W, CS_L, CS_FINGERS = 40.0, 0.13, 8      # sg13_lv_nmos fingers per side
 CG_W, CG_L, CG_FINGERS = 50.0, 0.45, 20     # sg13_hv_nmos fingers per side
 CM_W, CM_L, CM_FINGERS = 20.0, 0.13, 8      # sg13_lv_pmos fingers per side
 REP_CG_FINGERS = 5                          # replica cascode, one PCell
-CAP_SIDE = 13.11                            # cap_cmim, square
+CAP_SIDE = 9.0                              # cap_cmim, square
 # The bottom plate of each neutralising capacitor lands on the other side's cascode node.
 CAP_LEFT_BOTTOM = "CASN"                    # top plate INP
 CAP_RIGHT_BOTTOM = "CASP"                   # top plate INN

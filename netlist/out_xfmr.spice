@@ -15,16 +15,16 @@ KHALFP LHALFP LSECONDARY 0.8
 KHALFN LHALFN LSECONDARY 0.8
 
 * OUTPUT MATCH
-* 0.55 pF
-XCSHUNT SECONDARY VSS cap_cmim w=19.07u l=19.07u
-* 2.43 pF, sets Z1 = 80 ohm (1 + j0.25) at each drain
-XCSERIES SECONDARY RFOUT cap_cmim w=40.21u l=40.21u
+* 0.73 pF
+XCSHUNT SECONDARY VSS cap_cmim w=21.95u l=21.95u
+* 4.48 pF, sets Z1 = 80 ohm (1 + j0.25) at each drain
+XCSERIES SECONDARY RFOUT cap_cmim w=54.58u l=54.58u
 
 * SECOND HARMONIC
 * Each drain cap sets Z2 together with the drain capacitance. The trap keeps
 * the centre tap from shorting the common-mode second harmonic to VDD.
-XCDRAINP OUTP VSS cap_cmim w=19.27u l=19.27u
-XCDRAINN OUTN VSS cap_cmim w=19.27u l=19.27u
+XCDRAINP OUTP VSS cap_cmim w=23.59u l=23.59u
+XCDRAINN OUTN VSS cap_cmim w=23.59u l=23.59u
 LTRAP CT TRAP_LOSS 1.000n
 RTRAP TRAP_LOSS VDD 1.533
 * 1.06 pF, resonates LTRAP at 4.88 GHz
