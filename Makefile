@@ -51,11 +51,11 @@ vpp-ampm: layout
 # runs/crossings.md, so the sims' exit status is left to the script, which exits non-zero after
 # writing the record while anything failed or missed.
 CROSSINGS_BLOCKS := signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio \
-  --schematic -j 4 --out build/crossings/blocks
+  -j 4 --out build/crossings/blocks
 CROSSINGS_TRIM := signoff sim bench/crossings.toml trim vpp_alignment \
-  --corner sf,fs --schematic -j 4 --out build/crossings/trim
+  --corner sf,fs -j 4 --out build/crossings/trim
 
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	echo '$(CROSSINGS_BLOCKS)' > build/crossings/blocks.log
 	-$(CROSSINGS_BLOCKS) >> build/crossings/blocks.log 2>&1

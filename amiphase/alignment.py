@@ -5,9 +5,7 @@ from amiphase import fixture, trim, vpp_table
 
 def main():
     corner = fixture.Corner()
-    simulator = trim.open_simulator(corner)
-    codes = trim.run(simulator, corner)
-    print(trim.report(codes))
+    simulator, codes = trim.trimmed(corner)
 
     _, taps, grep = vpp_table.sweep_taps(simulator, corner.vdd, corner.temp, codes.bias_code)
     vpp_table.load_gate_deck(simulator, corner)

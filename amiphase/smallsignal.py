@@ -80,9 +80,7 @@ def main(argv):
         raise SystemExit(f"usage: python3 -m amiphase.smallsignal {{{'|'.join(BENCHES)}}}")
     bench, terminations = BENCHES[argv[0]]
     corner = fixture.Corner()
-    simulator = trim.open_simulator(corner, terminations)
-    codes = trim.run(simulator, corner)
-    print(trim.report(codes))
+    simulator, codes = trim.trimmed(corner, terminations)
     bench(simulator, corner, codes)
     return 0
 

@@ -43,9 +43,7 @@ def run_transient(simulator, corner, codes, condition=None):
 
 def main():
     corner = fixture.Corner()
-    simulator = trim.open_simulator(corner)
-    codes = trim.run(simulator, corner)
-    print(trim.report(codes))
+    simulator, codes = trim.trimmed(corner)
 
     path = run_transient(simulator, corner, codes)
     wave, levels, summary = measure.measure_staircase(path, corner.vdd, len(fixture.LEVELS_DBM), extra=list(NODES))

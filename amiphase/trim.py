@@ -176,11 +176,17 @@ def open_simulator(corner, terminations=None):
     return simulator
 
 
+def trimmed(corner, terminations=None):
+    """A simulator loaded with the testbench and trimmed as on the tester; the trim is printed."""
+    simulator = open_simulator(corner, terminations)
+    codes = run(simulator, corner)
+    print(report(codes))
+    return simulator, codes
+
+
 def main():
     corner = fixture.Corner()
-    simulator = open_simulator(corner)
-    trim = run(simulator, corner)
-    print(report(trim))
+    simulator, trim = trimmed(corner)
 
     # idle current at the corner with the tester's codes
     at_corner(simulator, corner, bcode=trim.bias_code, vcode=trim.vpp_code)

@@ -17,9 +17,7 @@ def ampm_by_code(simulator, corner, codes, condition=None):
 
 def main():
     corner = fixture.Corner()
-    simulator = trim.open_simulator(corner)
-    codes = trim.run(simulator, corner)
-    print(trim.report(codes))
+    simulator, codes = trim.trimmed(corner)
 
     summaries = ampm_by_code(simulator, corner, codes)
     for code, summary in summaries.items():

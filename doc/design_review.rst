@@ -6,8 +6,8 @@ concrete cases through it by hand and reported only faults they could show. The 
 each finding, what was done about it, and the test or run that covers it. A second set of
 cases, found later by reading the plan against the specification, follows the first.
 
-Every figure below comes from the schematic. Corner figures are from the sign-off run named in
-the README's results table, and the others name their record in runs/.
+Corner figures are from the sign-off run named in the README's results table, on the extracted
+core, and the others name their record in runs/ and say which view they come from.
 
 Findings of the plan review
 ---------------------------
@@ -26,10 +26,11 @@ Findings of the plan review
        ss_cold (1.2 V, -40 C) without 2 to 4 mm of width.
      - serious
      - Sized from a DC sweep of one half at ss_cold. 1000 um per side passes 20 mA with the
-       cascode node at 0.134 V (0.104 V at 24.6 mA), so the literal VCAS holds the plan's
-       0.1 V rule and the VCAS capacitors stay to ground. The staircase later showed that the
-       rule is too weak: the common-source device is in triode at the current peak, and
-       OP1dB misses 7 dBm (doc/failures.md). The bootstrap fallback fails gain and AM-PM
+       cascode node at 0.134 V on the first lumped description, and at 0.092 V as 20 fingers
+       of 50 um on the finger-by-finger view, so the VCAS capacitors stay to ground. The
+       staircase later showed that the rule is too weak: the common-source device is in
+       triode at the current peak, and OP1dB misses 7 dBm at the slow corners
+       (doc/failures.md). The bootstrap fallback fails gain and AM-PM
        (C2).
      - runs/f1_cascode.txt (bench cascode_f1); runs/op1db/
    * - F2
@@ -38,9 +39,9 @@ Findings of the plan review
      - serious
      - Sense PMOS in pa_core (source and n-well at V_PP, gate at GREP, drain at ISENSE).
        The trim takes the lowest code where ISENSE exceeds 0.1 of IREF, which falls between
-       taps at tt (code 3), ss (6) and ff (1).
-     - trim bench at every corner; runs/vpp_alignment.md (one tap off on a flat minimum at
-       three corners, still open); sf and fs not run
+       taps at tt (code 2), ss (4) and ff (1).
+     - trim bench at every corner; runs/crossings.md (trim and alignment at sf and fs); the
+       applied code now targets the least AM-PM, not the flattest C(V) (L2)
    * - F3
      - Ratiometric taps of 0.70 to 1.12 V do not reach the 1.11 to 1.19 V that ss_cold
        needs.
@@ -67,21 +68,23 @@ Findings of the plan review
      - mu cannot see common-mode instability through the baluns.
      - serious
      - One cap_cmim of 29 pF per HV gate. Common-mode impedance bench at the gates, cascode
-       nodes and drains, held by a project row (least real part 0.85 ohm, at ss_hot).
+       nodes and drains, held by a project row (least real part 0.37 ohm at ss_hot on the
+       extracted core).
      - stability_cm bench at every corner; runs/cm_kick.md (kick at ff_cold)
    * - F7
      - A centre tap tied to the supply makes Z2 inductive and costs about 5 dB.
      - serious
      - Centre tap fed through a parallel trap at 2f0. contour.py includes the common-mode
-       path. Z2 at each drain is 4.4 - j24.1 ohm against -j23.6.
+       path. On the extracted core Z2 at each drain is 0.9 - j24.1 ohm at tt against
+       -j23.6, and Z1 is 77.2 + j23.5 ohm against 80 + j20.
      - drain_z bench (runs/budgets.md); staircase at ss_hot
    * - F8
      - Gain and OP1dB do not both close at ss_hot with an 800 ohm gate resistance.
      - serious
      - Confirmed in part. The compensated gate with rfmode = 1 shows 0.5 to 1 kohm
-       differential, so the 1.6 kohm tap is out of reach. Gain closes (11.9 dB at ss_hot)
-       with 400 um common-source devices and a 160 ohm differential load, but OP1dB does
-       not.
+       differential, so the 1.6 kohm tap is out of reach. Gain closes (18.5 dB at ss_hot on
+       the extracted core) with 320 um common-source devices and a 160 ohm differential load,
+       but OP1dB does not.
      - sparam and staircase at every corner
    * - F9
      - A compensation PMOS of 0.5 um does not follow 2.44 GHz, and rfmode = 0 hides it.
@@ -92,13 +95,15 @@ Findings of the plan review
    * - F10
      - CI would run twelve staircases of 5 CPU-minutes.
      - serious
-     - The trim and the staircase share one ngspice run, and the tap tree cut the
-       staircase to 85 CPU-seconds at tt. Faults are aimed at short benches.
+     - The trim and the staircase share one ngspice run, the tap tree and the bisected bias
+       trim keep them short, and faults are aimed at short benches. The staircase on the
+       extracted core takes 2.5 to 3.5 CPU-minutes (R4).
      - runs/budgets.md
    * - M1
      - alpha = 1 peaks the HV drain at 3.4 V at ff_cold.
      - minor
-     - Designed at alpha 0.25, chosen for OP1dB. The HV peak is 1.73 V at ff_cold.
+     - Designed at alpha 0.25, chosen for OP1dB. The HV peak is 1.98 V at ff_cold on the
+       extracted core.
      - staircase peak_hv_v at ff_cold
    * - M2
      - An uncascoded replica puts the quiescent current 6 to 36 % low at ss_cold.
@@ -145,14 +150,14 @@ Changes to the plan
      - Reason and check
      - Covered by
    * - N1
-     - Common-source devices of 400 um instead of 150 to 200 um, a compensation PMOS of 0.6
-       times that width, and cross-coupled 260 fF cap_cmim from each gate to the opposite
-       cascode node.
+     - Common-source devices of 320 um instead of 150 to 200 um, a compensation PMOS of half
+       that width, and cross-coupled 125 fF cap_cmim from each gate to the opposite cascode
+       node.
      - change
-     - The wider device needs less overdrive at the current peak (about 1 dB more OP1dB than
-       220 um). The capacitors cancel the Miller loss of the common-source gate-drain
-       capacitance, which adds about 1 dB of gain and halves AM-PM. The gate conductance stays positive to
-       30 GHz, so they do not over-cancel. mu stays above 1 at every corner.
+     - The wider device needs less overdrive at the current peak. The capacitors cancel most
+       of the Miller loss of the common-source gate-drain capacitance on the extracted core;
+       the 260 fF that suited the pre-layout view over-neutralised it and took mu under 1 near
+       2.7 GHz (runs/extracted_vs_schematic.md). mu stays above 1 at every corner.
      - sparam and stability_cm benches at every corner
    * - N2
      - LSB of the bias DAC at 6.45 % of the code-7 current instead of at most 6 %.

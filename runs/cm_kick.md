@@ -1,5 +1,7 @@
 # Common-mode kick at ff_cold
 
+This record is of the first description of pa_core (one multi-finger instance per device, before the layout) and was not rerun on the present design.
+
 `signoff sim signoff/amiphase.toml cm_kick --corner ff_cold`, schematic, with the codes that the
 ff_cold trim picks (bias 5, V_PP 2). A 5 mA, 50 ps current pulse goes into both drains in phase
 at 1 ns and into both gates at 4 ns. The common-mode voltage is read over 0.5 ns windows just

@@ -1,5 +1,7 @@
 # rfmode 1 against 0 on the RF devices
 
+This record is of the first description of pa_core (one multi-finger instance per device, before the layout) and was not rerun on the present design.
+
 The typical staircase (trim, then six levels) on the schematic, once as committed (rfmode = 1 on
 the common-source, cascode and compensation devices) and once on a copy whose pa_core had
 rfmode = 0 on the same six devices. Command in each tree:

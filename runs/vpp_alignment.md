@@ -1,5 +1,7 @@
 # V_PP code against the C(V) alignment point
 
+This record is of the first description of pa_core (one multi-finger instance per device, before the layout) and was not rerun on the present design.
+
 `signoff sim signoff/amiphase.toml vpp_alignment --corner CORNER`, schematic. The bench trims
 as the staircase does, reads the tap voltages and the gate bias of the whole circuit at the
 corner, and then finds the tap whose gate C(V) (pa_core alone, gate swept 0.55 V either side of
