@@ -103,3 +103,23 @@ drain at GREP, 0.46 V at ff_cold, only 49 mV above the replica's cascode node, s
 cascode ran in triode and the replica's common-source drain sat 80 mV under the main one. The
 replica cascode now runs at half the main density (five fingers for one common-source finger),
 which keeps it in saturation.
+
+## Extracted core near oscillation
+
+The first extracted core gained 4 dB more than its schematic, showed a negative common-mode
+resistance at the gates (-8.4 ohm at ff_cold), and then, with the networks retuned, mu of 0.3
+to 0.5 near 2.7 GHz and S22 above 0 dB. Two causes added up. The layout's interleaved Metal3
+bands coupled the two cascode nodes by 425 fF, each drain to its own cascode node by 203 fF and
+each drain to the other cascode node by 80 fF. And the extraction drops the kit's pre-layout
+estimate, which lowers the common-source gate-drain capacitance, so the 260 fF neutralising
+capacitors over-cancelled it. The straps were rebuilt column by column with the cascode node
+local to each column and the drains lifted to the top metals (cascode nodes 14 fF apart, drain
+to own cascode node 78 fF), and the neutralising capacitors were cut to 125 fF on the extracted
+view (S12 -45 dB, mu above 1.05 in band).
+
+## Schematic detuned once the networks moved to the extracted view
+
+With the networks tuned on the extracted core, the schematic (kit's pre-layout estimate kept)
+gives 11.4 dB and an S11 of -4.5 dB at tt, and its staircase does not reach compression by the
+top level. The schematic is no longer the tuned view, so the crossings run on the extracted core
+too (runs/extracted_vs_schematic.md).
