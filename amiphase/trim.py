@@ -16,10 +16,10 @@ IQ_TOLERANCE = 0.10
 SENSE_FRACTION = 0.1  # of IREF, between taps at tt, ss and ff so that no corner senses an end code
 BIAS_CODES = range(16)
 VPP_CODES = range(8)
-# The transient starts from the operating point and the pins are static, so it is flat
-# after the first few steps; 1 ns gives the same codes as 2 ns did at every corner.
-IDLE_STOP = 1e-9
-IDLE_AVERAGE = 0.5e-9
+# A 1 ns transient moved the ff_cold bias code by one, where two codes lie nearly equally
+# far from the target, so the idle transients keep their 2 ns.
+IDLE_STOP = 2e-9
+IDLE_AVERAGE = 1e-9
 TABLE = Path(__file__).with_name("vpp_table.csv")
 
 

@@ -245,7 +245,9 @@ faults between the parts still to be built. Figures are from the runs named.
      - serious
      - AM-PM against every V_PP code is recorded at tt, ss_cold and ff_cold. The table's
        generator takes the code of least staircase AM-PM at the tester condition instead of the
-       flattest gate C(V).
+       flattest gate C(V). On the extracted core the code moves AM-PM by about 4 degrees, the
+       applied code is the best at tt (4.85 degrees), and at ff_cold no code meets 5 degrees
+       (least 5.97), so the AM-PM row stays open there.
      - make vpp-ampm (runs/vpp_ampm.md); make vpp-table
    * - L3
      - The lowest staircase level is not 20 dB under compression at ss_hot.
@@ -302,7 +304,7 @@ faults between the parts still to be built. Figures are from the runs named.
      - A core simulated finger by finger breaks the CPU budget.
      - serious
      - Finger counts chosen for CPU time together with gate resistance, and the bias trim
-       searches the DAC by bisection with a check of its neighbours, on transients of 1 ns.
+       searches the DAC by bisection with a check of its neighbours.
      - runs/budgets.md; tests/test_trimsearch.py
    * - R5
      - A model that senses at its own corner indexes the wrong row of the V_PP table.

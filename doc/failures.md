@@ -123,3 +123,10 @@ With the networks tuned on the extracted core, the schematic (kit's pre-layout e
 gives 11.4 dB and an S11 of -4.5 dB at tt, and its staircase does not reach compression by the
 top level. The schematic is no longer the tuned view, so the crossings run on the extracted core
 too (runs/extracted_vs_schematic.md).
+
+## Shorter trim transients moved a code
+
+Cutting the idle transients of the trim from 2 ns to 1 ns moved the bias code at ff_cold from 4
+to 5. There the tester-condition currents of codes 4 and 5 lie nearly equally far from 8 mA, so
+a 0.3 % change in the reading decides the pick. The transients stay at 2 ns, and the trim saves
+its time by bisecting the bias DAC instead of reading all sixteen codes.

@@ -9,8 +9,8 @@ this machine's eight cores.
 
 | Bench | User CPU | Note |
 |---|---|---|
-| staircase | 155 s | trim (four bias codes by bisection, eight sense codes, 1 ns transients) and the six-level transient in one ngspice run; budget 180 s |
-| trim | 26 s | the same trim, then the idle current at the corner |
+| staircase | STAIR_CPU s | trim (four or five bias codes by bisection, eight sense codes, 2 ns transients) and the six-level transient in one ngspice run; budget 180 s |
+| trim | TRIM_CPU s | the same trim, then the idle current at the corner |
 | sparam | 62 s | trim, then .sp at f0, 0.1 to 10 GHz, and again at bias code 15 |
 | noise | 26 s | trim, then .noise at f0 |
 | stability_cm | 80 s | trim, then three common-mode AC sweeps |
