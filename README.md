@@ -29,28 +29,28 @@ temperature, and every bench does the same at its corner.
 
 ## Results
 
-Every figure below is from the CI runs of commits 380e08d and 440ecac (`bash .ci/run`, which
-calls `signoff run` on each configuration in signoff/), which gave the same figures, with pa_core
-simulated from its extracted layout and the other blocks as schematics. Each column is one corner of the locked limits. Every corner trims its
+Every figure below is from the CI run of commit 8529451 (`bash .ci/run`, which calls `signoff run`
+on each configuration in signoff/), with pa_core simulated from its extracted layout and the other
+blocks as schematics. Each column is one corner of the locked limits. Every corner trims its
 codes as the tester does at 27 C and 1.275 V and applies the V_PP table's code for its own supply
 and temperature.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | 9.38 | **3.09** | **3.55** | 11.68 |
-| Small-signal gain (dB) | at least 10 | 18.52 | 18.46 | 19.59 | 18.68 |
-| PAE at OP1dB (%) | at least 15 | 35.9 | 15.1 | 16.8 | 44.3 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 4.85 | 0.69 | 0.16 | **6.81** |
+| OP1dB into 50 ohm (dBm) | at least 7 | 9.38 | **3.09** | **3.55** | 11.79 |
+| Small-signal gain (dB) | at least 10 | 18.52 | 18.46 | 19.59 | 18.23 |
+| PAE at OP1dB (%) | at least 15 | 35.9 | 15.1 | 16.8 | 44.8 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 4.85 | 0.69 | 0.16 | **8.33** |
 | mu, least from 0.1 to 10 GHz | above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| S11 at 2.44 GHz (dB) | at most -7 | -28.1 | -17.1 | -19.2 | -14.8 |
+| S11 at 2.44 GHz (dB) | at most -7 | -28.1 | -17.1 | -19.2 | -15.2 |
 | DC power at OP1dB (mW) | at most 35 at tt | 23.9 | | | |
-| Quiescent current error after trim (%) | at most 10 | 2.6 | 0.4 | 0.7 | 3.9 |
-| Psat, top level (dBm) | stretch, at least 10 | 10.82 | 8.20 | 9.09 | 12.25 |
+| Quiescent current error after trim (%) | at most 10 | 2.5 | 0.2 | 0.6 | 2.2 |
+| Psat, top level (dBm) | stretch, at least 10 | 10.82 | 8.20 | 9.09 | 12.22 |
 | Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.98 |
 | Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.94 |
-| Output noise floor (dBm/Hz) | reported | -151.6 | -151.2 | -151.9 | -152.2 |
+| Output noise floor (dBm/Hz) | reported | -151.6 | -151.2 | -151.9 | -152.6 |
 | Common-mode real part, least (ohm) | project row, above 0 | 0.40 | 0.37 | 0.37 | 0.45 |
-| Bias code, V_PP code applied | | 5, 3 | 6, 5 | 6, 7 | 5, 3 |
+| Bias code, V_PP code applied | | 5, 3 | 6, 5 | 6, 7 | 4, 3 |
 
 The idle current imbalance between the halves is at most 4.5 % over 30 mismatch samples at tt
 (limit 10 %), and pa_core's own row, one half's idle current against 8 times the replica's, is
@@ -58,8 +58,8 @@ met at every corner on the extracted netlist (signoff/pa_core.toml: 0.96 % at tt
 2.31 % at ss_cold and 3.93 % at ff_cold, limit 5 %). Figures in bold miss their limit and stand in
 signoff/pending. OP1dB is short of 7 dBm at the slow corners: with the cascode gate at VDD the
 common-source device leaves saturation at the current peak there, and six recorded attempts are
-in runs/op1db/. AM-PM misses at ff_cold, where the least over every V_PP code is 5.97 degrees
-(runs/vpp_ampm.md). The model and its agreement rows, the attenuator and the datasheet are not
+in runs/op1db/. AM-PM misses at ff_cold, where the phase leads by up to 8 degrees just under
+compression and no V_PP code brings it under 5 degrees (runs/vpp_ampm.md). The model and its agreement rows, the attenuator and the datasheet are not
 built yet, and are listed in signoff/pending too.
 
 ## Layout

@@ -4,35 +4,38 @@
 
 `signoff sim signoff/amiphase.toml BENCH --corner tt -j 1` (and `signoff sim
 signoff/pa_core.toml core_ratio --corner tt -j 1`), each under /usr/bin/time, on the extracted
-pa_core with the other blocks as schematics, one ngspice thread. The seven ran side by side on
-this machine's eight cores.
+pa_core with the other blocks as schematics, one ngspice thread, side by side on this machine's
+eight cores. The staircase and trim rows are from commit 8529451, the others from 440ecac,
+whose trim used 1 ns transients.
 
 | Bench | User CPU | Note |
 |---|---|---|
-| staircase | STAIR_CPU s | trim (four or five bias codes by bisection, eight sense codes, 2 ns transients) and the six-level transient in one ngspice run; budget 180 s |
-| trim | TRIM_CPU s | the same trim, then the idle current at the corner |
+| staircase | 177 s | trim (four or five bias codes by bisection, eight sense codes, 2 ns transients) and the six-level transient in one ngspice run; budget 180 s |
+| trim | 35 s | the same trim, then the idle current at the corner |
 | sparam | 62 s | trim, then .sp at f0, 0.1 to 10 GHz, and again at bias code 15 |
 | noise | 26 s | trim, then .noise at f0 |
 | stability_cm | 80 s | trim, then three common-mode AC sweeps |
 | balance | 74 s | 30 mismatch samples of a 4 ns idle transient |
 | core_ratio | 4 s | pa_core alone, 1 ns idle transient (signoff/pa_core.toml) |
 
-The staircase holds its 3 CPU-minute budget on the extracted core with 72 RF instances. At
-ss_cold it took 209 s in a development run with eight benches sharing the machine, so the
-margin is small; the staircase's own cpu_s figure is printed by every run.
+The staircase holds its 3 CPU-minute budget at tt on the extracted core with 72 RF instances,
+with 3 s to spare. At ss_cold it took 209 s in a development run with eight benches sharing the
+machine, so the budget is not held at every corner; the staircase's own cpu_s figure is printed
+by every run. The whole of .ci/run took 6 min 28 s on eight cores.
 
 ## Idle current and codes
 
-From the CI run of commit 380e08d (trim bench, extracted pa_core). The bias trim read codes 7,
-3, 5 and 6 at tt (7.80 mA at code 5), and the V_PP sense crossed 1 uA (0.1 of IREF) between
-codes 1 and 2.
+From the CI run of commit 8529451 (trim bench, extracted pa_core). The bias trim read codes 7,
+3, 5 and 6 at tt (7.81 mA at code 5 at the tester condition), and the V_PP sense crossed 1 uA
+(0.1 of IREF) at code 2. At ff_cold codes 4 and 5 read 7.77 and 8.27 mA at the tester condition,
+2.9 % under and 3.3 % over the target.
 
 | Corner | Bias code | Idle current at the corner | Sensed code | V_PP code applied |
 |---|---|---|---|---|
-| tt | 5 | 7.79 mA | 2 | 3 |
-| ss_hot | 6 | 8.03 mA | 4 | 5 |
-| ss_cold | 6 | 8.06 mA | 4 | 7 |
-| ff_cold | 5 | 8.31 mA | 1 | 3 |
+| tt | 5 | 7.80 mA | 2 | 3 |
+| ss_hot | 6 | 8.02 mA | 4 | 5 |
+| ss_cold | 6 | 8.05 mA | 4 | 7 |
+| ff_cold | 4 | 7.82 mA | 1 | 3 |
 
 ## Drain impedances against contour.py
 

@@ -17,7 +17,7 @@ marked failed, with the reason that signoff gave.
 
 ```
 row replica_ratio, met: 3.921747 % (at most 5) at ff_rc_slow; 6 values from 0.92025 to 3.9217
-row trim_iq, met on the schematic: 3.172 % (at most 10) at sf; 2 values from 0.916 to 3.172
+row trim_iq, met on the schematic: 3.091 % (at most 10) at sf; 2 values from 0.802 to 3.091
 row vpp_alignment, missed on the schematic: 4 taps (at most 0.5) at sf; 2 values from 3 to 4, 2 outside
 ```
 
@@ -140,24 +140,24 @@ The whole circuit trimmed as on the tester, then its idle current at the corner.
 
 | Figure | sf | fs |
 |---|---|---|
-| idle_27c_code7_ma | 8.7618 | 8.9097 |
-| idle_27c_code3_ma | 6.7425 | 6.9455 |
-| idle_27c_code5_ma | 7.7519 | 7.9267 |
-| idle_27c_code6_ma | 8.2556 | 8.42 |
-| isense_27c_code0_ua | 0.0365 | 0.0156 |
-| isense_27c_code1_ua | 0.2553 | 0.1306 |
-| isense_27c_code2_ua | 1.4073 | 0.8872 |
-| isense_27c_code3_ua | 4.7886 | 3.679 |
-| isense_27c_code4_ua | 11.065 | 9.4272 |
-| isense_27c_code5_ua | 21.485 | 19.183 |
-| isense_27c_code6_ua | 40.892 | 37.261 |
-| isense_27c_code7_ua | 93.553 | 85.093 |
+| idle_27c_code7_ma | 8.7676 | 8.9177 |
+| idle_27c_code3_ma | 6.749 | 6.9538 |
+| idle_27c_code5_ma | 7.758 | 7.9358 |
+| idle_27c_code6_ma | 8.2635 | 8.4262 |
+| isense_27c_code0_ua | 0.0368 | 0.0164 |
+| isense_27c_code1_ua | 0.2557 | 0.1314 |
+| isense_27c_code2_ua | 1.4077 | 0.8882 |
+| isense_27c_code3_ua | 4.7889 | 3.6806 |
+| isense_27c_code4_ua | 11.065 | 9.4299 |
+| isense_27c_code5_ua | 21.485 | 19.187 |
+| isense_27c_code6_ua | 40.892 | 37.268 |
+| isense_27c_code7_ua | 93.554 | 85.104 |
 | bias_code | 5 | 5 |
 | sensed_code | 2 | 3 |
 | vpp_code_tester | 3 | 4 |
 | vpp_code | 3 | 4 |
-| iq_ma | 7.7462 | 7.9267 |
-| iq_error_pct | 3.172 | 0.916 |
+| iq_ma | 7.7527 | 7.9358 |
+| iq_error_pct | 3.091 | 0.802 |
 
 ## vpp_alignment
 
@@ -165,18 +165,18 @@ The whole circuit trimmed, then the applied V_PP tap against the tap of flattest
 
 | Figure | sf | fs |
 |---|---|---|
-| idle_27c_code7_ma | 8.7618 | 8.9097 |
-| idle_27c_code3_ma | 6.7425 | 6.9455 |
-| idle_27c_code5_ma | 7.7519 | 7.9267 |
-| idle_27c_code6_ma | 8.2556 | 8.42 |
-| isense_27c_code0_ua | 0.0365 | 0.0156 |
-| isense_27c_code1_ua | 0.2553 | 0.1306 |
-| isense_27c_code2_ua | 1.4073 | 0.8872 |
-| isense_27c_code3_ua | 4.7886 | 3.679 |
-| isense_27c_code4_ua | 11.065 | 9.4272 |
-| isense_27c_code5_ua | 21.485 | 19.183 |
-| isense_27c_code6_ua | 40.892 | 37.261 |
-| isense_27c_code7_ua | 93.553 | 85.093 |
+| idle_27c_code7_ma | 8.7676 | 8.9177 |
+| idle_27c_code3_ma | 6.749 | 6.9538 |
+| idle_27c_code5_ma | 7.758 | 7.9358 |
+| idle_27c_code6_ma | 8.2635 | 8.4262 |
+| isense_27c_code0_ua | 0.0368 | 0.0164 |
+| isense_27c_code1_ua | 0.2557 | 0.1314 |
+| isense_27c_code2_ua | 1.4077 | 0.8882 |
+| isense_27c_code3_ua | 4.7889 | 3.6806 |
+| isense_27c_code4_ua | 11.065 | 9.4299 |
+| isense_27c_code5_ua | 21.485 | 19.187 |
+| isense_27c_code6_ua | 40.892 | 37.268 |
+| isense_27c_code7_ua | 93.554 | 85.104 |
 | bias_code | 5 | 5 |
 | sensed_code | 2 | 3 |
 | vpp_code_tester | 3 | 4 |

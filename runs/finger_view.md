@@ -34,7 +34,7 @@ tuned last on the extracted core (runs/extracted_vs_schematic.md).
 |---|---|---|
 | As committed before | 6 | 50 |
 | 10 x 40, 10 x 100, 6 x 40 um | 52 | 135 (full trim), 102 (bisected trim) |
-| As built, extracted | 72 | 155 |
+| As built, extracted | 72 | 177 |
 
 The CPU times are from `signoff sim signoff/amiphase.toml staircase --corner tt` on this
 machine, one ngspice thread.

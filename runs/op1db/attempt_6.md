@@ -63,10 +63,11 @@ smaller PMOS meets the AM-PM row at ff_cold, and it costs about 1 dB of OP1dB at
 
 The drawn core dropped the kit's pre-layout estimate and added its own wiring, and the 260 fF
 neutralisation over-cancelled there (mu under 1 near 2.7 GHz), so it was cut to 125 fF and the
-networks were tuned on the extracted core. The CI run of commit 380e08d gives, on the extracted
-core, OP1dB 9.38 dBm at tt, 3.09 at ss_hot, 3.55 at ss_cold and 11.68 at ff_cold, with gain of
-18.5 to 19.6 dB, PAE at OP1dB of 15.1 % or more, and AM-PM of 4.85 degrees at tt and 6.81 at
-ff_cold.
+networks were tuned on the extracted core. The CI run of commit 8529451 gives, on the extracted
+core, OP1dB 9.38 dBm at tt, 3.09 at ss_hot, 3.55 at ss_cold and 11.79 at ff_cold, with gain of
+18.2 to 19.6 dB, PAE at OP1dB of 15.1 % or more, and AM-PM of 4.85 degrees at tt and 8.33 at
+ff_cold (6.81 in the CI run of commit 380e08d, whose shorter trim transients picked the next bias
+code up at ff_cold).
 
 ## Result
 
