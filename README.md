@@ -54,13 +54,14 @@ and temperature.
 
 The idle current imbalance between the halves is at most 4.5 % over 30 mismatch samples at tt
 (limit 10 %), and pa_core's own row, one half's idle current against 8 times the replica's, is
-met at every corner on the extracted netlist (signoff/pa_core.toml: 0.96 % at tt, 2.92 % at ss_hot,
-2.31 % at ss_cold and 3.93 % at ff_cold, limit 5 %). Figures in bold miss their limit and stand in
-signoff/pending. OP1dB is short of 7 dBm at the slow corners: with the cascode gate at VDD the
-common-source device leaves saturation at the current peak there, and six recorded attempts are
-in runs/op1db/. AM-PM misses at ff_cold, where the phase leads by up to 8 degrees just under
-compression and no V_PP code brings it under 5 degrees (runs/vpp_ampm.md). The model and its agreement rows, the attenuator and the datasheet are not
-built yet, and are listed in signoff/pending too.
+met at every corner on the extracted netlist (signoff/pa_core.toml: 0.96 % at tt, 2.92 % at
+ss_hot, 2.31 % at ss_cold and 3.93 % at ff_cold, limit 5 %). Figures in bold miss their limit
+and stand in signoff/pending. OP1dB is short of 7 dBm at the slow corners: with the cascode gate
+at VDD the common-source device leaves saturation at the current peak there, and six recorded
+attempts are in runs/op1db/. AM-PM misses at ff_cold, where the phase leads by up to 8 degrees
+just under compression and no V_PP code brings it under 5 degrees (runs/vpp_ampm.md). The model
+and its agreement rows, the attenuator and the datasheet are not built yet, and are listed in
+signoff/pending too.
 
 ## Layout
 

@@ -12,17 +12,21 @@ AM-PM in degrees.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 7.23 | 6.43 | 5.23 | **4.85** | 5.45 | 6.62 | 7.82 | 8.90 | 3 | 3 |
 | ss_cold | SS_COLD_ROW | | | | | | | | SS_APPLIED | SS_BEST |
-| ff_cold | 8.10 | 6.49 | **5.97** | 6.81 | 7.93 | 8.94 | 9.79 | 10.18 | 3 | 2 |
+| ff_cold | 9.01 | 7.38 | **7.33** | 8.33 | 9.45 | 10.46 | 11.29 | 11.65 | 3 | 2 |
+| ff_cold, bias code 5 | 8.10 | 6.49 | **5.97** | 6.81 | 7.93 | 8.94 | 9.79 | 10.18 | 3 | 2 |
 
-The tt row is the tester-condition sweep of `make vpp-table`, which is the tt corner's own
-condition. The ff_cold row and the ss_cold row are from `make vpp-ampm`. The applied code is the
-one the committed table gives for the corner.
+The tt row is the tester-condition sweep of `make vpp-table` at commit 380e08d, which is the tt
+corner's own condition (bias code 5). The ff_cold rows are from `signoff sim
+signoff/amiphase.toml vpp_ampm --corner ff_cold`: the first at commit 8529451 with the trim's
+bias code 4, the second at commit 380e08d, whose shorter trim transients picked bias code 5. The
+applied code is the one the committed table gives for the corner.
 
-The compensation moves AM-PM by 4.0 degrees at tt and 4.2 degrees at ff_cold over the codes, so
+The compensation moves AM-PM by 4.0 degrees at tt and 4.3 degrees at ff_cold over the codes, so
 it works on the signed-off view. At tt the applied code is the best one. At ff_cold no code
-meets the 5 degree row (least 5.97 degrees at code 2), and the table applies code 3, 0.84
-degrees above the best. The table's temperature and supply shift comes from the sense crossing
-of the typical part; at ff_cold it moves one tap further than the least AM-PM does.
+meets the 5 degree row (least 7.33 degrees at code 2 with the trimmed bias, 5.97 with the next
+bias code up), and the table applies code 3, 1.0 degree above the best. The table's temperature
+and supply shift comes from the sense crossing of the typical part; at ff_cold it moves one tap
+further than the least AM-PM does.
 
 ## Schematic
 
