@@ -94,11 +94,9 @@ def main():
     bias_code = trimsearch.bisect_code(idle_at, trim.IQ_TARGET, trim.IQ_TOLERANCE, len(trim.BIAS_CODES))[0].code
     print(f"bias_code = {bias_code}")
 
-    # sensed code, taps and gate bias over the grid
+    # sensed code over the grid
     grid = [(vdd, temperature) for vdd in SUPPLIES for temperature in TEMPERATURES]
-    sensed, taps, grep = {}, {}, {}
-    for point in grid:
-        sensed[point], taps[point], grep[point] = sweep_taps(simulator, *point, bias_code)
+    sensed = {point: sweep_taps(simulator, *point, bias_code)[0] for point in grid}
 
     # least AM-PM at the tester condition
     tester = (trim.TESTER_VDD, trim.TESTER_TEMP)
