@@ -108,7 +108,8 @@ Findings of the plan review
    * - M2
      - An uncascoded replica puts the quiescent current 6 to 36 % low at ss_cold.
      - minor
-     - Replica cascoded by an HV device at VCAS. Idle current at ss_cold is within 1.6 %.
+     - Replica cascoded by an HV device at VCAS. Idle current at ss_cold is within 0.6 % on
+       the extracted core.
      - trim bench at ss_cold
    * - M3
      - A trim that stops at the first code within 10 % can land at -9.9 %.

@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and fix. Figures are from the
-schematic, in the benches named or in the development runs of runs/op1db/ and
-runs/finger_view.md.
+schematic unless the entry names the extracted core, in the benches named or in the development
+runs of runs/op1db/ and runs/finger_view.md.
 
 ## Power stage compresses early with the cascode gate at VDD
 
@@ -127,6 +127,6 @@ too (runs/extracted_vs_schematic.md).
 ## Shorter trim transients moved a code
 
 Cutting the idle transients of the trim from 2 ns to 1 ns moved the bias code at ff_cold from 4
-to 5. There the tester-condition currents of codes 4 and 5 lie nearly equally far from 8 mA, so
+to 5 on the extracted core (CI runs of commits 380e08d and 8529451). There the tester-condition currents of codes 4 and 5 lie nearly equally far from 8 mA, so
 a 0.3 % change in the reading decides the pick. The transients stay at 2 ns, and the trim saves
 its time by bisecting the bias DAC instead of reading all sixteen codes.
