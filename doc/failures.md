@@ -130,3 +130,13 @@ Cutting the idle transients of the trim from 2 ns to 1 ns moved the bias code at
 to 5 on the extracted core (CI runs of commits 380e08d and 8529451). There the tester-condition currents of codes 4 and 5 lie nearly equally far from 8 mA, so
 a 0.3 % change in the reading decides the pick. The transients stay at 2 ns, and the trim saves
 its time by bisecting the bias DAC instead of reading all sixteen codes.
+
+## AM-PM at ff_cold from current expansion
+
+At ff_cold the extracted core's phase leads by 8.3 degrees just under compression (CI run of
+commit 8529451). The common-source devices sit near weak inversion at 4 mA a side, their current
+expands by 1.1 dB with the drive, and the cascode node's phase follows it. Narrower
+common-source fingers cure it (3.8 degrees at 25 um on an edited copy of the extracted netlist),
+but the larger overdrive takes the common-source device out of saturation at ss_hot, whose input
+compression fell from -15 to -24 dBm. The fingers stay at 40 um and the row stays open
+(runs/ampm/).

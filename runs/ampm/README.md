@@ -1,0 +1,33 @@
+# AM-PM at ff_cold
+
+AM-PM at ff_cold is 8.33 degrees on the extracted core (CI run of commit 8529451, repeated on
+31bf4ee), against the specification's 5 degrees. The other corners meet the row (4.85 tt, 0.69
+ss_hot, 0.16 ss_cold). The records attempt_1.md to attempt_4.md hold one attempt each.
+
+## Where the phase moves
+
+The staircase waveform at ff_cold (bias code 4, V_PP code 3) was split into the phase of the
+differential gate voltage against the source, of the cascode node against the gate, and of the
+drain against the cascode node, each the DFT at 2.44 GHz over the measured cycles of a level.
+
+| Level | Pout (dBm) | Gain (dB) | Gate / source | Cascode node / gate | Drain / cascode node |
+|---|---|---|---|---|---|
+| -40 dBm | -21.77 | 18.23 | 40.49 | 163.00 | -2.76 |
+| -16 dBm | 2.61 | 18.62 | 41.14 | 165.06 | -1.28 |
+| -13 dBm | 6.03 | 19.04 | 41.87 | 167.54 | -1.22 |
+| -10 dBm | 9.34 | 19.34 | 42.17 | 169.90 | -3.05 |
+| -7 dBm | 11.33 | 18.33 | 40.12 | 169.61 | -6.10 |
+| -4 dBm | 12.22 | 16.22 | 37.21 | 169.29 | -8.90 |
+
+The common-source devices (320 um a side at 4 mA) sit near weak inversion, so their current
+expands with the drive (1.1 dB of gain expansion), and the cascode node leads by 6.9 degrees
+between -40 and -10 dBm. The gate leads by a further 1.7 degrees. The phase therefore
+leads by 8.3 degrees just under compression, and the compensation on the gate would have to lag by
+as much to cancel it.
+
+## Result
+
+Four attempts brought AM-PM at ff_cold to 3.8 degrees only with common-source fingers narrow
+enough that the slow corners compress 20 dB under their old point (attempt 4). The row stays
+open in signoff/pending with its best figure on the committed design, 8.33 degrees at ff_cold
+(7.33 at the best V_PP code), until the rest of the specification is built.
