@@ -138,5 +138,5 @@ commit 8529451). The common-source devices sit near weak inversion at 4 mA a sid
 expands by 1.1 dB with the drive, and the cascode node's phase follows it. Narrower
 common-source fingers cure it (3.8 degrees at 25 um on an edited copy of the extracted netlist),
 but the larger overdrive takes the common-source device out of saturation at ss_hot, whose input
-compression fell from -15 to -24 dBm. The fingers stay at 40 um and the row stays open
+compression fell from -14.4 to -23.8 dBm. The fingers stay at 40 um and the row stays open
 (runs/ampm/).

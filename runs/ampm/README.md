@@ -28,6 +28,6 @@ as much to cancel it.
 ## Result
 
 Four attempts brought AM-PM at ff_cold to 3.8 degrees only with common-source fingers narrow
-enough that the slow corners compress 20 dB under their old point (attempt 4). The row stays
+enough that ss_hot compresses 7.5 to 9.4 dB earlier (attempt 4). The row stays
 open in signoff/pending with its best figure on the committed design, 8.33 degrees at ff_cold
 (7.33 at the best V_PP code), until the rest of the specification is built.

@@ -17,7 +17,8 @@ transient as in attempt 2.
 
 Also run: six fingers of 40 um a side with the input rematched gave 1.95 degrees at tt and 5.36
 at ff_cold. Narrower fingers meet the row at ff_cold only from 27.5 um down, and there the
-common-source device leaves saturation at ss_hot 20 dB earlier, because its larger overdrive
+common-source device leaves saturation at ss_hot 7.5 to 9.4 dB earlier (input
+compression at -21.9 and -23.8 dBm against -14.4 dBm), because its larger overdrive
 eats the 0.26 V that the cascode node leaves it with the cascode gate at VDD. The staircase
 there stops, since its lowest level is no longer 20 dB under compression. The committed 40 um
 fingers stay.
