@@ -34,20 +34,26 @@ def sparam(simulator, corner, codes):
     s11, _, s21, _ = two_port(simulator)
     print(f"s11_db = {db(s11[-1]):.4f}")
     print(f"s21_db = {db(s21[-1]):.4f}")
-    least_mu(simulator)
+    least_mu(simulator, corner.folder / "sparam_sweep.csv")
 
     trim.at_corner(simulator, corner, bcode=HIGHEST_BIAS, vcode=codes.vpp_code)
     least_mu(simulator)
 
 
-def least_mu(simulator):
+def least_mu(simulator, sweep_path=None):
     simulator.command(f"sp {SWEEP}")
-    values = mu(*two_port(simulator))
+    s11, s12, s21, s22 = two_port(simulator)
+    values = mu(s11, s12, s21, s22)
     index = int(np.argmin(values))
     # The least mu sits where the networks are nearly lossless, so its frequency is printed beside it
     print(f"mu_min = {float(values[index]):.5f}")
     frequency = simulator.complex_vector("frequency").real
     print(f"mu_min_freq_ghz = {frequency[index] / 1e9:.3f}")
+    if sweep_path is not None:
+        # datasheet curves
+        columns = [frequency / 1e9, 20 * np.log10(np.abs(s11)), 20 * np.log10(np.abs(s21)), values]
+        np.savetxt(sweep_path, np.column_stack(columns), fmt="%.6g", delimiter=",",
+                   header="freq_ghz,s11_db,s21_db,mu", comments="")
 
 
 def noise(simulator, corner, codes):
