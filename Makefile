@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup typical test pytest signoff layout layout-png cascode-f1 vpp-table vpp-ampm crossings clean
+.PHONY: setup typical test pytest signoff layout layout-png cascode-f1 vpp-table vpp-ampm crossings datasheet clean
 
 setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
@@ -62,6 +62,16 @@ crossings: layout
 	echo '$(CROSSINGS_TRIM)' > build/crossings/trim.log
 	-$(CROSSINGS_TRIM) >> build/crossings/trim.log 2>&1
 	$(PYTHON) -m amiphase.crossings build/crossings/blocks.log build/crossings/trim.log
+
+# Datasheet plots, outside CI: the staircase and the model at tt, S-parameters at the four
+# locked corners, and the model over the supply and temperature grid of bench/datasheet.toml.
+# Each sim has its own folder because signoff sim empties its --out folder first. The PNG
+# files in doc/datasheet/ are generated here and committed.
+datasheet: setup layout
+	signoff sim signoff/amiphase.toml staircase model --corner tt -j 4 --out build/datasheet/tt
+	signoff sim signoff/amiphase.toml sparam --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/datasheet/sparam
+	signoff sim bench/datasheet.toml model -j 4 --out build/datasheet/grid
+	$(PYTHON) -m amiphase.datasheet build/datasheet/tt build/datasheet/sparam build/datasheet/grid
 
 clean:
 	rm -rf build tests/cases/out

@@ -24,3 +24,11 @@ VVPP2 vpp2_drive 0 PULSE({vdd*(floor(vcode/4)-2*floor(vcode/8))} {vdd*(floor(vco
 RVPP0 vpp0_drive vppsel0 1k
 RVPP1 vpp1_drive vppsel1 1k
 RVPP2 vpp2_drive vppsel2 1k
+
+* ATTENUATOR PINS
+* 0 dB unless a bench sets acode (ATT0 the 3 dB bit, ATT1 the 6 dB bit)
+.param acode=0
+VATT0 att0_drive 0 PULSE({vdd*(floor(acode/1)-2*floor(acode/2))} {vdd*(floor(acode/1)-2*floor(acode/2))} 0 50p 50p 1 2)
+VATT1 att1_drive 0 PULSE({vdd*(floor(acode/2)-2*floor(acode/4))} {vdd*(floor(acode/2)-2*floor(acode/4))} 0 50p 50p 1 2)
+RATT0 att0_drive att0 1k
+RATT1 att1_drive att1 1k

@@ -1,9 +1,10 @@
 * amiphase-driver IP top
 
-.subckt amiphase RFIN RFOUT VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VPPSEL2 VPPSEL1 VPPSEL0 ISENSE
+.subckt amiphase RFIN RFOUT VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VPPSEL2 VPPSEL1 VPPSEL0 ATT1 ATT0 ISENSE
 
 * RF PATH
-Xinput RFIN INP INN VSS in_resonator
+Xattenuator RFIN RFIN_ATT ATT1 ATT0 VDD VSS attenuator
+Xinput RFIN_ATT INP INN VSS in_resonator
 Xcore INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS pa_core
 Xoutput OUTP OUTN RFOUT VDD VSS out_xfmr
 
@@ -25,6 +26,7 @@ Xwire_grep GREP VSS cparasitic c=20f
 Xwire_vpp VPP VSS cparasitic c=30f
 Xwire_isense ISENSE VSS cparasitic c=30f
 Xwire_rfin RFIN VSS cparasitic c=20f
+Xwire_rfin_att RFIN_ATT VSS cparasitic c=20f
 Xwire_rfout RFOUT VSS cparasitic c=20f
 
 .ends amiphase

@@ -1,0 +1,109 @@
+import struct
+
+import matplotlib
+import numpy as np
+import pytest
+
+from amiphase import datasheet, measure
+
+matplotlib.use("Agg")
+
+
+# SYNTHETIC FILES
+
+def write_sparam(path):
+    frequency = np.linspace(0.1, 10.0, datasheet.SPARAM_ROWS)
+    s11 = -3 - 25 * np.exp(-((frequency - 2.44) / 0.8) ** 2)
+    s21 = 18 - 3 * np.abs(np.log(frequency / 2.44))
+    mu = 1.002 + 0.5 * frequency / 10
+    columns = np.column_stack([frequency, s11, s21, mu])
+    np.savetxt(path, columns, fmt="%.6g", delimiter=",", header=",".join(datasheet.SPARAM_COLUMNS), comments="")
+    return path
+
+
+def write_model(path, columns=datasheet.MODEL_COLUMNS):
+    pavs = datasheet.MODEL_DRIVE_DBM
+    pout = pavs + 18.5 - 10 * np.log10(1 + 10 ** ((pavs + 10) / 10))
+    phase = -155 + 0.2 * np.maximum(pout, 0)
+    values = {
+        "pavs_dbm": pavs, "pout_dbm": pout, "gain_db": pout - pavs, "phase_deg": phase,
+        "pae_pct": 40 * 10 ** ((pout - 11) / 20), "pdc_mw": 10 + 2 * 10 ** (pout / 20),
+        "phase_untrimmed_deg": 1.5 * phase + 77.5, "phase_uncompensated_deg": 3 * phase + 310,
+    }
+    table = np.column_stack([values[name] for name in columns])
+    # CRLF row ends, as csv.writer leaves them
+    np.savetxt(path, table, fmt="%.6g", delimiter=",", header=",".join(columns), comments="", newline="\r\n")
+    return path
+
+
+def levels():
+    return [
+        measure.Level(pavs_dbm=drive, pin_dbm=drive, pout_dbm=drive + 18, gain_db=18 - 0.1 * index,
+                      pdc_mw=10 + index, pae_pct=5 * index, phase_deg=-155 + index)
+        for index, drive in enumerate([-40, -16, -13, -10, -7, -4])
+    ]
+
+
+def png_size(path):
+    header = path.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    return struct.unpack(">II", header[16:24])
+
+
+# BAD FILES
+
+def test_garbled_sparam_raises(tmp_path):
+    path = write_sparam(tmp_path / "sparam_sweep.csv")
+    lines = path.read_text().splitlines()
+    lines[400] = lines[400].replace(",", ",-2.5e", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="line 401"):
+        datasheet.read_sparam(path)
+
+
+@pytest.mark.parametrize("keep", [0.5, 0.9])
+def test_truncated_sparam_raises(tmp_path, keep):
+    path = write_sparam(tmp_path / "sparam_sweep.csv")
+    text = path.read_text()
+    path.write_text(text[: int(len(text) * keep)])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_sparam(path)
+
+
+def test_sparam_with_rows_cut_raises(tmp_path):
+    path = write_sparam(tmp_path / "sparam_sweep.csv")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="981 rows"):
+        datasheet.read_sparam(path)
+
+
+def test_model_without_a_column_raises(tmp_path):
+    columns = [name for name in datasheet.MODEL_COLUMNS if name != "phase_uncompensated_deg"]
+    path = write_model(tmp_path / "model_sweep.csv", columns)
+    with pytest.raises(datasheet.DatasheetError, match="phase_uncompensated_deg"):
+        datasheet.read_model(path)
+
+
+def test_missing_op1db_raises(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("gain_db = 18.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="op1db_dbm"):
+        datasheet.read_op1db(path)
+
+
+# GOOD FILES
+
+def test_good_pair_makes_plots(tmp_path):
+    model = datasheet.read_model(write_model(tmp_path / "model_sweep.csv"))
+    sweep = datasheet.read_sparam(write_sparam(tmp_path / "sparam_sweep.csv"))
+    into = tmp_path / "plots"
+    into.mkdir()
+
+    paths = [
+        datasheet.plot_ampm(model, levels(), into / "ampm.png"),
+        datasheet.plot_s11_mu({"tt": sweep}, into / "s11_mu.png"),
+    ]
+    for path in paths:
+        assert png_size(path) == (640, 420)
+        assert path.stat().st_size < datasheet.LARGEST_BYTES
