@@ -50,7 +50,7 @@ vpp-ampm: layout
 # V_PP alignment at sf and fs, outside CI. A failed run or a missed row is recorded in
 # runs/crossings.md, so the sims' exit status is left to the script, which exits non-zero after
 # writing the record while anything failed or missed.
-CROSSINGS_BLOCKS := signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio \
+CROSSINGS_BLOCKS := signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio attenuator \
   -j 4 --out build/crossings/blocks
 CROSSINGS_TRIM := signoff sim bench/crossings.toml trim vpp_alignment \
   --corner sf,fs -j 4 --out build/crossings/trim

@@ -16,6 +16,7 @@ BLOCKS = {
     "vpp_taps": "The V_PP generator (vpp_gen) through all eight taps into a stand-in for the PMOS it feeds.",
     "drain_z": "Drain impedances at f0 and 2f0 of out_xfmr, with in_resonator and the core in place.",
     "core_ratio": "The core (pa_core) alone, one half's idle current against the replica's.",
+    "attenuator": "The attenuator in the trimmed whole circuit, S11 and mu in each of its four states.",
     "trim": "The whole circuit trimmed as on the tester, then its idle current at the corner.",
     "vpp_alignment": "The whole circuit trimmed, then the applied V_PP tap against the tap of flattest gate C(V).",
 }
