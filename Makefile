@@ -37,10 +37,11 @@ layout-png: layout
 cascode-f1:
 	signoff sim signoff/amiphase.toml cascode_f1 --corner ss_cold,tt
 
-# V_PP table from block simulations at tt; the generated file is committed
+# V_PP table from the model over the process, supply and temperature grid of
+# bench/vpp_grid.toml; the generated file is committed
 vpp-table: layout
-	signoff sim signoff/amiphase.toml vpp_table --corner tt --out build/vpp_table
-	cp build/vpp_table/spec/vpp_table/tt/vpp_table.csv amiphase/vpp_table.csv
+	signoff sim bench/vpp_grid.toml model -j 6 --out build/vpp_table
+	$(PYTHON) -m amiphase.vpp_table build/vpp_table
 
 # AM-PM at every V_PP code, outside CI (runs/vpp_ampm.md)
 vpp-ampm: layout
