@@ -7,15 +7,15 @@ compresses. It runs from the radio's 1.2 to 1.35 V PA regulator over -40 to 85 C
 tester-style trim sets its bias and V_PP codes, which are pins.
 
 ```
-          in_resonator             pa_core                              out_xfmr
- RFIN ──►  50 ohm to diff ──INP/INN──► CS lv ─► CG hv ──OUTP/OUTN──►  class-J load ──► RFOUT (50 ohm)
-           (lumped, Q 10)      │  PMOS comp on each gate  │ VCASP/N     (lumped, Q 10)
-                               │  cascoded bias replica   │             centre tap ◄─ 2f0 trap ◄─ VDD
-                               │  V_PP sense PMOS ──► ISENSE
-                  GREP ◄───────┘                casc_bias (rppd, cmim per gate)
-                   ▲                            vpp_gen (rppd string, 3-bit taps) ──► VPP
- IREF ──► bias_dac (4-bit, rppd feed to INP/INN)          ▲
- BIAS[3:0] ──┘                                  VPPSEL[2:0]
+          attenuator       in_resonator             pa_core (drawn)                      out_xfmr
+ RFIN ──► 0/3/6/9 dB ──►  50 ohm to diff ──INP/INN──► CS lv ─► CG hv ──OUTP/OUTN──►  class-J load ──► RFOUT
+            ▲              (lumped, Q 10)      │  PMOS comp on each gate  │ VCASP/N     (lumped, Q 10)
+ ATT[1:0] ──┘                                  │  cascoded bias replica   │             centre tap ◄─ 2f0 trap ◄─ VDD
+                                               │  V_PP sense PMOS ──► ISENSE
+                                  GREP ◄───────┘                casc_bias (rppd, cmim per gate)
+                                   ▲                            vpp_gen (rppd string, 3-bit taps) ──► VPP
+                 IREF ──► bias_dac (4-bit, rppd feed to INP/INN)          ▲
+                 BIAS[3:0] ──┘                                  VPPSEL[2:0]
 ```
 
 ## Trim
@@ -106,6 +106,7 @@ figures not yet met and parts not yet built.
 | IREF | input | 10 uA sunk | bias reference |
 | BIAS[3:0] | input | CMOS, VDD referred | gate bias code, found by the trim |
 | VPPSEL[2:0] | input | CMOS, VDD referred | V_PP tap code, from the V_PP table for the radio's own supply and temperature |
+| ATT[1:0] | input | CMOS, VDD referred | attenuator code, 0 to 9 dB in 3 dB steps (ATT0 3 dB, ATT1 6 dB), 0 for full power |
 | ISENSE | output | current, pin held near 0 V | V_PP sense current for the trim, open in normal use |
 
 ## Layout of the repository
