@@ -1,7 +1,8 @@
-"""Harmonic-balance model of one side of the stage at DC, f0 and 2f0, fed by block simulations."""
+"""Harmonic-balance model of one side of the stage at DC, f0, 2f0 and 3f0, fed by block simulations."""
 
 import csv
 import math
+import pickle
 import resource
 from dataclasses import dataclass, field
 
@@ -11,12 +12,24 @@ from amiphase import fixture, measure
 
 F0 = measure.F0
 OMEGA = 2 * math.pi * F0
-SAMPLES = 64  # time points per period
-HARMONICS = (1, 2)
+SAMPLES = 32  # time points per period; 64 moves AM-PM by less than 0.01 deg
+HARMONICS = (1, 2, 3)  # odd ones differential, even ones common mode
 GATE, CASCODE, DRAIN = 0, 1, 2
-AC_INDEX = np.array([0, 1, 2, 3, 5, 6, 7, 8, 10, 11, 12, 13])  # harmonic parts of the unknowns
+
+# UNKNOWN LAYOUT
+# gate phasors, then DC and phasors of the cascode node and of the drain, real and imaginary parts
+PHASOR_PARTS = 2 * len(HARMONICS)
+NODE_DC = PHASOR_PARTS
+DRAIN_DC = 2 * PHASOR_PARTS + 1
+UNKNOWNS = 3 * PHASOR_PARTS + 2
+AC_INDEX = np.array([k for k in range(UNKNOWNS) if k not in (NODE_DC, DRAIN_DC)])
 
 SWEEP_DBM = np.arange(-36.0, 6.0 + 0.25, 0.5)
+# The V_PP codes and attenuator states need only AM-PM, and this grid gives the applied code's
+# within 0.01 deg of the full sweep at tt.
+COARSE_SWEEP_DBM = np.arange(-36.0, 6.0 + 0.25, 1.0)
+ATTENUATOR_STATES = range(4)
+ATTENUATOR_STEP_DB = 3.0
 MAX_STEP_DB = 1.0
 NEWTON_ITERATIONS = 40
 NEWTON_TOLERANCE = 1e-9  # amperes
@@ -70,8 +83,8 @@ class Surface:
 
     current: DC current into each port (gate, cascode, drain), shape (n1, n2, 3).
     slope: its derivative against the two swept voltages, shape (n1, n2, 3, 2).
-    dynamic: Y - dI/dv for the two swept columns at f0 (differential) and 2f0 (common mode),
-    shape (n1, n2, 3, 2, 2), the last axis the harmonic.
+    dynamic: Y - dI/dv for the two swept columns at each of HARMONICS (odd ones differential,
+    even ones common mode), shape (n1, n2, 3, 2, len(HARMONICS)).
     """
 
     name: str
@@ -88,17 +101,23 @@ class Surface:
         size = (self.first.size, self.second.size)
         self.current = _finite(f"{self.name} current", self.current, (*size, 3))
         self.slope = _finite(f"{self.name} slope", self.slope, (*size, 3, 2))
-        self.dynamic = _finite(f"{self.name} dynamic", self.dynamic, (*size, 3, 2, 2), complex)
-        # mixed derivative for the bicubic patches
-        cross = np.gradient(self.slope[..., 0], self.second, axis=1)
-        # one row of numbers per node, so that each corner of a cell is a single gather
+        self.dynamic = _finite(f"{self.name} dynamic", self.dynamic, (*size, 3, 2, len(HARMONICS)), complex)
+        # Values, slopes along each axis and mixed derivatives, one row per node, so that each corner
+        # of a cell is a single gather. The currents' slopes are the simulated conductances and the
+        # admittances' are central differences.
+        dynamic = np.concatenate([self.dynamic.real.reshape(*size, -1), self.dynamic.imag.reshape(*size, -1)], axis=-1)
+        dynamic_first = np.gradient(dynamic, self.first, axis=0)
+        dynamic_second = np.gradient(dynamic, self.second, axis=1)
+        self.width = 3 + dynamic.shape[-1]
         self.packed = np.concatenate([
-            self.current, self.slope[..., 0], self.slope[..., 1], cross,
-            self.dynamic.real.reshape(*size, 12), self.dynamic.imag.reshape(*size, 12),
+            self.current, dynamic,
+            self.slope[..., 0], dynamic_first,
+            self.slope[..., 1], dynamic_second,
+            np.gradient(self.slope[..., 0], self.second, axis=1), np.gradient(dynamic_first, self.second, axis=1),
         ], axis=-1)
 
     def at(self, first, second):
-        """DC currents (..., 3) by bicubic Hermite patches, and dynamic admittances (..., 3, 2, 2) bilinear.
+        """DC currents (..., 3) and dynamic admittances (..., 3, 2, H) by bicubic Hermite patches.
 
         Beyond the grid the current continues along its edge slope and the admittances hold.
         """
@@ -106,22 +125,25 @@ class Surface:
         shape = first.shape
         i, s, beyond_first, h1 = _cell(self.first, first.ravel())
         j, t, beyond_second, h2 = _cell(self.second, second.ravel())
+        width = self.width
 
-        value = np.zeros((s.size, 3))
-        linear = np.zeros((s.size, self.packed.shape[-1]))
+        value = np.zeros((s.size, width))
+        edge = np.zeros((s.size, 6))
         for a, (value_s, tangent_s, linear_s) in enumerate(_hermite(s)):
             for b, (value_t, tangent_t, linear_t) in enumerate(_hermite(t)):
                 corner = self.packed[i + a, j + b]
                 value += (
-                    (value_s * value_t)[:, None] * corner[:, 0:3]
-                    + (h1 * tangent_s * value_t)[:, None] * corner[:, 3:6]
-                    + (h2 * value_s * tangent_t)[:, None] * corner[:, 6:9]
-                    + (h1 * h2 * tangent_s * tangent_t)[:, None] * corner[:, 9:12]
+                    (value_s * value_t)[:, None] * corner[:, 0:width]
+                    + (h1 * tangent_s * value_t)[:, None] * corner[:, width:2 * width]
+                    + (h2 * value_s * tangent_t)[:, None] * corner[:, 2 * width:3 * width]
+                    + (h1 * h2 * tangent_s * tangent_t)[:, None] * corner[:, 3 * width:4 * width]
                 )
-                linear += (linear_s * linear_t)[:, None] * corner
-        value += linear[:, 3:6] * beyond_first[:, None] + linear[:, 6:9] * beyond_second[:, None]
-        dynamic = linear[:, 12:24] + 1j * linear[:, 24:36]
-        return value.reshape(shape + (3,)), dynamic.reshape(shape + (3, 2, 2))
+                edge += (linear_s * linear_t)[:, None] * np.concatenate(
+                    [corner[:, width:width + 3], corner[:, 2 * width:2 * width + 3]], axis=-1)
+        current = value[:, :3] + edge[:, :3] * beyond_first[:, None] + edge[:, 3:] * beyond_second[:, None]
+        size = 6 * len(HARMONICS)
+        dynamic = value[:, 3:3 + size] + 1j * value[:, 3 + size:3 + 2 * size]
+        return current.reshape(shape + (3,)), dynamic.reshape(shape + (3, 2, len(HARMONICS)))
 
 
 def _hermite(s):
@@ -135,7 +157,7 @@ def _hermite(s):
 
 @dataclass
 class Curve:
-    """Gate self-admittance against gate voltage at f0 and 2f0, shape (n, 2)."""
+    """Gate self-admittance against gate voltage at each of HARMONICS, shape (n, H)."""
 
     name: str
     gate: np.ndarray
@@ -143,11 +165,17 @@ class Curve:
 
     def __post_init__(self):
         self.gate = _uniform_axis(f"{self.name} axis", self.gate)
-        self.admittance = _finite(f"{self.name} admittance", self.admittance, (self.gate.size, 2), complex)
+        self.admittance = _finite(f"{self.name} admittance", self.admittance, (self.gate.size, len(HARMONICS)), complex)
+        self.slope = np.gradient(self.admittance, self.gate, axis=0)
 
     def at(self, gate):
-        i, s, _, _ = _cell(self.gate, np.asarray(gate, dtype=float))
-        return (1 - s)[..., None] * self.admittance[i] + s[..., None] * self.admittance[i + 1]
+        """Cubic Hermite in the gate voltage, as the surfaces are, held beyond the grid."""
+        i, s, _, step = _cell(self.gate, np.asarray(gate, dtype=float))
+        (value_low, tangent_low, _), (value_high, tangent_high, _) = _hermite(s)
+        return (
+            value_low[..., None] * self.admittance[i] + (step * tangent_low)[..., None] * self.slope[i]
+            + value_high[..., None] * self.admittance[i + 1] + (step * tangent_high)[..., None] * self.slope[i + 1]
+        )
 
 
 @dataclass
@@ -155,10 +183,11 @@ class Networks:
     """Input and output networks per side, from AC runs with the core stubbed.
 
     gate_open: open-circuit gate voltage at f0 per volt of source EMF (differential half).
-    gate_impedance: impedance seen from one gate at f0 (differential) and 2f0 (common mode).
+    gate_impedance: impedance seen from one gate at each of HARMONICS (odd ones differential,
+    even ones common mode).
     rfin_open, rfin_transfer: RFIN voltage per volt of EMF with the gates open, and per ampere
     injected into each gate in antiphase.
-    load_impedance: per drain at DC, f0 (differential) and 2f0 (common mode).
+    load_impedance: per drain at DC, then at each of HARMONICS.
     rfout_transfer: RFOUT voltage per ampere injected into each drain in antiphase.
     emf_noise: input network noise referred to the source EMF, V^2/Hz (source resistor included).
     """
@@ -174,8 +203,9 @@ class Networks:
     def __post_init__(self):
         values = [self.gate_open, *self.gate_impedance, self.rfin_open, self.rfin_transfer,
                   *self.load_impedance, self.rfout_transfer, self.emf_noise]
-        if len(self.gate_impedance) != 2 or len(self.load_impedance) != 3:
-            raise ModelError("networks: gate impedance needs f0 and 2f0, load impedance DC, f0 and 2f0")
+        if len(self.gate_impedance) != len(HARMONICS) or len(self.load_impedance) != 1 + len(HARMONICS):
+            raise ModelError(f"networks: gate impedance needs {len(HARMONICS)} harmonics, "
+                             f"load impedance DC and {len(HARMONICS)} harmonics")
         if not all(np.isfinite(complex(value)) for value in values):
             raise ModelError("networks: a value is not finite")
         if any(complex(z).real <= 0 for z in (*self.gate_impedance, *self.load_impedance)):
@@ -202,6 +232,7 @@ class Tables:
     sense_tester: dict  # V_PP code -> sense current at 27 C and 1.275 V
     cascode_noise: float  # short-circuit noise current at the cascode node, A^2/Hz
     networks: Networks
+    attenuator_networks: dict = field(default_factory=dict)  # attenuator code -> Networks
 
     def __post_init__(self):
         if self.vpp_code not in self.gate_by_code or 0 not in self.gate_by_code:
@@ -216,19 +247,34 @@ class Tables:
 # STAGE
 
 class Stage:
-    """One side; the other carries the negative of the odd harmonics and the same even ones."""
+    """One side; the other carries the negative of the odd harmonics and the same even ones.
 
-    def __init__(self, tables, gate="trimmed"):
+    gate is "trimmed" (the applied V_PP code), "untrimmed" (code 0), a V_PP code, or
+    "uncompensated". networks default to the tables' own, the attenuator at 0 dB.
+    """
+
+    def __init__(self, tables, gate="trimmed", networks=None):
         self.tables = tables
         self.gate = gate
+        self.networks = networks or tables.networks
         self.theta = 2 * math.pi * np.arange(SAMPLES) / SAMPLES
-        self.rotation = np.exp(1j * np.outer(HARMONICS, self.theta))  # (2, N)
-        nets = tables.networks
+        self.rotation = np.exp(1j * np.outer(HARMONICS, self.theta))  # (H, N)
+        nets = self.networks
         self.gate_admittance = np.array([1 / z for z in nets.gate_impedance])
         self.load_admittance = np.array([1 / z for z in nets.load_impedance])
         self.rfout_per_drain = nets.rfout_transfer * self.load_admittance[1]
-        if gate not in ("trimmed", "untrimmed", "uncompensated"):
+        if gate == "untrimmed":
+            self.code = 0
+        elif gate == "trimmed":
+            self.code = tables.vpp_code
+        elif gate == "uncompensated":
+            self.code = None
+        elif gate in tables.gate_by_code:
+            self.code = gate
+        else:
             raise ModelError(f"unknown gate variant {gate}")
+        self.label = gate if isinstance(gate, str) else f"V_PP code {gate}"
+        self.jacobian = None
 
     # DEVICE CURRENTS
 
@@ -236,10 +282,10 @@ class Stage:
         """Change of the gate self-admittance against the trimmed, compensated gate."""
         tables = self.tables
         applied = tables.gate_by_code[tables.vpp_code]
-        if self.gate == "trimmed":
-            return np.zeros(np.shape(gate) + (2,), dtype=complex)
-        if self.gate == "untrimmed":
-            return tables.gate_by_code[0].at(gate) - applied.at(gate)
+        if self.code == tables.vpp_code:
+            return np.zeros(np.shape(gate) + (len(HARMONICS),), dtype=complex)
+        if self.code is not None:
+            return tables.gate_by_code[self.code].at(gate) - applied.at(gate)
         # PMOS held at its small-signal admittance at the bias point
         pmos = applied.at(gate) - tables.gate_bare.at(gate)
         pmos_bias = applied.at(tables.gate_bias) - tables.gate_bare.at(tables.gate_bias)
@@ -257,7 +303,7 @@ class Stage:
         idle_current, idle_dynamic = self.tables.common_source.at(np.full_like(node, self.tables.gate_bias), node)
 
         current = cs_current + cg_current - idle_current
-        dynamic = np.zeros(gate.shape + (3, 3, 2), dtype=complex)
+        dynamic = np.zeros(gate.shape + (3, 3, len(HARMONICS)), dtype=complex)
         dynamic[..., :, GATE, :] = cs_dynamic[..., :, 0, :]
         dynamic[..., :, CASCODE, :] = cs_dynamic[..., :, 1, :] + cg_dynamic[..., :, 0, :] - idle_dynamic[..., :, 1, :]
         dynamic[..., :, DRAIN, :] = cg_dynamic[..., :, 1, :]
@@ -265,7 +311,7 @@ class Stage:
         return current, dynamic
 
     def harmonic_currents(self, bias, phasors):
-        """Core port currents at DC, f0 and 2f0; bias (..., 3), phasors (..., 3, 2)."""
+        """Core port currents at DC and each harmonic; bias (..., 3), phasors (..., 3, H)."""
         waves = bias[..., None] + np.real(np.einsum("...ph,hn->...pn", phasors, self.rotation))
         current, dynamic = self.core_currents(waves)
         # i(t) = I_dc(v(t)) + Re sum_k Y_dyn(v(t), k f0) V_k exp(j k w0 t)
@@ -278,32 +324,30 @@ class Stage:
     # UNKNOWNS AND RESIDUALS
 
     def unpack(self, unknowns):
-        """Real unknowns (..., 14) to node DC (..., 3) and phasors (..., 3, 2)."""
+        """Real unknowns (..., UNKNOWNS) to node DC (..., 3) and phasors (..., 3, H)."""
         u = np.asarray(unknowns)
-        bias = np.stack([np.full(u.shape[:-1], self.tables.gate_bias), u[..., 4], u[..., 9]], axis=-1)
-        gate = np.stack([u[..., 0] + 1j * u[..., 1], u[..., 2] + 1j * u[..., 3]], axis=-1)
-        node = np.stack([u[..., 5] + 1j * u[..., 6], u[..., 7] + 1j * u[..., 8]], axis=-1)
-        drain = np.stack([u[..., 10] + 1j * u[..., 11], u[..., 12] + 1j * u[..., 13]], axis=-1)
-        return bias, np.stack([gate, node, drain], axis=-2)
+        parts = PHASOR_PARTS
+
+        def phasors(first):
+            return u[..., first:first + parts:2] + 1j * u[..., first + 1:first + parts:2]
+
+        bias = np.stack([np.full(u.shape[:-1], self.tables.gate_bias), u[..., NODE_DC], u[..., DRAIN_DC]], axis=-1)
+        return bias, np.stack([phasors(0), phasors(NODE_DC + 1), phasors(DRAIN_DC + 1)], axis=-2)
 
     @staticmethod
     def pack(bias, phasors):
-        gate, node, drain = phasors
-        return np.array([
-            gate[0].real, gate[0].imag, gate[1].real, gate[1].imag,
-            bias[CASCODE], node[0].real, node[0].imag, node[1].real, node[1].imag,
-            bias[DRAIN], drain[0].real, drain[0].imag, drain[1].real, drain[1].imag,
-        ])
+        gate, node, drain = (_real_parts(np.asarray(values)) for values in phasors)
+        return np.concatenate([gate, [bias[CASCODE]], node, [bias[DRAIN]], drain])
 
     def residual(self, unknowns, emf):
-        """KCL at the gate (f0, 2f0), the cascode node and the drain (DC, f0, 2f0), in amperes."""
-        nets = self.tables.networks
+        """KCL at the gate (harmonics), the cascode node and the drain (DC and harmonics), in amperes."""
+        nets = self.networks
         bias, phasors = self.unpack(unknowns)
         dc, harmonics = self.harmonic_currents(bias, phasors)
 
-        gate = harmonics[..., GATE, :] + self.gate_admittance * (
-            phasors[..., GATE, :] - np.array([nets.gate_open * emf, 0.0])
-        )
+        drive = np.zeros(len(HARMONICS), dtype=complex)
+        drive[0] = nets.gate_open * emf
+        gate = harmonics[..., GATE, :] + self.gate_admittance * (phasors[..., GATE, :] - drive)
         node_dc, node = dc[..., CASCODE], harmonics[..., CASCODE, :]
         drain_dc = dc[..., DRAIN] + (bias[..., DRAIN] - self.tables.vdd) / nets.load_impedance[0].real
         drain = harmonics[..., DRAIN, :] + self.load_admittance[1:] * phasors[..., DRAIN, :]
@@ -314,15 +358,19 @@ class Stage:
         ], axis=-1)
 
     def newton(self, emf, start):
-        """Newton with the Jacobian kept while each step at least halves the error."""
+        """Newton with the Jacobian kept while each step at least halves the error.
+
+        The Jacobian also carries over from the last solution, which saves most of the probing
+        along a sweep in fine steps.
+        """
         unknowns = np.array(start, dtype=float)
         probes = np.eye(unknowns.size) * NEWTON_PROBE
-        jacobian, last = None, np.inf
+        jacobian, last = self.jacobian, np.inf
         for _ in range(NEWTON_ITERATIONS):
             if jacobian is None:
                 batch = self.residual(np.vstack([unknowns, unknowns + probes]), emf)
                 error = batch[0]
-                jacobian = (batch[1:] - error).T / NEWTON_PROBE
+                jacobian = self.jacobian = (batch[1:] - error).T / NEWTON_PROBE
             else:
                 error = self.residual(unknowns, emf)
             size = np.max(np.abs(error))
@@ -346,27 +394,37 @@ class Stage:
 
     def idle(self):
         """Operating point without drive."""
-        start = np.zeros(14)
-        start[4] = float(np.mean(self.tables.common_source.second))
-        start[9] = self.tables.vdd
+        start = np.zeros(UNKNOWNS)
+        start[NODE_DC] = float(np.mean(self.tables.common_source.second))
+        start[DRAIN_DC] = self.tables.vdd
         solution = self.newton(0.0, start)
         if solution is None:
-            raise ModelError(f"{self.gate} gate: no DC operating point")
+            raise ModelError(f"{self.label} gate: no DC operating point")
         return solution
 
-    def sweep(self, levels_dbm):
+    def solutions(self, levels_dbm):
         """Solutions at rising available powers, each continued from the one before."""
         levels = list(levels_dbm)
         if any(b <= a for a, b in zip(levels, levels[1:])):
             raise ModelError("levels must rise")
         unknowns = self.idle()
         previous = None
-        results = []
         for level in levels:
             unknowns = self._walk(previous, level, unknowns)
             previous = level
-            results.append(self.point(level, unknowns))
-        return results
+            yield self.point(level, unknowns)
+
+    def sweep(self, levels_dbm):
+        return list(self.solutions(levels_dbm))
+
+    def sweep_to_compression(self, levels_dbm):
+        """As sweep, but it ends at the first level 1 dB or more under the gain of the lowest."""
+        points = []
+        for point in self.solutions(levels_dbm):
+            points.append(point)
+            if points[0].gain_db - point.gain_db >= 1.0:
+                return points
+        raise ModelError(f"{self.label} gate: no compression up to {points[-1].pavs_dbm:.1f} dBm")
 
     def _walk(self, previous, level, unknowns):
         """Continue in power from previous to level, halving the step when Newton fails."""
@@ -386,13 +444,13 @@ class Stage:
         if solution is not None:
             return solution
         if here is None or depth >= 6:
-            raise ModelError(f"{self.gate} gate: harmonic balance does not converge at {target:.2f} dBm")
+            raise ModelError(f"{self.label} gate: harmonic balance does not converge at {target:.2f} dBm")
         middle = 0.5 * (here + target)
         halfway = self._step(here, middle, unknowns, depth + 1)
         return self._step(middle, target, halfway, depth + 1)
 
     def point(self, pavs_dbm, unknowns):
-        tables, nets = self.tables, self.tables.networks
+        tables, nets = self.tables, self.networks
         emf = fixture.emf_for_dbm(pavs_dbm)
         bias, phasors = self.unpack(unknowns)
         dc, harmonics = self.harmonic_currents(bias, phasors)
@@ -428,11 +486,11 @@ class Stage:
             high, _ = self.core_currents((bias + probe)[:, None])
             low, _ = self.core_currents((bias - probe)[:, None])
             conductance[:, column] = (high - low)[0] / (2 * NEWTON_PROBE)
-        return dynamic[0, :, :, harmonic - 1] + conductance, bias
+        return dynamic[0, :, :, HARMONICS.index(harmonic)] + conductance, bias
 
     def small_signal(self):
         """Linear transfer at f0: RFOUT per volt of EMF, and per ampere injected at the cascode node."""
-        nets = self.tables.networks
+        nets = self.networks
         core, bias = self.admittance()
         nodal = core + np.diag([self.gate_admittance[0], 0.0, self.load_admittance[1]])
         drive = np.array([self.gate_admittance[0] * nets.gate_open, 0.0, 0.0])
@@ -525,7 +583,7 @@ def noise_floor_dbm_hz(tables, small):
 
 def quiescent_current(stage):
     bias, _ = stage.unpack(stage.idle())
-    dc, _ = stage.harmonic_currents(bias, np.zeros((3, 2), dtype=complex))
+    dc, _ = stage.harmonic_currents(bias, np.zeros((3, len(HARMONICS)), dtype=complex))
     return 2 * dc[DRAIN] + stage.tables.bias_supply
 
 
@@ -567,6 +625,33 @@ class Result:
     figures: dict
 
 
+def ampm_by_code(tables, levels_dbm=COARSE_SWEEP_DBM):
+    """AM-PM with the gate of each V_PP code, at the trimmed bias code."""
+    levels = [float(level) for level in levels_dbm]
+    return {
+        code: ampm_from_backoff(Stage(tables, code).sweep_to_compression(levels))[1]
+        for code in sorted(tables.gate_by_code)
+    }
+
+
+def ampm_by_attenuator(tables, levels_dbm=COARSE_SWEEP_DBM):
+    """AM-PM in each attenuator state, the sweep moved up by the state's nominal loss."""
+    if set(tables.attenuator_networks) != set(ATTENUATOR_STATES):
+        raise ModelError(f"tables hold attenuator states {sorted(tables.attenuator_networks)}, "
+                         f"not {list(ATTENUATOR_STATES)}")
+    ampm = {}
+    for state in ATTENUATOR_STATES:
+        levels = [float(level) + ATTENUATOR_STEP_DB * state for level in levels_dbm]
+        stage = Stage(tables, networks=tables.attenuator_networks[state])
+        ampm[state] = ampm_from_backoff(stage.sweep_to_compression(levels))[1]
+    return ampm
+
+
+def least_ampm_code(ampm):
+    """Code with the least AM-PM, the lower code on a tie."""
+    return min(sorted(ampm), key=lambda code: ampm[code])
+
+
 def run(tables, levels_dbm=SWEEP_DBM):
     """Full sweep with the trimmed, untrimmed and uncompensated gate, and the figures."""
     levels = [float(level) for level in levels_dbm]
@@ -589,6 +674,14 @@ def run(tables, levels_dbm=SWEEP_DBM):
         "gain_small_signal_db": small.gain_db,
         "cascode_current_gain": small.cascode_current_gain,
     }
+
+    by_code = ampm_by_code(tables)
+    for code, value in by_code.items():
+        figures[f"ampm_vpp{code}_deg"] = value
+    figures["vpp_code_model"] = least_ampm_code(by_code)
+    figures["vpp_table_match"] = int(figures["vpp_code_model"] == tables.vpp_code)
+    for state, value in ampm_by_attenuator(tables).items():
+        figures[f"ampm_att{state}_deg"] = value
     return Result(levels, sweeps["trimmed"], sweeps["untrimmed"], sweeps["uncompensated"], small, figures)
 
 
@@ -617,6 +710,11 @@ def main():
     corner = fixture.Corner()
     simulator, codes = trim.trimmed(corner)
     tables = model_tables.build(simulator, corner, codes)
+    cpu_tables = cpu_seconds()
+
+    # tables kept beside the sweep, so that the solver can be rerun without the simulator
+    with open(corner.folder / "model_tables.pickle", "wb") as handle:
+        pickle.dump(tables, handle)
     result = run(tables)
     write_sweep(result, corner.folder / "model_sweep.csv")
 
@@ -628,6 +726,15 @@ def main():
     for name in ("ampm_deg", "op1db_dbm", "gain_db", "pae_op1db_pct", "psat_dbm", "iq_error_pct",
                  "floor_dbm_hz", "ampm_untrimmed_deg", "ampm_uncompensated_deg"):
         print(f"{name} = {result.figures[name]:.4f}")
+
+    # V_PP CODES AND ATTENUATOR STATES
+    for code in sorted(tables.gate_by_code):
+        print(f"ampm_vpp{code}_deg = {result.figures[f'ampm_vpp{code}_deg']:.4f}")
+    print(f"vpp_code_model = {result.figures['vpp_code_model']}")
+    print(f"vpp_table_match = {result.figures['vpp_table_match']}")
+    for state in ATTENUATOR_STATES:
+        print(f"ampm_att{state}_deg = {result.figures[f'ampm_att{state}_deg']:.4f}")
+    print(f"cpu_tables_s = {cpu_tables:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from amiphase import fixture, measure, trim
-from amiphase.model import CASCODE, DRAIN, GATE, Curve, ModelError, Networks, Surface, Tables
+from amiphase.model import ATTENUATOR_STATES, CASCODE, DRAIN, GATE, HARMONICS, Curve, ModelError, Networks, Surface, Tables
 
 # GRIDS
 # Uniform about the idle point, so that the idle point is a node of every table and the small
@@ -19,8 +19,10 @@ NODE_LOW, NODE_HIGH = 0.0, 0.9
 DRAIN_STEP = 0.3
 DRAIN_LOW, DRAIN_HIGH = 0.0, 2.75
 
-# Low point stands in for DC, the others are f0 and 2f0
-AC_SWEEP = f"ac lin 3 1k {2 * measure.F0:.6g}"
+# Low point stands in for DC, the others are the harmonics
+AC_SWEEP = f"ac lin {len(HARMONICS) + 1} 1k {len(HARMONICS) * measure.F0:.6g}"
+# Odd harmonics are differential and see the coupling between the sides negated
+COUPLING_SIGN = np.array([-1 if harmonic % 2 else 1 for harmonic in HARMONICS])
 SIDES = {"p": ("vgp", "vxp", "vdp"), "n": ("vgn", "vxn", "vdn")}
 
 
@@ -81,12 +83,15 @@ VDP outp 0 dc {{vdd}} ac 0
 VDN outn 0 dc {{vdd}} ac 0
 
 * BIAS
-VCAS vcas 0 {{vdd}}
+* The cascode gates keep their own feeds and decoupling, because at f0 they carry about 6 % of
+* the cascode node's swing.
+VDD vdd 0 {{vdd}}
+XCASCODE vcasp vcasn vdd 0 casc_bias
 VREPLICA grep 0 {gate_bias:.6f}
 VPP vpp 0 0.9
 VSENSE isense 0 0
 
-XCORE inp inn outp outn vcas vcas grep vpp isense 0 pa_core
+XCORE inp inn outp outn vcasp vcasn grep vpp isense 0 pa_core
 
 * Short-circuit current of the P cascode node as a voltage, for .noise
 HNOISE xnoise 0 VXP 1
@@ -128,7 +133,7 @@ class CoreBench:
             self.simulator.command(f"alter {source} dc={value:.6f}")
 
     def currents_into(self, side):
-        """AC current into the core at each port of a side, (3 ports, 3 frequencies)."""
+        """AC current into the core at each port of a side, (3 ports, DC and each harmonic)."""
         return np.array([-self.simulator.complex_vector(f"i({source})") for source in SIDES[side]])
 
     def excite(self, column, sides):
@@ -149,15 +154,15 @@ class CoreBench:
             self.cross[column] = self.excite(column, ("p",))["n"]
 
     def columns(self, points, column):
-        """Small-signal column at each point: conductance, then dynamic admittance at f0 and 2f0.
+        """Small-signal column at each point: conductance, then dynamic admittance at each harmonic.
 
         Two points go in one run, one on each side, and the calibrated coupling is taken out. By the
-        symmetry of the halves the differential admittance is self minus coupling at f0, and the
-        common-mode one self plus coupling at 2f0.
+        symmetry of the halves the differential admittance (odd harmonics) is self minus coupling,
+        and the common-mode one (even harmonics) self plus coupling.
         """
         cross = self.cross[column]
         conductance = np.zeros((len(points), 3))
-        dynamic = np.zeros((len(points), 3, 2), dtype=complex)
+        dynamic = np.zeros((len(points), 3, len(HARMONICS)), dtype=complex)
         for start in range(0, len(points), 2):
             pair = [start, min(start + 1, len(points) - 1)]
             self.hold("p", points[pair[0]])
@@ -166,8 +171,7 @@ class CoreBench:
             for index, side in zip(pair, ("p", "n")):
                 own = result[side] - cross
                 conductance[index] = own[:, 0].real
-                dynamic[index, :, 0] = own[:, 1] - cross[:, 1] - own[:, 0].real
-                dynamic[index, :, 1] = own[:, 2] + cross[:, 2] - own[:, 0].real
+                dynamic[index] = own[:, 1:] + COUPLING_SIGN * cross[:, 1:] - own[:, :1].real
         self.simulator.command("destroy all")
         return conductance, dynamic
 
@@ -196,11 +200,11 @@ class CoreBench:
         points = [fixed(a, b) for a in first for b in second]
         size = (first.size, second.size)
         slope = np.zeros((*size, 3, 2))
-        dynamic = np.zeros((*size, 3, 2, 2), dtype=complex)
+        dynamic = np.zeros((*size, 3, 2, len(HARMONICS)), dtype=complex)
         for k, column in enumerate(columns):
             conductance, admittance = self.columns(points, column)
             slope[..., k] = conductance.reshape(*size, 3)
-            dynamic[..., k, :] = admittance.reshape(*size, 3, 2)
+            dynamic[..., k, :] = admittance.reshape(*size, 3, len(HARMONICS))
         sources = [SIDES["p"][column] for column in columns]
         nodes = [("inp", "xcore.casp", "outp")[column] for column in columns]
         for column, value in enumerate(points[0]):
@@ -249,8 +253,14 @@ def aligned_axis(centre, step, low, high):
 
 # NETWORKS AND DC
 
+def per_side(values, high, low, harmonic):
+    """One side's share at a harmonic: half the difference for odd ones, the mean for even ones (and DC)."""
+    sign = -1 if harmonic % 2 else 1
+    return complex((values[high][harmonic] + sign * values[low][harmonic]) / 2)
+
+
 def network_tables(simulator, corner, codes, gate_bias):
-    """Networks, DAC currents, taps and bias supply from the IP top with pa_core stubbed."""
+    """Networks in each attenuator state, DAC currents, taps and bias supply from the IP top with pa_core stubbed."""
     path = corner.folder / "model_stub.spice"
     path.write_text(stub_netlist(Path(corner.netlist).read_text(), gate_bias))
     stub = Corner(corner.name, corner.header, path)
@@ -284,38 +294,36 @@ def network_tables(simulator, corner, codes, gate_bias):
         simulator.command("destroy all")
         return values
 
-    def difference(values, high, low):
-        return (values[high] - values[low]) / 2
+    # NETWORKS IN EACH ATTENUATOR STATE
+    states = {}
+    for state in ATTENUATOR_STATES:
+        trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code, acode=state)
+        emf = ac(vsource=1, igatep=0, igaten=0, idrainp=0, idrainn=0)
+        antiphase = ac(vsource=0, igatep=1, igaten=-1, idrainp=1, idrainn=-1)
+        inphase = ac(vsource=0, igatep=1, igaten=1, idrainp=1, idrainn=1)
 
-    def common(values, high, low):
-        return (values[high] + values[low]) / 2
+        simulator.command("alter vsource ac=1")
+        for probe in ("igatep", "igaten", "idrainp", "idrainn"):
+            simulator.command(f"alter {probe} ac=0")
+        simulator.command(f"noise v(xdut.inp,xdut.inn) vsource lin 1 {measure.F0:.6g} {measure.F0:.6g}")
+        gate_noise = float(simulator.vector("onoise_spectrum")[-1]) ** 2
+        simulator.command("destroy all")
 
-    emf = ac(vsource=1, igatep=0, igaten=0, idrainp=0, idrainn=0)
-    antiphase = ac(vsource=0, igatep=1, igaten=-1, idrainp=1, idrainn=-1)
-    inphase = ac(vsource=0, igatep=1, igaten=1, idrainp=1, idrainn=1)
-
-    simulator.command("alter vsource ac=1")
-    for probe in ("igatep", "igaten", "idrainp", "idrainn"):
-        simulator.command(f"alter {probe} ac=0")
-    simulator.command(f"noise v(xdut.inp,xdut.inn) vsource lin 1 {measure.F0:.6g} {measure.F0:.6g}")
-    gate_noise = float(simulator.vector("onoise_spectrum")[-1]) ** 2
-    simulator.command("destroy all")
-
-    gate_open = difference(emf, "xdut.inp", "xdut.inn")[1]
-    networks = Networks(
-        gate_open=complex(gate_open),
-        gate_impedance=(complex(difference(antiphase, "xdut.inp", "xdut.inn")[1]),
-                        complex(common(inphase, "xdut.inp", "xdut.inn")[2])),
-        rfin_open=complex(emf["rfin"][1]),
-        rfin_transfer=complex(antiphase["rfin"][1]),
-        load_impedance=(complex(common(inphase, "xdut.outp", "xdut.outn")[0].real),
-                        complex(difference(antiphase, "xdut.outp", "xdut.outn")[1]),
-                        complex(common(inphase, "xdut.outp", "xdut.outn")[2])),
-        rfout_transfer=complex(antiphase["rfout"][1]),
-        # the differential open-circuit voltage is twice the per-side value
-        emf_noise=gate_noise / abs(2 * gate_open) ** 2,
-    )
-    return networks, dac, taps, bias_supply
+        driven = {0: inphase, 1: antiphase}  # by the parity of the harmonic
+        gate_open = per_side(emf, "xdut.inp", "xdut.inn", 1)
+        states[state] = Networks(
+            gate_open=gate_open,
+            gate_impedance=tuple(per_side(driven[k % 2], "xdut.inp", "xdut.inn", k) for k in HARMONICS),
+            rfin_open=complex(emf["rfin"][1]),
+            rfin_transfer=complex(antiphase["rfin"][1]),
+            load_impedance=(complex(per_side(inphase, "xdut.outp", "xdut.outn", 0).real),
+                            *(per_side(driven[k % 2], "xdut.outp", "xdut.outn", k) for k in HARMONICS)),
+            rfout_transfer=complex(antiphase["rfout"][1]),
+            # the differential open-circuit voltage is twice the per-side value
+            emf_noise=gate_noise / abs(2 * gate_open) ** 2,
+        )
+    trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code, acode=0)
+    return states, dac, taps, bias_supply
 
 
 # ALL TABLES
@@ -326,7 +334,7 @@ def build(simulator, corner, codes):
     simulator.command("op")
     gate_bias = simulator.value("v(xdut.inp)")
 
-    networks, dac, taps, bias_supply = network_tables(simulator, corner, codes, gate_bias)
+    attenuator_networks, dac, taps, bias_supply = network_tables(simulator, corner, codes, gate_bias)
 
     core = CoreBench(simulator, corner, corner.netlist, gate_bias, "core")
     vdd = corner.vdd
@@ -375,7 +383,8 @@ def build(simulator, corner, codes):
         dac_currents=dac,
         sense_tester=dict(codes.sense),
         cascode_noise=cascode_noise,
-        networks=networks,
+        networks=attenuator_networks[0],
+        attenuator_networks=attenuator_networks,
     )
 
 

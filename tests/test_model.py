@@ -28,7 +28,7 @@ def surface(name, first, second, currents, gate_capacitance=None):
         (currents(grid_a + delta, grid_b) - currents(grid_a - delta, grid_b)) / (2 * delta),
         (currents(grid_a, grid_b + delta) - currents(grid_a, grid_b - delta)) / (2 * delta),
     ], axis=-1)
-    dynamic = np.zeros(first.shape + second.shape + (3, 2, 2), dtype=complex)
+    dynamic = np.zeros(first.shape + second.shape + (3, 2, len(model.HARMONICS)), dtype=complex)
     if gate_capacitance is not None:
         for k, harmonic in enumerate(model.HARMONICS):
             dynamic[..., GATE, 0, k] = 1j * harmonic * model.OMEGA * gate_capacitance(grid_a)
@@ -60,14 +60,14 @@ def transconductor(drain_current, gate_conductance=0.0, gate_capacitance=None, g
     )
 
 
-def networks(source_ohm=100.0, load_ohm=50.0, second_gate_ohm=None, gate_open=None):
+def networks(source_ohm=100.0, load_ohm=50.0, second_gate_ohm=None, gate_open=None, third_load_ohm=None):
     """A lossless match from 50 ohm to source_ohm per gate, and load_ohm per drain into 50 ohm."""
     return Networks(
         gate_open=gate_open if gate_open is not None else math.sqrt(source_ohm / 100),
-        gate_impedance=(complex(source_ohm), complex(second_gate_ohm or source_ohm)),
+        gate_impedance=(complex(source_ohm), complex(second_gate_ohm or source_ohm), complex(source_ohm)),
         rfin_open=0.5,
         rfin_transfer=0.0,
-        load_impedance=(complex(LOAD_DC_OHM), complex(load_ohm), complex(load_ohm)),
+        load_impedance=(complex(LOAD_DC_OHM), complex(load_ohm), complex(load_ohm), complex(third_load_ohm or load_ohm)),
         rfout_transfer=math.sqrt(100 * load_ohm),
         emf_noise=4 * 1.380649e-23 * 300 * 50,
     )
@@ -75,7 +75,7 @@ def networks(source_ohm=100.0, load_ohm=50.0, second_gate_ohm=None, gate_open=No
 
 def tables(surfaces, nets, gate_curve=None):
     common_source, cascode = surfaces
-    curve = gate_curve or Curve("gate", common_source.first, np.zeros((common_source.first.size, 2)))
+    curve = gate_curve or Curve("gate", common_source.first, np.zeros((common_source.first.size, len(model.HARMONICS))))
     return Tables(
         corner="synthetic", vdd=VDD, temp=27.0, bias_code=7, vpp_code=4,
         gate_bias=GATE_BIAS, bias_supply=0.0,
@@ -125,8 +125,8 @@ def test_reactive_networks_set_gate_and_drain_phasors():
     source, load = complex(50, 80), complex(40, -25)
     surfaces = transconductor(lambda gate: 4e-3 + gm * (gate - GATE_BIAS), gate_capacitance=lambda gate: capacitance + 0 * gate)
     nets = Networks(
-        gate_open=complex(0.3, -0.2), gate_impedance=(source, source), rfin_open=0.5, rfin_transfer=0.0,
-        load_impedance=(complex(LOAD_DC_OHM), load, load), rfout_transfer=complex(30, 40), emf_noise=1e-18,
+        gate_open=complex(0.3, -0.2), gate_impedance=(source, source, source), rfin_open=0.5, rfin_transfer=0.0,
+        load_impedance=(complex(LOAD_DC_OHM), load, load, load), rfout_transfer=complex(30, 40), emf_noise=1e-18,
     )
     point = Stage(tables(surfaces, nets)).sweep([-40.0])[0]
     emf = fixture.emf_for_dbm(-40.0)
@@ -234,7 +234,7 @@ def test_surface_of_the_wrong_shape_fails():
 
 def test_network_without_resistance_fails():
     with pytest.raises(ModelError, match="positive real part"):
-        Networks(1.0, (100.0, -5j), 0.5, 0.0, (1.0, 50.0, 50.0), 70.0, 1e-18)
+        Networks(1.0, (100.0, -5j, 100.0), 0.5, 0.0, (1.0, 50.0, 50.0, 50.0), 70.0, 1e-18)
 
 
 def test_tables_without_code_zero_fail():
@@ -307,3 +307,111 @@ def test_largest_error_of_unequal_lists_fails():
 
 def test_relative_phases_wrap():
     assert agreement.relative_phases([170.0, -175.0, 160.0]) == pytest.approx([0.0, 15.0, -10.0])
+
+
+# THIRD HARMONIC
+
+def test_linear_stage_has_no_harmonics():
+    surfaces = transconductor(lambda gate: 4e-3 + 0.05 * (gate - GATE_BIAS), gate_conductance=0.01,
+                              gate_capacitance=lambda gate: 0.5e-12 + 0 * gate)
+    point = Stage(tables(surfaces, networks(100.0, 50.0, third_load_ohm=30.0))).sweep([-40.0, 0.0])[1]
+    assert abs(point.phasors[DRAIN, 0]) > 0.1
+    assert np.max(np.abs(point.phasors[:, 1:])) < 1e-9 * abs(point.phasors[DRAIN, 0])
+
+
+@pytest.mark.parametrize("cubic", [-0.2, 0.2])
+def test_cubic_device_third_harmonic(cubic):
+    gm, swing, load_ohm, third_ohm = 0.05, 0.3, 50.0, 20.0
+    surfaces = transconductor(lambda gate: 4e-3 + gm * (gate - GATE_BIAS) + cubic * (gate - GATE_BIAS) ** 3)
+    nets = networks(100.0, load_ohm, third_load_ohm=third_ohm)
+    emf = swing / nets.gate_open  # open gate, so the gate takes the whole open-circuit voltage
+    pavs_dbm = 10 * math.log10(emf ** 2 / (8 * measure.SOURCE_OHM) / 1e-3)
+    point = Stage(tables(surfaces, nets)).sweep([pavs_dbm - 20, pavs_dbm])[1]
+
+    # v^3 = 3/4 V^3 cos(wt) + 1/4 V^3 cos(3wt), and the drain voltage is -Z times the device current
+    gate = point.phasors[GATE, 0]
+    assert gate == pytest.approx(swing, rel=1e-6)
+    assert point.phasors[DRAIN, 0] == pytest.approx(-load_ohm * (gm * swing + 0.75 * cubic * swing ** 3), rel=1e-5)
+    assert point.phasors[DRAIN, 2] == pytest.approx(-third_ohm * 0.25 * cubic * swing ** 3, rel=1e-5)
+    assert abs(point.phasors[DRAIN, 1]) < 1e-9
+
+
+def test_per_side_share_follows_the_symmetry():
+    values = {"p": np.array([1.0, 3 + 1j, 2.0, 5 - 2j]), "n": np.array([1.0, -3 - 1j, 2.0, -5 + 2j])}
+    assert model_tables.per_side(values, "p", "n", 0) == pytest.approx(1.0)
+    assert model_tables.per_side(values, "p", "n", 1) == pytest.approx(3 + 1j)
+    assert model_tables.per_side(values, "p", "n", 2) == pytest.approx(2.0)
+    assert model_tables.per_side(values, "p", "n", 3) == pytest.approx(5 - 2j)
+    assert list(model_tables.COUPLING_SIGN) == [-1, 1, -1]
+
+
+def test_networks_without_the_third_harmonic_fail():
+    with pytest.raises(ModelError, match="harmonics"):
+        Networks(1.0, (100.0, 100.0), 0.5, 0.0, (1.0, 50.0, 50.0), 70.0, 1e-18)
+
+
+# V_PP CODES AND ATTENUATOR STATES
+
+def compressing_tables(states=()):
+    """A stage that compresses near -8 dBm and turns its phase through a gate capacitance step."""
+
+    def capacitance(gate):
+        return 1e-12 + 1e-12 * 0.5 * (1 + np.tanh((gate - GATE_BIAS - 0.1) / 0.02))
+
+    surfaces = transconductor(lambda gate: 4e-3 + 0.015 * np.tanh((gate - GATE_BIAS) / 0.3),
+                              gate_capacitance=capacitance, gate_step=0.005)
+    nets = networks(100.0, 50.0, second_gate_ohm=1e-4, gate_open=1.0)
+    attenuated = {
+        state: Networks(**{**nets.__dict__, "gate_open": nets.gate_open * 10 ** (-model.ATTENUATOR_STEP_DB * state / 20)})
+        for state in states
+    }
+    return Tables(**{**tables(surfaces, nets).__dict__, "attenuator_networks": attenuated})
+
+
+def test_attenuator_states_shift_compression_and_keep_ampm():
+    made = compressing_tables(model.ATTENUATOR_STATES)
+    reference = model.ampm_from_backoff(Stage(made).sweep_to_compression(model.COARSE_SWEEP_DBM))[1]
+    ampm = model.ampm_by_attenuator(made)
+    assert reference > 1.0
+    assert list(ampm) == list(model.ATTENUATOR_STATES)
+    for value in ampm.values():
+        assert value == pytest.approx(reference, abs=1e-6)
+
+
+def test_attenuator_states_missing_fail():
+    with pytest.raises(ModelError, match="attenuator states"):
+        model.ampm_by_attenuator(compressing_tables((0, 1)))
+
+
+def test_sweep_ends_at_compression():
+    points = Stage(compressing_tables()).sweep_to_compression(model.COARSE_SWEEP_DBM)
+    drop = [points[0].gain_db - point.gain_db for point in points]
+    assert drop[-1] >= 1.0 and max(drop[:-1]) < 1.0
+
+
+def test_sweep_without_compression_fails():
+    surfaces = transconductor(lambda gate: 4e-3 + 0.05 * (gate - GATE_BIAS))
+    with pytest.raises(ModelError, match="no compression"):
+        Stage(tables(surfaces, networks())).sweep_to_compression([-40.0, -30.0, -20.0])
+
+
+def test_least_ampm_code_takes_the_lower_code_on_a_tie():
+    assert model.least_ampm_code({0: 3.0, 1: 1.2, 2: 0.8, 3: 0.8, 4: 2.0}) == 2
+    assert model.least_ampm_code({5: 0.1, 2: 0.1}) == 2
+
+
+def test_transistor_nodes_split_odd_and_even_harmonics():
+    period = 1 / measure.F0
+    time = np.linspace(0, measure.CYCLES_PER_LEVEL * period, 1000 * measure.CYCLES_PER_LEVEL + 1)
+    phase = 2 * math.pi * measure.F0 * time + 0.3  # the source leads by 0.3 rad
+    wave = {"time": time, "source": 0.1 * np.cos(phase)}
+    for high, low, dc, first, second, third in (("inp", "inn", 0.5, 0.2, 0.01, 0.003),
+                                                ("casp", "casn", 0.4, 0.1, 0.02, 0.01),
+                                                ("outp", "outn", 1.2, 0.8, 0.05, 0.02)):
+        common = dc + second * np.cos(2 * phase)
+        odd = first * np.cos(phase - 0.5) + third * np.cos(3 * phase + 1.0)
+        wave[high], wave[low] = common + odd, common - odd
+    bias, phasors = agreement.transistor_nodes(wave, 0)
+    assert bias == pytest.approx([0.5, 0.4, 1.2], abs=1e-9)
+    assert phasors[GATE] == pytest.approx([0.2 * np.exp(-0.5j), 0.01, 0.003 * np.exp(1j)], abs=1e-5)
+    assert phasors[DRAIN] == pytest.approx([0.8 * np.exp(-0.5j), 0.05, 0.02 * np.exp(1j)], abs=1e-5)
