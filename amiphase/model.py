@@ -734,6 +734,9 @@ def main():
     print(f"vpp_table_match = {result.figures['vpp_table_match']}")
     for state in ATTENUATOR_STATES:
         print(f"ampm_att{state}_deg = {result.figures[f'ampm_att{state}_deg']:.4f}")
+    # one line a state under one name, so that the row judges every state
+    for state in ATTENUATOR_STATES:
+        print(f"ampm_attenuator_deg = {result.figures[f'ampm_att{state}_deg']:.4f}")
     print(f"cpu_tables_s = {cpu_tables:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
