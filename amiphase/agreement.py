@@ -107,7 +107,7 @@ def main():
         )
     print(f"gain_error_db = {largest_error([p.gain_db for p in points], [l.gain_db for l in levels]):.4f}")
     print(f"ampm_error_deg = {largest_error(model_phase, transistor_phase):.4f}")
-    print(f"cpu_s = {model.cpu_seconds():.1f}")
+    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
 

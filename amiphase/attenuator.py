@@ -1,7 +1,5 @@
 """Attenuator states through the whole circuit, at the codes the trim and V_PP table give."""
 
-import resource
-
 import numpy as np
 
 from amiphase import fixture, smallsignal, trim
@@ -64,8 +62,7 @@ def main():
     print(f"att_step_error_db = {max(errors.values()):.4f}")
     print(f"s11_worst_db = {max(s11_db.values()):.4f}")
     print(f"mu_min_states = {min(mu_least.values()):.5f}")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
 

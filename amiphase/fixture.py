@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -19,6 +20,11 @@ LEVELS_DBM = [-40.0, -16.0, -13.0, -10.0, -7.0, -4.0]
 IREF_AMPS = 10e-6  # as in bench/pins.inc
 RAMP_CYCLES = 1.0
 MAX_STEP = 1 / (measure.F0 * 80)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_command(name, main):

@@ -3,7 +3,6 @@
 import csv
 import math
 import pickle
-import resource
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -699,18 +698,13 @@ def write_sweep(result, path):
 
 # BENCH
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     from amiphase import model_tables, trim
 
     corner = fixture.Corner()
     simulator, codes = trim.trimmed(corner)
     tables = model_tables.build(simulator, corner, codes)
-    cpu_tables = cpu_seconds()
+    cpu_tables = fixture.cpu_seconds()
 
     # tables kept beside the sweep, so that the solver can be rerun without the simulator
     with open(corner.folder / "model_tables.pickle", "wb") as handle:
@@ -738,7 +732,7 @@ def main():
     for state in ATTENUATOR_STATES:
         print(f"ampm_attenuator_deg = {result.figures[f'ampm_att{state}_deg']:.4f}")
     print(f"cpu_tables_s = {cpu_tables:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,7 +1,5 @@
 """Trim, then one transient of six power levels, measured by DFT."""
 
-import resource
-
 from amiphase import fixture, measure, trim
 
 # Node pairs across each device, inside the IP top (XDUT) and its core (XCORE)
@@ -65,8 +63,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
 
