@@ -140,3 +140,28 @@ common-source fingers cure it (3.8 degrees at 25 um on an edited copy of the ext
 but the larger overdrive takes the common-source device out of saturation at ss_hot, whose input
 compression fell from -14.4 to -23.8 dBm. The fingers stay at 40 um and the row stays open
 (runs/ampm/).
+
+## Model phase short by 3.8 degrees at compression
+
+The first cut of the model (DC, f0 and 2f0, admittance tables interpolated linearly, both
+cascode gates on one ideal source) lagged the transistor staircase by up to 3.8 degrees at tt as
+the stage compressed (agreement bench at commit 9d1980b). The transistor waveforms carry 14 %
+third harmonic at the cascode node at -4 dBm input, halving the gate step of the tables moved
+the phase by 0.6 degrees, and VCASP carries 6 to 7 % of the cascode node's swing. The model now
+solves up to 3f0, interpolates the admittances cubically and keeps casc_bias in the core tables
+(1.24 degrees at tt, agreement bench at commit 4468b03).
+
+## Attenuator switches on the RF device view
+
+With rfmode = 1 on the attenuator switches the staircase at tt took 285 CPU-s against 179 s,
+and a bypass switch of three or more fingers on one instance stopped the first transient step
+(timestep too small). The quasi-static view differs by 0.02 dB of loss at 2.44 GHz, so the
+switches use it. The attenuator bench sweeps mu at every third frequency of the sparam bench
+(331 points), because 991 points over four states took 174 CPU-s at tt.
+
+## AM-PM at ff_cold moved with the attenuator
+
+With the attenuator in the RF path the source seen by the input network changed, and AM-PM at
+ff_cold rose from 8.33 to 8.90 degrees at V_PP code 3 (edited copy of the extracted netlist,
+staircase transient). The V_PP table from the model applies code 1 there, which gave 7.91
+degrees in the same kind of run.
