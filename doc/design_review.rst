@@ -213,9 +213,9 @@ Cases from a second reading
      - A model driven by gate voltage alone cannot follow compression set by the drain
        reaching the cascode knee.
      - serious
-     - Not built yet. The model must take the cascode's drain current and output capacitance
-       against both gate and drain voltage and solve them with Z1 and Z2 of the load.
-     - signoff/pending (model)
+     - The model takes the cascode's current and admittances against its source and drain
+       voltages and solves the drain with Z1 and Z2 of the load.
+     - agreement bench at tt (model_gain, model_ampm); tests/test_model.py
 
 Review of the first landing and of the revised plan
 ---------------------------------------------------
@@ -244,12 +244,13 @@ faults between the parts still to be built. Figures are from the runs named.
      - The compensation barely moves AM-PM on the RF view, and the trim does not pick the best
        code.
      - serious
-     - AM-PM against every V_PP code is recorded at tt, ss_cold and ff_cold. The table's
-       generator takes the code of least staircase AM-PM at the tester condition instead of the
-       flattest gate C(V). On the extracted core the code moves AM-PM by about 4 degrees, the
-       applied code is the best at tt (4.85 degrees), and at ff_cold no code meets 5 degrees
-       (least 5.97), so the AM-PM row stays open there.
-     - make vpp-ampm (runs/vpp_ampm.md); make vpp-table
+     - AM-PM against every V_PP code is recorded at tt, ss_cold and ff_cold. The table now
+       holds the code of least model AM-PM for every process, supply and temperature of its grid.
+       On the extracted core the code moves AM-PM by about 4.6 degrees at tt, the applied code
+       is the best there (4.58 degrees) and within 0.03 degrees of the best at ss_cold and
+       ff_cold, and at ff_cold no code meets 5 degrees (least 7.88), so the AM-PM row stays open
+       there.
+     - make vpp-ampm (runs/vpp_ampm.md); make vpp-table; the model's vpp_table_match row
    * - L3
      - The lowest staircase level is not 20 dB under compression at ss_hot.
      - minor
@@ -293,14 +294,14 @@ faults between the parts still to be built. Figures are from the runs named.
    * - R2
      - A model from DC and C(V) tables behaves like rfmode = 0.
      - serious
-     - Not built yet. The model will take admittances from rfmode = 1 AC runs of the
-       signed-off view.
-     - signoff/pending (model)
+     - The model takes complex admittances from rfmode = 1 AC runs of the extracted core at f0,
+       2f0 and 3f0, in its own run at the same corner.
+     - agreement bench at tt (0.29 dB, 1.24 degrees)
    * - R3
      - A whole-cascode table hides the common-source drain.
      - serious
-     - Not built yet. The model will solve the cascode node as a third unknown.
-     - signoff/pending (model)
+     - The model solves the gate, the cascode node and the drain as its three unknowns.
+     - tests/test_model.py; agreement bench at tt
    * - R4
      - A core simulated finger by finger breaks the CPU budget.
      - serious
@@ -311,5 +312,5 @@ faults between the parts still to be built. Figures are from the runs named.
      - A model that senses at its own corner indexes the wrong row of the V_PP table.
      - serious
      - The trim senses at the tester condition and the table is indexed by that code. The
-       model's own sense sweep is not built yet.
-     - trim at every corner; signoff/pending (model)
+       model bench trims the same way in its own run and indexes the table by its sensed code.
+     - trim and model at every corner (vpp_table_match)

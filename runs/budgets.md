@@ -1,31 +1,33 @@
 # Budgets
 
-## CPU time per bench at tt
+## CPU time per bench
 
-`signoff sim signoff/amiphase.toml BENCH --corner tt -j 1` (and `signoff sim
-signoff/pa_core.toml core_ratio --corner tt -j 1`), each under /usr/bin/time, on the extracted
-pa_core with the other blocks as schematics, one ngspice thread, side by side on this machine's
-eight cores. The staircase and trim rows are from commit 8529451, the others from 440ecac,
-whose trim used 1 ns transients.
+The cpu_s figure that each command bench prints, from the CI run of commit 5ce694b (`bash
+.ci/run` on eight cores, every bench on the extracted pa_core with the other blocks as
+schematics, one ngspice thread each, several benches side by side). The balance and core_ratio
+rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
-| Bench | User CPU | Note |
-|---|---|---|
-| staircase | 177 s | trim (four or five bias codes by bisection, eight sense codes, 2 ns transients) and the six-level transient in one ngspice run; budget 180 s |
-| trim | 35 s | the same trim, then the idle current at the corner |
-| sparam | 62 s | trim, then .sp at f0, 0.1 to 10 GHz, and again at bias code 15 |
-| noise | 26 s | trim, then .noise at f0 |
-| stability_cm | 80 s | trim, then three common-mode AC sweeps |
-| balance | 74 s | 30 mismatch samples of a 4 ns idle transient |
-| core_ratio | 4 s | pa_core alone, 1 ns idle transient (signoff/pa_core.toml) |
+| Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| staircase | 208.2 s | 208.4 s | 247.1 s | 243.2 s | 180 s |
+| model | 58.3 s | 53.7 s | 55.4 s | 66.0 s | 60 s |
+| agreement | 221.5 s | | | | 240 s at tt |
+| attenuator | 69.4 s | 65.7 s | 74.6 s | 74.7 s | 120 s |
+| balance | 74 s | | | | |
+| core_ratio | 4 s | | | | |
 
-The staircase holds its 3 CPU-minute budget at tt on the extracted core with 72 RF instances,
-with 3 s to spare. At ss_cold it took 209 s in a development run with eight benches sharing the
-machine, so the budget is not held at every corner; the staircase's own cpu_s figure is printed
-by every run. The whole of .ci/run took 6 min 28 s on eight cores.
+The staircase includes the trim (four or five bias codes by bisection, eight sense codes, 2 ns
+transients) and the six-level transient in one ngspice run. It held its 3 CPU-minute budget at tt
+with 3 s to spare before the attenuator went into the RF path (177 s at commit 8529451); the
+attenuator's switches and junctions added about 17 s at tt, and the slow and fast corners run
+longer, so the budget is not held. The model holds its minute at tt, ss_hot and ss_cold and took
+66 s at ff_cold with the machine loaded (51 to 58 s in single runs). The whole of .ci/run took
+11 min 52 s of wall time.
 
 ## Idle current and codes
 
-From the CI run of commit 8529451 (trim bench, extracted pa_core). The bias trim read codes 7,
+From the CI run of commit 5ce694b (trim bench, extracted pa_core; the V_PP codes are those of the
+table generated from the model). The bias trim read codes 7,
 3, 5 and 6 at tt (7.81 mA at code 5 at the tester condition), and the V_PP sense crossed 1 uA
 (0.1 of IREF) at code 2. At ff_cold codes 4 and 5 read 7.77 and 8.27 mA at the tester condition,
 2.9 % under and 3.3 % over the target.
@@ -33,9 +35,9 @@ From the CI run of commit 8529451 (trim bench, extracted pa_core). The bias trim
 | Corner | Bias code | Idle current at the corner | Sensed code | V_PP code applied |
 |---|---|---|---|---|
 | tt | 5 | 7.80 mA | 2 | 3 |
-| ss_hot | 6 | 8.02 mA | 4 | 5 |
-| ss_cold | 6 | 8.05 mA | 4 | 7 |
-| ff_cold | 4 | 7.82 mA | 1 | 3 |
+| ss_hot | 6 | 8.02 mA | 4 | 4 |
+| ss_cold | 6 | 8.04 mA | 4 | 6 |
+| ff_cold | 4 | 7.81 mA | 1 | 1 |
 
 ## Drain impedances against contour.py
 

@@ -2,32 +2,34 @@
 
 `make vpp-ampm` (`signoff sim signoff/amiphase.toml vpp_ampm --corner tt,ss_cold,ff_cold`)
 trims each corner as the staircase bench does, then runs the six-level staircase once for every
-V_PP code with the trimmed bias code, and prints the AM-PM of each. The same sweep at the tester
-condition (tt, 27 C, 1.275 V) is made by `make vpp-table`, which takes its least-AM-PM code.
-AM-PM in degrees.
+V_PP code with the trimmed bias code, and prints the AM-PM of each. The code the trim applies
+comes from amiphase/vpp_table.csv, which `make vpp-table` generates from the model. AM-PM in
+degrees.
 
 ## Extracted core (signed-off view)
 
+With the attenuator in its 0 dB state and the V_PP table generated from the model. The tt and
+ss_cold rows are from `make vpp-ampm` on commit 3532dee, whose netlists and table are those of
+commit 5ce694b. At ff_cold that run stopped
+at code 7, whose staircase does not reach 1 dB of compression by the top level (largest gain drop
+0.98 dB), so the ff_cold row comes from the same staircase transient (amiphase/staircase.py's
+run_transient at the trimmed bias code 4, measured by amiphase/measure.py) on the netlist of that
+run, one code at a time.
+
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Applied | Best |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.23 | 6.43 | 5.23 | **4.85** | 5.45 | 6.62 | 7.82 | 8.90 | 3 | 3 |
-| ss_cold | 1.83 | 1.85 | 1.86 | 1.86 | 1.76 | 1.14 | 0.17 | **0.16** | 7 | 7 |
-| ff_cold | 9.01 | 7.38 | **7.33** | 8.33 | 9.45 | 10.46 | 11.29 | 11.65 | 3 | 2 |
-| ff_cold, bias code 5 | 8.10 | 6.49 | **5.97** | 6.81 | 7.93 | 8.94 | 9.79 | 10.18 | 3 | 2 |
+| tt | 7.39 | 6.22 | 4.91 | **4.58** | 5.48 | 6.72 | 8.01 | 9.16 | 3 | 3 |
+| ss_cold | 1.59 | 1.60 | 1.61 | 1.62 | 1.51 | 0.83 | 0.56 | **0.56** | 6 | 7 |
+| ff_cold | 9.66 | 7.91 | **7.88** | 8.90 | 10.04 | 11.06 | 11.87 | not compressed | 1 | 2 |
 
-The tt row is the tester-condition sweep of `make vpp-table` at commit 380e08d, which is the tt
-corner's own condition (bias code 5). The ss_cold row is from `signoff sim signoff/amiphase.toml
-vpp_ampm --corner ss_cold` at commit 3e14f69 (bias code 6). The ff_cold rows are from `signoff
-sim signoff/amiphase.toml vpp_ampm --corner ff_cold`: the first at commit 8529451 with the
-trim's bias code 4, the second at commit 380e08d, whose shorter trim transients picked bias code
-5. The applied code is the one the committed table gives for the corner.
+The applied code is the best one at tt and lies within 0.03 degrees of the best at ss_cold and
+ff_cold, so the table from the model picks the transistors' least AM-PM within half a degree at
+these corners. At ff_cold no code meets the 5 degree row. The compensation moves AM-PM by 4.6
+degrees at tt and 4.0 degrees at ff_cold over the codes.
 
-The compensation moves AM-PM by 4.0 degrees at tt, 1.7 degrees at ss_cold and 4.3 degrees at
-ff_cold over the codes, so it works on the signed-off view. At tt and ss_cold the applied code
-is the best one. At ff_cold no code meets the 5 degree row (least 7.33 degrees at code 2 with
-the trimmed bias, 5.97 with the next bias code up), and the table applies code 3, 1.0 degree
-above the best. The table's temperature and supply shift comes from the sense crossing of the
-typical part; at ff_cold it moves one tap further than the least AM-PM does.
+Before the attenuator and the model's table (commit 8529451, table from the staircase at tt), the
+same sweep gave 4.85 degrees at tt (code 3, best), 0.16 at ss_cold (code 7, best) and 8.33 at
+ff_cold (code 3, against 7.33 at code 2), and 5.97 at ff_cold with bias code 5.
 
 ## Schematic
 

@@ -28,6 +28,10 @@ as much to cancel it.
 ## Result
 
 Four attempts brought AM-PM at ff_cold to 3.8 degrees only with common-source fingers narrow
-enough that ss_hot compresses 7.5 to 9.4 dB earlier (attempt 4). The row stays
-open in signoff/pending with its best figure on the committed design, 8.33 degrees at ff_cold
-(7.33 at the best V_PP code), until the rest of the specification is built.
+enough that ss_hot compresses 7.5 to 9.4 dB earlier (attempt 4). The row stayed
+open in signoff/pending with its best figure on the design of that time, 8.33 degrees at ff_cold
+(7.33 at the best V_PP code), while the rest of the specification was built.
+
+With the attenuator in the RF path and the V_PP table generated from the model, AM-PM at ff_cold
+is 7.91 degrees at the applied code 1 (CI run of commit 5ce694b), and 7.88 degrees at the best
+code 2 (runs/vpp_ampm.md). The other corners meet the row (4.58 tt, 0.16 ss_hot, 0.56 ss_cold).
