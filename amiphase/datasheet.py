@@ -217,15 +217,20 @@ def plot_pout_gain(model, levels, path):
     return save(figure, path, f"model at tt (lines) and the {STAIRCASE_SOURCE} at tt (points)")
 
 
+def against_output_power(axis, levels, values, label, ylabel, title, legend):
+    """Staircase points against their output power, and the axis labels."""
+    axis.plot([level.pout_dbm for level in levels], values, "o", color="tab:blue", label=label)
+    axis.set_xlabel("Output power (dBm)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=8, loc=legend)
+
+
 def plot_pae(model, levels, path):
     figure, axis = new_figure()
     axis.plot(model["pout_dbm"], model["pae_pct"], color="tab:blue", label="Model")
-    axis.plot([level.pout_dbm for level in levels], [level.pae_pct for level in levels], "o",
-              color="tab:blue", label="Staircase")
-    axis.set_xlabel("Output power (dBm)")
-    axis.set_ylabel("PAE (%)")
-    axis.set_title("Power-added efficiency at tt", fontsize=10)
-    axis.legend(fontsize=8, loc="upper left")
+    against_output_power(axis, levels, [level.pae_pct for level in levels], "Staircase", "PAE (%)",
+                         "Power-added efficiency at tt", "upper left")
     return save(figure, path, f"model at tt (line) and the {STAIRCASE_SOURCE} at tt (points)")
 
 
@@ -236,12 +241,8 @@ def plot_ampm(model, levels, path):
     axis.plot(output, relative_phase(model["phase_untrimmed_deg"]), color="tab:orange", label="Untrimmed, model")
     axis.plot(output, relative_phase(model["phase_uncompensated_deg"]), color="tab:gray", linestyle="--",
               label="Uncompensated, model")
-    axis.plot([level.pout_dbm for level in levels], relative_phase([level.phase_deg for level in levels]), "o",
-              color="tab:blue", label="Trimmed, staircase")
-    axis.set_xlabel("Output power (dBm)")
-    axis.set_ylabel("Output phase from the lowest power (deg)")
-    axis.set_title("AM-PM at tt", fontsize=10)
-    axis.legend(fontsize=8, loc="best")
+    against_output_power(axis, levels, relative_phase([level.phase_deg for level in levels]), "Trimmed, staircase",
+                         "Output phase from the lowest power (deg)", "AM-PM at tt", "best")
     return save(figure, path, f"model at tt (lines) and the {STAIRCASE_SOURCE} at tt (points)")
 
 

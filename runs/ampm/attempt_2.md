@@ -1,6 +1,6 @@
 # AM-PM attempt 2: the cascode node
 
-The cascode node carries the lead (README.md), so its pole was moved. Both runs edit a copy of
+The cascode node carries the phase advance (README.md), so its pole was moved. Both runs edit a copy of
 the extracted netlist of commit 31bf4ee, then run the staircase transient of
 amiphase/staircase.py at ff_cold with bias code 4 and V_PP code 3, measured by
 amiphase/measure.py. The networks are the committed ones.
@@ -12,6 +12,6 @@ amiphase/measure.py. The networks are the committed ones.
 | 6 nH between the cascode nodes | 17.86 | 12.20 | 7.20 | -171.5 to -164.2 |
 
 A narrower cascode or an inductor that resonates the node moves the node's phase by 25 degrees
-but leaves its change with drive at about 7 degrees, so the lead does not come from the node's
+but leaves its change with drive at about 7 degrees, so the advance does not come from the node's
 pole with the cascode's transconductance. It follows the expanding current of the
 common-source device.
