@@ -95,9 +95,11 @@ Findings of the plan review
    * - F10
      - CI would run twelve staircases of 5 CPU-minutes.
      - serious
-     - The trim and the staircase share one ngspice run, the tap tree and the bisected bias
-       trim keep them short, and faults are aimed at short benches. The staircase on the
-       extracted core takes 2.5 to 3.5 CPU-minutes (R4).
+     - The trim and the staircase share one ngspice run, and the tap tree and the bisected bias
+       trim keep them short. The trim fault is aimed at the trim bench. The output-network faults
+       need the staircase, because its gain and OP1dB are the figures that the model moves too.
+       With the attenuator in the path the staircase on the extracted core takes 3.5 to 4
+       CPU-minutes, and the whole CI about 15 minutes on eight cores.
      - runs/budgets.md
    * - M1
      - alpha = 1 peaks the HV drain at 3.4 V at ff_cold.

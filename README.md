@@ -63,10 +63,9 @@ in the same run.
 | Bias code, V_PP code applied | | 5, 3 | 6, 4 | 6, 6 | 4, 1 |
 
 The idle current imbalance between the halves is at most 4.5 % over 30 mismatch samples at tt
-(limit 10 %). pa_core's own row, one half's idle current against 8 times the replica's, was met at
-every corner on the extracted netlist in the CI run of commit 31bf4ee (signoff/pa_core.toml:
-0.96 % at tt, 2.92 % at ss_hot, 2.31 % at ss_cold and 3.93 % at ff_cold, limit 5 %); the core has
-not changed since. Figures in bold miss their limit and stand in signoff/pending. OP1dB is short
+(limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS in the CI run of commit e938993: DRC clean, LVS
+match, and one half's idle current against 8 times the replica's within 0.96 % at tt, 2.92 % at
+ss_hot, 2.31 % at ss_cold and 3.93 % at ff_cold on the extracted netlist (limit 5 %). Figures in bold miss their limit and stand in signoff/pending. OP1dB is short
 of 7 dBm at the slow corners: with the cascode gate at VDD the common-source device leaves
 saturation at the current peak there, and six recorded attempts are in runs/op1db/. PAE at OP1dB
 follows it at ss_hot. AM-PM misses at ff_cold, where the phase leads by up to 8 degrees just under

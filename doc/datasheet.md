@@ -103,8 +103,8 @@ the process. Figures in bold miss the specification.
 The idle current imbalance between the halves is at most 4.5 % over 30 fixed-seed mismatch
 samples at tt (limit 10 %). The least real part of the common-mode impedance at the gates,
 cascode nodes and drains is 0.37 ohm (ss_hot), so no common-mode resonance is undamped. One half's
-idle current matches 8 times the replica's within 5 % at every corner on the extracted core
-(signoff/pa_core.toml).
+idle current matches 8 times the replica's within 3.93 % at every corner on the extracted core
+(limit 5 %, signoff/pa_core.toml in the CI run of commit e938993).
 
 ## AM-PM and its compensation
 
@@ -132,7 +132,7 @@ AM-PM over the six staircase levels (limits 0.5 dB and 1.5 degrees, agreement be
 |---|---|---|---|
 | 0 | 0 | reference, 0.45 dB insertion loss | |
 | 1 | 3 | 2.99 | 0.06 |
-| 2 | 6 | 5.98 | 0.07 |
+| 2 | 6 | 5.98 | 0.06 |
 | 3 | 9 | 8.98 | 0.13 |
 
 S11 is at most -12.2 dB (ff_cold) and mu at least 1.0015 in every state at every corner (the

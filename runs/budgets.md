@@ -21,8 +21,9 @@ transients) and the six-level transient in one ngspice run. It held its 3 CPU-mi
 with 3 s to spare before the attenuator went into the RF path (177 s at commit 8529451); the
 attenuator's switches and junctions added about 17 s at tt, and the slow and fast corners run
 longer, so the budget is not held. The model holds its minute at tt, ss_hot and ss_cold and took
-66 s at ff_cold with the machine loaded (51 to 58 s in single runs). The whole of .ci/run took
-11 min 52 s of wall time.
+66 s at ff_cold with the machine loaded (51 to 58 s in single runs). The whole of .ci/run, with
+both configurations and the three planted faults, took 14 min 25 s of wall time (CI run of
+commit e938993).
 
 ## Idle current and codes
 
