@@ -165,3 +165,13 @@ With the attenuator in the RF path the source seen by the input network changed,
 ff_cold rose from 8.33 to 8.90 degrees at V_PP code 3 (edited copy of the extracted netlist,
 staircase transient). The V_PP table from the model applies code 1 there, which gave 7.91
 degrees in the same kind of run.
+
+## V_PP table that the model does not reproduce at ss
+
+The table generated from the model over bench/vpp_grid.toml gives code 4 at ss_hot and 6 at
+ss_cold, but the model bench in CI, trimmed to those codes, picks 3 and 5 (CI run of commit
+5ce694b). The model builds its gate tables at the applied code and shifts them for the others,
+and at the ss corners its AM-PM spans only 0.4 to 2.9 degrees over the eight codes, so the least
+code moves by a tap or two with the applied code. The transistors' AM-PM at the applied code lies
+within 0.03 degrees of their best at ss_cold (runs/vpp_ampm.md). The vpp_table_match row stays
+open at ss_hot and ss_cold.
