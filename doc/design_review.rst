@@ -316,3 +316,42 @@ faults between the parts still to be built. Figures are from the runs named.
      - The trim senses at the tester condition and the table is indexed by that code. The
        model bench trims the same way in its own run and indexes the table by its sensed code.
      - trim and model at every corner (vpp_table_match)
+
+Cases found with the gate centre tap
+------------------------------------
+
+The gate winding gained a centre tap returned to VSS, and the drain caps grew to 1 pF, to bring
+AM-PM at ff_cold under 5 degrees (runs/ampm/attempt_5.md). The cases below were worked through
+that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - With no centre tap the gates' common mode at 2f0 sees only device capacitance, and at
+       ff_cold its 21 mV mixes with the expanding common-source current into a phase lead of
+       7.9 degrees.
+     - serious
+     - Centre tap to VSS through 8 ohm and 10 pF, in series with the halves' 0.31 nH of
+       leakage inductance.
+     - staircase at every corner; runs/ampm/attempt_5.md
+   * - G2
+     - A centre-tap branch that resonates with the gate capacitance near 2f0 raises the common
+       mode instead (20 pF with 0.3 nH added gave 8.3 degrees).
+     - minor
+     - The branch is about 12 + j6 ohm at 2f0, well under the gates' own common-mode
+       impedance, so no parallel resonance forms there, and its 8 ohm damps it.
+     - runs/ampm/attempt_5.md; stability_cm at every corner (least real part of the
+       common-mode impedance at the gates)
+   * - G3
+     - Larger drain caps move the class-J point and cost PAE at the slow corners.
+     - minor
+     - 1.2 times the area, the most at which PAE at OP1dB holds 15 % at ss_hot in development
+       runs.
+     - staircase at ss_hot (pae)

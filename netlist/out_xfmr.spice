@@ -17,14 +17,17 @@ KHALFN LHALFN LSECONDARY 0.8
 * OUTPUT MATCH
 * 0.73 pF
 XCSHUNT SECONDARY VSS cap_cmim w=21.95u l=21.95u
-* 4.48 pF, sets Z1 = 80 ohm (1 + j0.25) at each drain
+* 4.48 pF, sets Z1 = 84 ohm (1 + j0.09) at each drain, with the drain caps below
 XCSERIES SECONDARY RFOUT cap_cmim w=54.58u l=54.58u
 
 * SECOND HARMONIC
 * Each drain cap sets Z2 together with the drain capacitance. The trap keeps
 * the centre tap from shorting the common-mode second harmonic to VDD.
-XCDRAINP OUTP VSS cap_cmim w=23.59u l=23.59u
-XCDRAINN OUTN VSS cap_cmim w=23.59u l=23.59u
+* At 1 pF the caps are a fifth over the 0.84 pF of alpha 0.25 alone, which moves the point
+* to alpha 0.21, delta 0.11 rad on the class-J contour. That takes 0.45 deg of AM-PM off at
+* ff_cold and costs 1 % of PAE at ss_hot.
+XCDRAINP OUTP VSS cap_cmim w=25.84u l=25.84u
+XCDRAINN OUTN VSS cap_cmim w=25.84u l=25.84u
 LTRAP CT TRAP_LOSS 1.000n
 RTRAP TRAP_LOSS VDD 1.533
 * 1.06 pF, resonates LTRAP at 4.88 GHz

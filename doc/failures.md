@@ -175,3 +175,13 @@ and at the ss corners its AM-PM spans only 0.4 to 2.9 degrees over the eight cod
 code moves by a tap or two with the applied code. The transistors' AM-PM at the applied code lies
 within 0.03 degrees of their best at ss_cold (runs/vpp_ampm.md). The vpp_table_match row stays
 open at ss_hot and ss_cold.
+
+## Gates left floating in common mode at 2f0
+
+The gate winding ran from INP to INN with no centre tap, so the gates' common mode at 2f0 saw
+only the device capacitance, 21 mV at -10 dBm input at ff_cold. Mixed with the expanding
+common-source current it led the phase, and AM-PM at ff_cold was 7.91 degrees. The winding now
+has a centre tap returned to VSS through 8 ohm and 10 pF, and the drain caps grew from 0.84 to
+1 pF, which gave 4.79 and 4.47 degrees at V_PP codes 1 and 2 in development runs on the
+extracted core (runs/ampm/attempt_5.md). A trap at the cascode nodes went the wrong way (8.7
+degrees), since their own common mode at 2f0 works against the lead.
