@@ -184,4 +184,4 @@ common-source current it led the phase, and AM-PM at ff_cold was 7.91 degrees. T
 has a centre tap returned to VSS through 8 ohm and 10 pF, and the drain caps grew from 0.84 to
 1 pF, which gave 4.79 and 4.47 degrees at V_PP codes 1 and 2 in development runs on the
 extracted core (runs/ampm/attempt_5.md). A trap at the cascode nodes went the wrong way (8.7
-degrees), since their own common mode at 2f0 works against the lead.
+degrees), since their own common mode at 2f0 works against the phase advance.

@@ -51,7 +51,7 @@ OP1dB rose from 14.9 to 16.8 % at ss_hot (V_PP code 4) and from 16.3 to 18.3 % a
 | drain caps 1.3 and 1.4 times | 4.71, 4.71 | 4.40, 4.39 |
 | drain caps 1.2 times, output series cap 70 and 80 um | 5.04, 5.11 | 4.71, 4.78 |
 
-The cascode node's own common-mode 2f0 works against the lead, so shorting it makes AM-PM
+The cascode node's own common-mode 2f0 works against the phase advance, so shorting it makes AM-PM
 worse. The larger drain caps help through the drain capacitance itself, since neither Z1 nor Z2
 alone gives the same change. At ss_hot (V_PP code 5) PAE at OP1dB is 16.7 % with the committed
 drain caps, 15.6 % at 1.2 times and 14.7 % at 1.3 times, so 1.2 times is the most the PAE row
