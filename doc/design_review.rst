@@ -335,7 +335,7 @@ that change.
      - Covered by
    * - G1
      - With no centre tap the gates' common mode at 2f0 sees only device capacitance, and at
-       ff_cold its 21 mV mixes with the expanding common-source current into a phase lead of
+       ff_cold its 21 mV mixes with the expanding common-source current into a phase advance of
        7.9 degrees.
      - serious
      - Centre tap to VSS through 8 ohm and 10 pF, in series with the halves' 0.31 nH of
