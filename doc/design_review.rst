@@ -298,7 +298,7 @@ faults between the parts still to be built. Figures are from the runs named.
      - serious
      - The model takes complex admittances from rfmode = 1 AC runs of the extracted core at f0,
        2f0 and 3f0, in its own run at the same corner.
-     - agreement bench at tt (0.29 dB, 1.24 degrees)
+     - agreement bench at tt (0.35 dB, 0.66 degrees)
    * - R3
      - A whole-cascode table hides the common-source drain.
      - serious

@@ -30,7 +30,7 @@ temperature, and every bench does the same at its corner.
 
 ## Results
 
-Every figure below is from the CI run of commit 5ce694b (`bash .ci/run`, which calls `signoff run`
+Every figure below is from the CI run of commit 7bfdf52 (`bash .ci/run`, which calls `signoff run`
 on each configuration in signoff/), with pa_core simulated from its extracted layout, the other
 blocks as schematics and the attenuator in its 0 dB state. Each column is one corner of the
 locked limits. Every corner trims its codes as the tester does at 27 C and 1.275 V and applies
@@ -39,37 +39,38 @@ in the same run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | 9.40 | **3.02** | **3.37** | 11.74 |
-| Small-signal gain (dB) | at least 10 | 18.07 | 18.11 | 19.36 | 17.93 |
-| PAE at OP1dB (%) | at least 15 | 35.9 | **14.9** | 16.3 | 44.5 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 4.58 | 0.16 | 0.56 | **7.91** |
+| OP1dB into 50 ohm (dBm) | at least 7 | 9.18 | **3.33** | **3.69** | 11.35 |
+| Small-signal gain (dB) | at least 10 | 18.29 | 18.00 | 19.31 | 18.37 |
+| PAE at OP1dB (%) | at least 15 | 35.9 | 15.6 | 17.2 | 44.3 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.58 | 1.07 | 1.54 | 4.79 |
 | mu, least from 0.1 to 10 GHz | above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| S11 at 2.44 GHz (dB) | at most -7 | -18.0 | -29.9 | -17.6 | -12.2 |
-| DC power at OP1dB (mW) | at most 35 at tt | 23.9 | | | |
-| Quiescent current error after trim (%) | at most 10 | 2.5 | 0.2 | 0.5 | 2.3 |
-| Psat, top level (dBm) | stretch, at least 10 | 10.71 | **8.09** | **8.99** | 12.13 |
-| AM-PM from the model, after trim (deg) | stretch, at most 3 | **4.19** | 0.79 | 0.77 | **5.70** |
-| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 5.50 / 6.11 | 1.16 / 1.37 | 1.40 / 1.37 | 6.77 / 8.69 |
-| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.29 / 1.24 | | | |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.97 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.86 |
-| Output noise floor (dBm/Hz) | reported | -151.1 | -150.5 | -151.3 | -152.1 |
-| Common-mode real part, least (ohm) | project row, above 0 | 0.40 | 0.37 | 0.37 | 0.45 |
-| Attenuator step error (dB) | project row, at most 0.5 at tt | 0.02 | | | |
-| Attenuator S11, worst state (dB) | project row, at most -7 | -18.0 | -24.0 | -17.6 | -12.2 |
+| S11 at 2.44 GHz (dB) | at most -7 | -18.3 | -35.7 | -17.9 | -12.3 |
+| DC power at OP1dB (mW) | at most 35 at tt | 22.8 | | | |
+| Quiescent current error after trim (%) | at most 10 | 2.6 | 0.2 | 0.4 | 2.5 |
+| Psat, top level (dBm) | stretch, at least 10 | 10.54 | **7.87** | **8.75** | 11.89 |
+| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.96 | 0.44 | 1.31 | **3.84** |
+| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.95 / 4.48 | 0.63 / 0.90 | 0.76 / 0.75 | 4.70 / 6.11 |
+| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.35 / 0.66 | | | |
+| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.88 |
+| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.88 |
+| Output noise floor (dBm/Hz) | reported | -150.9 | -150.6 | -151.3 | -151.6 |
+| Common-mode real part, least (ohm) | project row, above 0 | 0.37 | 0.33 | 0.33 | 0.41 |
+| Attenuator step error (dB) | project row, at most 0.5 at tt | 0.01 | | | |
+| Attenuator S11, worst state (dB) | project row, at most -7 | -18.3 | -23.5 | -17.9 | -12.3 |
 | Attenuator mu, least over the states | project row, above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 4.28 | 0.79 | 0.77 | **5.72** |
-| V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | **0** | **0** | 1 |
-| Bias code, V_PP code applied | | 5, 3 | 6, 4 | 6, 6 | 4, 1 |
+| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 3.05 | 0.49 | 1.31 | 3.88 |
+| V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | **0** | 1 |
+| Bias code, V_PP code applied | | 5, 3 | 6, 5 | 6, 6 | 4, 1 |
 
-The idle current imbalance between the halves is at most 4.5 % over 30 mismatch samples at tt
-(limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS in the CI run of commit e938993: DRC clean, LVS
-match, and one half's idle current against 8 times the replica's within 0.96 % at tt, 2.92 % at
-ss_hot, 2.31 % at ss_cold and 3.93 % at ff_cold on the extracted netlist (limit 5 %). Figures in bold miss their limit and stand in signoff/pending. OP1dB is short
-of 7 dBm at the slow corners: with the cascode gate at VDD the common-source device leaves
-saturation at the current peak there, and six recorded attempts are in runs/op1db/. PAE at OP1dB
-follows it at ss_hot. AM-PM misses at ff_cold, where the phase leads by up to 8 degrees just under
-compression as the common-source current expands, and four recorded attempts are in runs/ampm/.
+The idle current imbalance between the halves is at most 3.5 % over 30 mismatch samples at tt
+(limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS in the same run: DRC clean, LVS
+match, and one half's idle current against 8 times the replica's within 0.96 % to 3.93 % over the
+four corners on the extracted netlist (limit 5 %). Figures in bold miss their limit and stand in signoff/pending.
+OP1dB is short of 7 dBm at the slow corners: with the cascode gate at VDD the common-source
+device leaves saturation at the current peak there, and six recorded attempts are in
+runs/op1db/. AM-PM at ff_cold meets its limit since the gate winding gained a centre tap to VSS
+for the common mode at 2f0 and the drain caps grew to 1 pF (runs/ampm/attempt_5.md). It was
+7.91 degrees before, and PAE at OP1dB at ss_hot was 14.9 %.
 The datasheet is doc/datasheet.md.
 
 ## Model

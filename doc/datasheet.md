@@ -69,14 +69,14 @@ process, supply (1.2, 1.275, 1.35 V) and temperature (-40, 27, 85 C) of its grid
 
 | Corner | Bias code | Idle current at the corner (mA) | Sensed code | V_PP code applied |
 |---|---|---|---|---|
-| tt | 5 | 7.80 | 2 | 3 |
-| ss_hot | 6 | 8.02 | 4 | 4 |
-| ss_cold | 6 | 8.04 | 4 | 6 |
-| ff_cold | 4 | 7.81 | 1 | 1 |
+| tt | 5 | 7.79 | 2 | 3 |
+| ss_hot | 6 | 8.02 | 4 | 5 |
+| ss_cold | 6 | 8.03 | 4 | 6 |
+| ff_cold | 4 | 7.80 | 1 | 1 |
 
 ## Electrical characteristics
 
-Every figure below is from the CI run of commit 5ce694b (`bash .ci/run`, which runs `signoff
+Every figure below is from the CI run of commit 7bfdf52 (`bash .ci/run`, which runs `signoff
 run` on signoff/amiphase.toml). Transistor figures are simulated on the extracted layout of
 pa_core with the other blocks as schematics. Model figures come from amiphase/model.py, whose
 tables are simulated on the same view in the same run. The corners are tt (1.275 V, 27 C), ss_hot
@@ -85,26 +85,26 @@ the process. Figures in bold miss the specification.
 
 | Parameter | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | transistors | 9.40 | **3.02** | **3.37** | 11.74 |
-| Small-signal gain (dB) | at least 10 | transistors | 18.07 | 18.11 | 19.36 | 17.93 |
-| PAE at OP1dB (%) | at least 15 | transistors | 35.9 | **14.9** | 16.3 | 44.5 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | transistors | 4.58 | 0.16 | 0.56 | **7.91** |
+| OP1dB into 50 ohm (dBm) | at least 7 | transistors | 9.18 | **3.33** | **3.69** | 11.35 |
+| Small-signal gain (dB) | at least 10 | transistors | 18.29 | 18.00 | 19.31 | 18.37 |
+| PAE at OP1dB (%) | at least 15 | transistors | 35.9 | 15.6 | 17.2 | 44.3 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | transistors | 2.58 | 1.07 | 1.54 | 4.79 |
 | mu, least from 0.1 to 10 GHz | above 1 | transistors | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| S11 at 2.44 GHz (dB) | at most -7 | transistors | -18.0 | -29.9 | -17.6 | -12.2 |
-| DC power at OP1dB (mW) | at most 35 at tt | transistors | 23.9 | 13.5 | 13.4 | 33.0 |
-| Quiescent current error after trim (%) | at most 10 | transistors | 2.5 | 0.2 | 0.5 | 2.3 |
-| Psat, top staircase level (dBm) | stretch, at least 10 | transistors | 10.71 | **8.09** | **8.99** | 12.13 |
-| AM-PM after trim (deg) | stretch, at most 3 | model | **4.19** | 0.79 | 0.77 | **5.70** |
-| Peak thick-oxide voltage (V) | at most 3.3 | transistors | 1.77 | 1.51 | 1.63 | 1.97 |
-| Peak thin-oxide voltage (V) | at most 1.65 | transistors | 0.92 | 0.97 | 1.01 | 0.86 |
-| Output noise floor (dBm/Hz) | reported | transistors, .noise | -151.1 | -150.5 | -151.3 | -152.1 |
-| Output noise floor (dBm/Hz) | reported | model | -151.7 | -151.0 | -151.6 | -152.7 |
+| S11 at 2.44 GHz (dB) | at most -7 | transistors | -18.3 | -35.7 | -17.9 | -12.3 |
+| DC power at OP1dB (mW) | at most 35 at tt | transistors | 22.8 | 13.7 | 13.7 | 30.3 |
+| Quiescent current error after trim (%) | at most 10 | transistors | 2.6 | 0.2 | 0.4 | 2.5 |
+| Psat, top staircase level (dBm) | stretch, at least 10 | transistors | 10.54 | **7.87** | **8.75** | 11.89 |
+| AM-PM after trim (deg) | stretch, at most 3 | model | 2.96 | 0.44 | 1.31 | **3.84** |
+| Peak thick-oxide voltage (V) | at most 3.3 | transistors | 1.71 | 1.46 | 1.58 | 1.88 |
+| Peak thin-oxide voltage (V) | at most 1.65 | transistors | 0.94 | 0.98 | 1.03 | 0.88 |
+| Output noise floor (dBm/Hz) | reported | transistors, .noise | -150.9 | -150.6 | -151.3 | -151.6 |
+| Output noise floor (dBm/Hz) | reported | model | -151.5 | -151.1 | -151.6 | -152.2 |
 
-The idle current imbalance between the halves is at most 4.5 % over 30 fixed-seed mismatch
+The idle current imbalance between the halves is at most 3.5 % over 30 fixed-seed mismatch
 samples at tt (limit 10 %). The least real part of the common-mode impedance at the gates,
-cascode nodes and drains is 0.37 ohm (ss_hot), so no common-mode resonance is undamped. One half's
+cascode nodes and drains is 0.33 ohm (ss_hot), so no common-mode resonance is undamped. One half's
 idle current matches 8 times the replica's within 3.93 % at every corner on the extracted core
-(limit 5 %, signoff/pa_core.toml in the CI run of commit e938993).
+(limit 5 %, signoff/pa_core.toml in the CI run of commit 7bfdf52).
 
 ## AM-PM and its compensation
 
@@ -114,46 +114,45 @@ small-signal value at the bias point (uncompensated, so that the tuning is uncha
 
 | AM-PM to OP1dB, model (deg) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Trimmed | 4.19 | 0.79 | 0.77 | 5.70 |
-| Untrimmed (V_PP code 0) | 5.50 | 1.16 | 1.40 | 6.77 |
-| Uncompensated | 6.11 | 1.37 | 1.37 | 8.69 |
+| Trimmed | 2.96 | 0.44 | 1.31 | 3.84 |
+| Untrimmed (V_PP code 0) | 3.95 | 0.63 | 0.76 | 4.70 |
+| Uncompensated | 4.48 | 0.90 | 0.75 | 6.11 |
 
-The compensation with its trim takes 1.9 degrees off at tt and 3.0 degrees at ff_cold in the
-model. On the transistors, AM-PM at tt runs from 4.58 degrees at the applied code to 9.16 degrees
-at code 7 (runs/vpp_ampm.md). At ff_cold the phase still leads by up to 8 degrees just under
-compression, because the common-source current expands with the drive there (runs/ampm/).
+The compensation with its trim takes 1.5 degrees off at tt and 2.3 degrees at ff_cold in the
+model. On the transistors, the gates' common mode at 2f0 is returned to VSS through the centre
+tap of the gate winding, and without that path AM-PM at ff_cold was 7.91 degrees
+(runs/ampm/attempt_5.md). The AM-PM sweep over the V_PP codes in runs/vpp_ampm.md is of the
+design before the centre tap and was not rerun.
 
-At tt the model agrees with the transistor staircase within 0.29 dB of gain and 1.24 degrees of
+At tt the model agrees with the transistor staircase within 0.35 dB of gain and 0.66 degrees of
 AM-PM over the six staircase levels (limits 0.5 dB and 1.5 degrees, agreement bench).
 
 ## Power control
 
 | ATT[1:0] | Nominal (dB) | tt (dB) | Largest step error, any corner (dB) |
 |---|---|---|---|
-| 0 | 0 | reference, 0.45 dB insertion loss | |
-| 1 | 3 | 2.99 | 0.06 |
-| 2 | 6 | 5.98 | 0.06 |
-| 3 | 9 | 8.98 | 0.13 |
+| 0 | 0 | reference | |
+| 1 | 3 | 3.00 | 0.07 |
+| 2 | 6 | 5.99 | 0.07 |
+| 3 | 9 | 8.99 | 0.13 |
 
-S11 is at most -12.2 dB (ff_cold) and mu at least 1.0015 in every state at every corner (the
+S11 is at most -12.3 dB (ff_cold) and mu at least 1.0015 in every state at every corner (the
 mu sweep of the attenuator bench takes every third frequency of the sparam bench). From the
 model, the attenuator states change AM-PM by less than 0.2 degrees at every corner, so it is
-4.19 to 4.28 degrees at tt and 5.70 to 5.72 degrees at ff_cold.
+2.96 to 3.05 degrees at tt and 3.84 to 3.88 degrees at ff_cold.
 
 ## Figures not met
 
 | Parameter | Best figure | Reason |
 |---|---|---|
-| OP1dB at ss_hot and ss_cold | 3.02 dBm | Out of reach with the cascode gate at VDD: the slow corners idle the cascode node near 0.29 V, so the common-source device leaves saturation at the current peak. Six attempts are recorded in runs/op1db/. |
-| PAE at OP1dB at ss_hot | 14.9 % | Out of reach. It follows OP1dB at the slow corners, and the attenuator's 0 dB state took it from 15.1 to 14.9 %. |
-| AM-PM at ff_cold | 7.91 deg | The common-source current expands with the drive and the cascode node leads by 7 degrees. Four attempts are recorded in runs/ampm/. Narrower common-source fingers meet the row but lose 7.5 dB of compression at ss_hot. |
-| AM-PM in every attenuator state at ff_cold, model | 5.72 deg | The stage's own AM-PM at ff_cold. |
-| Psat at the slow corners (stretch) | 8.09 dBm | Follows OP1dB. |
-| AM-PM from the model (stretch) | 5.70 deg at ff_cold, 4.19 at tt | |
+| OP1dB at ss_hot and ss_cold | 3.33 dBm | Out of reach with the cascode gate at VDD: the slow corners idle the cascode node near 0.29 V, so the common-source device leaves saturation at the current peak. Six attempts are recorded in runs/op1db/. |
+| Psat at the slow corners (stretch) | 7.87 dBm | Follows OP1dB. |
+| AM-PM from the model (stretch) | 3.84 deg at ff_cold | |
 
 ## Curves
 
-The plots are generated by `make datasheet`, from the make target's own runs at commit a8964ad.
+The plots are generated by `make datasheet`, from the make target's own runs at commit a8964ad,
+before the gate centre tap and the 1 pF drain caps, and were not regenerated since.
 The transistor points are staircase levels on the extracted core, and the lines are the model.
 
 ![Output power and gain at tt](datasheet/pout_gain.png)

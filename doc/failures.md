@@ -185,3 +185,17 @@ has a centre tap returned to VSS through 8 ohm and 10 pF, and the drain caps gre
 1 pF, which gave 4.79 and 4.47 degrees at V_PP codes 1 and 2 in development runs on the
 extracted core (runs/ampm/attempt_5.md). A trap at the cascode nodes went the wrong way (8.7
 degrees), since their own common mode at 2f0 works against the phase advance.
+
+## V_PP table out of temperature order
+
+Regenerated on the design with the gate centre tap, the table from the model gives a lower code
+at 27 C than at 85 C at 1.2 V for sensed codes 4 to 7 (3 against 5 for sensed code 4), and the
+pytest case that requires colder parts to get a code no lower than hotter ones failed in CI on
+commit a0d7e42. At those corners the model's AM-PM spans under 2 degrees over the codes, so its
+least code is decided by small differences. The case stays in as a listed miss, and the row
+vpp_table_temperature_order stands in signoff/pending.
+
+## Fault patch out of date
+
+The planted fault output_cap_decimal did not apply after the output network's comment changed
+(CI run of commit db6fe6b). Its context line was brought up to date.

@@ -2,17 +2,17 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the CI run of commit 5ce694b (`bash
+The cpu_s figure that each command bench prints, from the CI run of commit 7bfdf52 (`bash
 .ci/run` on eight cores, every bench on the extracted pa_core with the other blocks as
 schematics, one ngspice thread each, several benches side by side). The balance and core_ratio
 rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 208.2 s | 208.4 s | 247.1 s | 243.2 s | 180 s |
-| model | 58.3 s | 53.7 s | 55.4 s | 66.0 s | 60 s |
-| agreement | 221.5 s | | | | 240 s at tt |
-| attenuator | 69.4 s | 65.7 s | 74.6 s | 74.7 s | 120 s |
+| staircase | 171.8 s | 152.7 s | 189.8 s | 181.3 s | 180 s |
+| model | 47.1 s | 47.3 s | 47.8 s | 50.3 s | 60 s |
+| agreement | 177.7 s | | | | 240 s at tt |
+| attenuator | 64.9 s | 65.2 s | 66.5 s | 58.8 s | 120 s |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
@@ -20,10 +20,10 @@ The staircase includes the trim (four or five bias codes by bisection, eight sen
 transients) and the six-level transient in one ngspice run. It held its 3 CPU-minute budget at tt
 with 3 s to spare before the attenuator went into the RF path (177 s at commit 8529451); the
 attenuator's switches and junctions added about 17 s at tt, and the slow and fast corners run
-longer, so the budget is not held. The model holds its minute at tt, ss_hot and ss_cold and took
-66 s at ff_cold with the machine loaded (51 to 58 s in single runs). The whole of .ci/run, with
-both configurations and the three planted faults, took 14 min 25 s of wall time (CI run of
-commit e938993).
+longer. In the CI run of commit 7bfdf52 it held the budget at tt and ss_hot and took 189.8 s at
+ss_cold and 181.3 s at ff_cold, so the budget is not held at every corner. The model held its
+minute at every corner there. The whole of .ci/run, with both configurations and the three
+planted faults, took about 16 min of wall time in that run.
 
 ## Idle current and codes
 

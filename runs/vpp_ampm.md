@@ -8,6 +8,9 @@ degrees.
 
 ## Extracted core (signed-off view)
 
+These sweeps are of the design before the gate centre tap and the 1 pF drain caps, and were
+not rerun on the present design. Its per-code figures at ff_cold are in runs/ampm/attempt_5.md.
+
 With the attenuator in its 0 dB state and the V_PP table generated from the model. The tt and
 ss_cold rows are from `make vpp-ampm` on commit 3532dee, whose netlists and table are those of
 commit 5ce694b. At ff_cold that run stopped

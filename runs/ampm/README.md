@@ -2,7 +2,7 @@
 
 AM-PM at ff_cold is 8.33 degrees on the extracted core (CI run of commit 8529451, repeated on
 31bf4ee), against the specification's 5 degrees. The other corners meet the row (4.85 tt, 0.69
-ss_hot, 0.16 ss_cold). The records attempt_1.md to attempt_4.md hold one attempt each.
+ss_hot, 0.16 ss_cold). The records attempt_1.md to attempt_5.md hold one attempt each.
 
 ## Where the phase moves
 
@@ -35,3 +35,8 @@ open in signoff/pending with its best figure on the design of that time, 8.33 de
 With the attenuator in the RF path and the V_PP table generated from the model, AM-PM at ff_cold
 is 7.91 degrees at the applied code 1 (CI run of commit 5ce694b), and 7.88 degrees at the best
 code 2 (runs/vpp_ampm.md). The other corners meet the row (4.58 tt, 0.16 ss_hot, 0.56 ss_cold).
+
+With the gate winding's centre tap returned to VSS for the common mode at 2f0 and the drain caps
+at 1 pF (attempt_5.md), AM-PM at ff_cold is 4.79 degrees at the applied V_PP code 1 (CI run of
+commit 7bfdf52, extracted core), and the row is met at every corner (2.58 tt, 1.07 ss_hot, 1.54
+ss_cold).
