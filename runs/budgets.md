@@ -23,7 +23,7 @@ attenuator's switches and junctions added about 17 s at tt, and the slow and fas
 longer. In the CI run of commit 7bfdf52 it held the budget at tt and ss_hot and took 189.8 s at
 ss_cold and 181.3 s at ff_cold, so the budget is not held at every corner. The model held its
 minute at every corner there. The whole of .ci/run, with both configurations and the three
-planted faults, took about 16 min of wall time in that run.
+planted faults, took 12 min 6 s of wall time in that run.
 
 ## Idle current and codes
 
