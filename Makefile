@@ -38,7 +38,7 @@ cascode-f1:
 	signoff sim signoff/amiphase.toml cascode_f1 --corner ss_cold,tt
 
 # V_PP table from the model over the process, supply and temperature grid of
-# bench/vpp_grid.toml; the generated file is committed
+# bench/vpp_grid.toml; both generated files (the table and its runs) are committed
 vpp-table: layout
 	signoff sim bench/vpp_grid.toml model -j 6 --out build/vpp_table
 	$(PYTHON) -m amiphase.vpp_table build/vpp_table

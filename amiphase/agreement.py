@@ -21,6 +21,11 @@ def largest_error(modelled, simulated):
     return max(abs(a - b) for a, b in zip(modelled, simulated))
 
 
+def supply_errors_pct(modelled_mw, simulated_mw):
+    """Model's supply current against the transistors' at each level, in per cent of the transistors'."""
+    return [100 * (modelled / simulated - 1) for modelled, simulated in zip(modelled_mw, simulated_mw)]
+
+
 def relative_phases(phases):
     """Each phase against the first, wrapped to +-180 degrees."""
     return [measure.wrapped(phase - phases[0]) for phase in phases]
@@ -105,8 +110,15 @@ def main():
             f"cascode 3f0 {abs(phasors[model.CASCODE, third]):.4f} V transistors, "
             f"{abs(point.phasors[model.CASCODE, third]):.4f} V model"
         )
+    supply = supply_errors_pct([point.pdc_w * 1e3 for point in points], [level.pdc_mw for level in levels])
+    pae_model = measure.compression([point.level() for point in points]).pae_op1db_pct
+    pae_transistors = measure.compression(levels).pae_op1db_pct
+    print(f"pae_op1db_model_pct = {pae_model:.4f}")
+    print(f"pae_op1db_transistors_pct = {pae_transistors:.4f}")
     print(f"gain_error_db = {largest_error([p.gain_db for p in points], [l.gain_db for l in levels]):.4f}")
     print(f"ampm_error_deg = {largest_error(model_phase, transistor_phase):.4f}")
+    print(f"supply_error_pct = {max(abs(value) for value in supply):.4f}")
+    print(f"pae_op1db_error_pct = {abs(pae_model - pae_transistors):.4f}")
     print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 

@@ -7,13 +7,16 @@ from pathlib import Path
 import numpy as np
 
 from amiphase import fixture, measure, trim
-from amiphase.model import ATTENUATOR_STATES, CASCODE, DRAIN, GATE, HARMONICS, Curve, ModelError, Networks, Surface, Tables
+from amiphase.model_types import ATTENUATOR_STATES, CASCODE, DRAIN, GATE, HARMONICS, V_PP_CODES, Curve, ModelError, Networks, Surface, Tables
 
 # GRIDS
 # Uniform about the idle point, so that the idle point is a node of every table and the small
 # signal is read at a node.
 GATE_STEP = 0.16
 GATE_BELOW, GATE_ABOVE = 6, 6
+# The gate curves at each tap carry the AM-PM of every V_PP code; halving this step moves no
+# code's AM-PM by more than 0.05 deg (runs/gate_grid.md).
+GATE_CURVE_STEP = 0.04
 NODE_STEP = 0.1
 NODE_LOW, NODE_HIGH = 0.0, 0.9
 DRAIN_STEP = 0.3
@@ -328,17 +331,23 @@ def network_tables(simulator, corner, codes, gate_bias):
 
 # ALL TABLES
 
-def build(simulator, corner, codes):
-    """Tables at the corner for the trimmed codes; the simulator holds the trimmed testbench."""
+def build(simulator, corner, codes, gate_step=GATE_CURVE_STEP):
+    """Tables at the corner for the trimmed codes; the simulator holds the trimmed testbench.
+
+    The surfaces come from the core without its compensation PMOS, and the gate from its own run
+    at every tap, so no table depends on the applied V_PP code.
+    """
     trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code)
     simulator.command("op")
     gate_bias = simulator.value("v(xdut.inp)")
 
     attenuator_networks, dac, taps, bias_supply = network_tables(simulator, corner, codes, gate_bias)
 
-    core = CoreBench(simulator, corner, corner.netlist, gate_bias, "core")
+    # CORE WITHOUT PMOS
+    bare_path = corner.folder / "model_bare.spice"
+    bare_path.write_text(bare_netlist(Path(corner.netlist).read_text()))
+    core = CoreBench(simulator, corner, bare_path, gate_bias, "bare")
     vdd = corner.vdd
-    core.simulator.command(f"alter vpp dc={taps[codes.vpp_code]:.6f}")
     node = core.idle_node(gate_bias)
     idle = (gate_bias, node, vdd)
     gates = aligned_axis(gate_bias, GATE_STEP, gate_bias - GATE_BELOW * GATE_STEP, gate_bias + GATE_ABOVE * GATE_STEP)
@@ -351,21 +360,17 @@ def build(simulator, corner, codes):
     common_source = core.surface("common source", gates, nodes, (GATE, CASCODE), lambda g, x: (g, x, vdd))
     cascode = core.surface("cascode", nodes, drains, (CASCODE, DRAIN), lambda x, d: (gate_bias, x, d))
     check_shared_points(common_source, cascode, gate_bias, vdd)
+    curve_gates = aligned_axis(gate_bias, gate_step, gates[0], gates[-1])
+    gate_bare = core.gate_curve("gate without PMOS", curve_gates, node)
 
-    # The PMOS has its source, drain and well at V_PP, so it sees only v_g - V_PP. Its share of the
-    # gate at the applied tap, shifted by the tap difference, gives the gate at every other code.
-    bare_path = corner.folder / "model_bare.spice"
-    bare_path.write_text(bare_netlist(Path(corner.netlist).read_text()))
-    bare = CoreBench(simulator, corner, bare_path, gate_bias, "bare")
-    bare.simulator.command(f"alter vpp dc={taps[codes.vpp_code]:.6f}")
-    bare.save_ports()
-    bare.calibrate(idle, (GATE,))
-    gate_bare = bare.gate_curve("gate without PMOS", gates, node)
-    row = int(np.argmin(np.abs(nodes - node)))
-    gate_applied = Curve("gate", gates, common_source.dynamic[:, row, GATE, 0, :])
-    gate_by_code = {
-        code: shifted_gate(gate_applied, gate_bare, tap - taps[codes.vpp_code]) for code, tap in taps.items()
-    }
+    # GATE AT EVERY TAP
+    full = CoreBench(simulator, corner, corner.netlist, gate_bias, "core")
+    full.save_ports()
+    gate_by_code = {}
+    for code in V_PP_CODES:
+        full.simulator.command(f"alter vpp dc={taps[code]:.6f}")
+        full.calibrate(idle, (GATE,))
+        gate_by_code[code] = full.gate_curve(f"gate at V_PP code {code}", curve_gates, node)
 
     return Tables(
         corner=corner.name,
@@ -386,12 +391,6 @@ def build(simulator, corner, codes):
         networks=attenuator_networks[0],
         attenuator_networks=attenuator_networks,
     )
-
-
-def shifted_gate(applied, bare, shift):
-    """Gate admittance with the PMOS moved along the gate axis by a change of V_PP."""
-    pmos = applied.at(applied.gate - shift) - bare.at(bare.gate - shift)
-    return Curve(f"gate at V_PP {shift:+.3f} V", applied.gate, bare.admittance + pmos)
 
 
 def check_shared_points(common_source, cascode, gate_bias, vdd):

@@ -237,11 +237,38 @@ def test_network_without_resistance_fails():
         Networks(1.0, (100.0, -5j, 100.0), 0.5, 0.0, (1.0, 50.0, 50.0, 50.0), 70.0, 1e-18)
 
 
-def test_tables_without_code_zero_fail():
+def test_tables_without_every_code_fail():
     surfaces = transconductor(lambda gate: 4e-3 + 0.1 * (gate - GATE_BIAS))
     complete = tables(surfaces, networks())
-    with pytest.raises(ModelError, match="code 0"):
-        Tables(**{**complete.__dict__, "gate_by_code": {4: complete.gate_bare}})
+    with pytest.raises(ModelError, match="every V_PP code"):
+        Tables(**{**complete.__dict__, "gate_by_code": {code: complete.gate_bare for code in range(1, 8)}})
+
+
+def test_gate_curves_on_two_grids_fail():
+    surfaces = transconductor(lambda gate: 4e-3 + 0.1 * (gate - GATE_BIAS))
+    complete = tables(surfaces, networks())
+    coarse = complete.gate_bare.gate[::2]
+    other = Curve("coarse", coarse, np.zeros((coarse.size, len(model.HARMONICS))))
+    with pytest.raises(ModelError, match="one grid"):
+        Tables(**{**complete.__dict__, "gate_by_code": {**complete.gate_by_code, 3: other}})
+
+
+def test_pmos_comes_from_the_curve_of_its_own_tap():
+    surfaces = transconductor(lambda gate: 4e-3 + 0.1 * (gate - GATE_BIAS))
+    complete = tables(surfaces, networks())
+    gates = complete.gate_bare.gate
+
+    def curve(code):
+        # a capacitance that grows with the gate voltage, more at higher codes
+        admittance = 1j * model.OMEGA * 1e-13 * (1 + code) * (gates[:, None] - GATE_BIAS + 2) * np.array(model.HARMONICS)
+        return Curve(f"code {code}", gates, admittance)
+
+    made = Tables(**{**complete.__dict__, "gate_by_code": {code: curve(code) for code in range(8)}})
+    probe = np.array([GATE_BIAS - 0.3, GATE_BIAS, GATE_BIAS + 0.4])
+    for variant, code in (("trimmed", made.vpp_code), ("untrimmed", 0), (6, 6)):
+        assert model.Core(made, variant).pmos(probe) == pytest.approx(curve(code).at(probe))
+    held = model.Core(made, "uncompensated").pmos(probe)
+    assert held == pytest.approx(np.tile(curve(made.vpp_code).at(GATE_BIAS), (3, 1)))
 
 
 def test_tables_missing_a_field_fail():
@@ -415,3 +442,9 @@ def test_transistor_nodes_split_odd_and_even_harmonics():
     assert bias == pytest.approx([0.5, 0.4, 1.2], abs=1e-9)
     assert phasors[GATE] == pytest.approx([0.2 * np.exp(-0.5j), 0.01, 0.003 * np.exp(1j)], abs=1e-5)
     assert phasors[DRAIN] == pytest.approx([0.8 * np.exp(-0.5j), 0.05, 0.02 * np.exp(1j)], abs=1e-5)
+
+
+def test_supply_error_is_signed_per_level_and_referred_to_the_transistors():
+    errors = agreement.supply_errors_pct([19.0, 10.0], [20.0, 8.0])
+    assert errors == pytest.approx([-5.0, 25.0])
+    assert max(abs(value) for value in agreement.supply_errors_pct([8.0, 19.0], [8.0, 20.0])) == pytest.approx(5.0)

@@ -1,7 +1,7 @@
 import pytest
 
 import synthetic
-from amiphase import vpp_table
+from amiphase import trim, vpp_table
 from amiphase.vpp_table import TableError, codes_for_point, read_run
 
 
@@ -69,3 +69,25 @@ def test_missing_log_fails():
 def test_missing_corner_run_fails(tmp_path):
     with pytest.raises(TableError):
         vpp_table.build(tmp_path)
+
+
+def test_runs_file_round_trips():
+    runs = [("tt_1v2_27", 1.2, 27.0, 3, _ampm(4)), ("ff_1v35_m40", 1.35, -40.0, 1, _ampm(2, 0.5))]
+    path = synthetic.OUT / "vpp_runs_round_trip.csv"
+    synthetic.OUT.mkdir(exist_ok=True)
+    path.write_text(vpp_table.runs_text(runs))
+    assert vpp_table.read_runs(path) == runs
+
+
+@pytest.mark.parametrize("text", ["corner,vdd\n", "", vpp_table.RUNS_HEADER[-1] + "\ntt,1.2,27,two" + ",1.0" * 8 + "\n",
+                                  vpp_table.RUNS_HEADER[-1] + "\ntt,1.2,27,2,1.0\n"])
+def test_garbled_runs_file_fails(text):
+    path = synthetic.OUT / "vpp_runs_garbled.csv"
+    synthetic.OUT.mkdir(exist_ok=True)
+    path.write_text(text)
+    with pytest.raises(TableError):
+        vpp_table.read_runs(path)
+
+
+def test_committed_table_regenerates_from_its_runs():
+    assert vpp_table.table_text(vpp_table.read_runs()) == trim.TABLE.read_text()
