@@ -64,15 +64,16 @@ crossings: layout
 	-$(CROSSINGS_TRIM) >> build/crossings/trim.log 2>&1
 	$(PYTHON) -m amiphase.crossings build/crossings/blocks.log build/crossings/trim.log
 
-# Datasheet plots, outside CI: the staircase and the model at tt, S-parameters at the four
-# locked corners, and the model over the supply and temperature grid of bench/datasheet.toml.
-# Each sim has its own folder because signoff sim empties its --out folder first. The PNG
-# files in doc/datasheet/ are generated here and committed.
+# Datasheet plots and its list of figures not met, outside CI. The staircase, the model and the
+# S-parameters come from a sign-off run (SIGNOFF_RUN, the --out folder of signoff run
+# signoff/amiphase.toml, made at COMMIT), and the model over the supply and temperature grid of
+# bench/datasheet.toml from its own run here. The PNG files in doc/datasheet/ and the not-met
+# section of doc/datasheet.md are generated here and committed.
+SIGNOFF_RUN ?= build/signoff/amiphase
+COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet: setup layout
-	signoff sim signoff/amiphase.toml staircase model --corner tt -j 4 --out build/datasheet/tt
-	signoff sim signoff/amiphase.toml sparam --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/datasheet/sparam
 	signoff sim bench/datasheet.toml model -j 4 --out build/datasheet/grid
-	$(PYTHON) -m amiphase.datasheet build/datasheet/tt build/datasheet/sparam build/datasheet/grid
+	$(PYTHON) -m amiphase.datasheet $(SIGNOFF_RUN) build/datasheet/grid --commit $(COMMIT)
 
 clean:
 	rm -rf build tests/cases/out

@@ -1,3 +1,4 @@
+import json
 import struct
 
 import matplotlib
@@ -101,9 +102,71 @@ def test_good_pair_makes_plots(tmp_path):
     into.mkdir()
 
     paths = [
-        datasheet.plot_ampm(model, levels(), into / "ampm.png"),
-        datasheet.plot_s11_mu({"tt": sweep}, into / "s11_mu.png"),
+        datasheet.plot_ampm(model, levels(), into / "ampm.png", "sign-off run of commit 0000000"),
+        datasheet.plot_s11_mu({"tt": sweep}, into / "s11_mu.png", "sign-off run of commit 0000000"),
     ]
     for path in paths:
         assert png_size(path) == (640, 420)
         assert path.stat().st_size < datasheet.LARGEST_BYTES
+
+
+# FIGURES NOT MET
+
+def write_report(path, items):
+    checks = {}
+    for (check, name), (status, text) in items.items():
+        checks.setdefault(check, {"status": "fail", "items": []})["items"].append(
+            {"name": name, "status": status, "text": text})
+    path.write_text(json.dumps({"verdict": "OPEN", "checks": checks}))
+    return path
+
+
+def test_every_pending_row_is_listed_with_the_run_text(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\n\namiphase:spec:op1db   out of reach: 3.3 dBm\n"
+                       "psat_stretch   stretch row psat: 7.9 dBm\n"
+                       "amiphase:faults:cap_decimal   not caught\n"
+                       "pa_core:lvs   another configuration\n")
+    report = write_report(tmp_path / "report.json", {
+        ("spec", "op1db"): ("fail", "3.33 dBm (at least 7) at ss_hot"),
+        ("faults", "cap_decimal"): ("fail", "not caught"),
+        ("spec", "gain"): ("pass", "18 dB"),
+    })
+    table = datasheet.not_met_table(datasheet.pending_rows(pending), datasheet.report_items(report))
+    lines = table.splitlines()
+    assert len(lines) == 2 + 3
+    assert "fail: 3.33 dBm (at least 7) at ss_hot" in lines[2] and "out of reach: 3.3 dBm" in lines[2]
+    assert lines[3].startswith("| psat_stretch | project row")
+    assert "cap_decimal" in lines[4]
+    assert "gain" not in table
+
+
+def test_pending_row_missing_from_the_report_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("amiphase:spec:op1db   out of reach\n")
+    report = write_report(tmp_path / "report.json", {("spec", "gain"): ("pass", "18 dB")})
+    with pytest.raises(datasheet.DatasheetError, match="op1db"):
+        datasheet.not_met_table(datasheet.pending_rows(pending), datasheet.report_items(report))
+
+
+@pytest.mark.parametrize("text", ["", "{}", "not json", '{"checks": {"spec": {"items": [{"name": "x"}]}}}'])
+def test_garbled_report_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.report_items(path)
+
+
+def test_missing_report_and_pending_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.report_items(tmp_path / "report.json")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pending_rows(tmp_path / "pending")
+
+
+def test_not_met_section_replaces_only_between_its_markers():
+    text = f"# Sheet\n\n{datasheet.NOT_MET_BEGIN}\nold\n{datasheet.NOT_MET_END}\n\n## Curves\n"
+    made = datasheet.with_not_met(text, "| new |\n")
+    assert made == f"# Sheet\n\n{datasheet.NOT_MET_BEGIN}\n| new |\n{datasheet.NOT_MET_END}\n\n## Curves\n"
+    with pytest.raises(datasheet.DatasheetError, match="markers"):
+        datasheet.with_not_met("# Sheet\n", "| new |\n")
