@@ -113,12 +113,16 @@ def main():
     supply = supply_errors_pct([point.pdc_w * 1e3 for point in points], [level.pdc_mw for level in levels])
     pae_model = measure.compression([point.level() for point in points]).pae_op1db_pct
     pae_transistors = measure.compression(levels).pae_op1db_pct
-    print(f"pae_op1db_model_pct = {pae_model:.4f}")
-    print(f"pae_op1db_transistors_pct = {pae_transistors:.4f}")
-    print(f"gain_error_db = {largest_error([p.gain_db for p in points], [l.gain_db for l in levels]):.4f}")
-    print(f"ampm_error_deg = {largest_error(model_phase, transistor_phase):.4f}")
-    print(f"supply_error_pct = {max(abs(value) for value in supply):.4f}")
-    print(f"pae_op1db_error_pct = {abs(pae_model - pae_transistors):.4f}")
+    figures = {
+        "pae_op1db_model_pct": pae_model,
+        "pae_op1db_transistors_pct": pae_transistors,
+        "gain_error_db": largest_error([p.gain_db for p in points], [l.gain_db for l in levels]),
+        "ampm_error_deg": largest_error(model_phase, transistor_phase),
+        "supply_error_pct": max(abs(value) for value in supply),
+        "pae_op1db_error_pct": abs(pae_model - pae_transistors),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
