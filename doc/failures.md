@@ -199,3 +199,25 @@ vpp_table_temperature_order stands in signoff/pending.
 
 The planted fault output_cap_decimal did not apply after the output network's comment changed
 (CI run of commit db6fe6b). Its context line was brought up to date.
+
+## V_PP codes made from one shifted gate curve
+
+The model simulated the compensated gate at the applied V_PP code only, on a 0.16 V grid, and
+made the other codes by shifting that curve by the tap difference and resampling it. A shift of
+one tap up and back at tt moved the gate admittance by 6e-5 S and the model's AM-PM at code 3
+from 2.99 to 3.83 degrees, and the tables were built at the code that the committed table gave,
+so each table depended on the last. The surfaces now come from the core without its
+compensation PMOS, and the gate is simulated at every tap on a 0.04 V grid, where halving the
+step moves no code's AM-PM by more than 0.008 degrees (runs/gate_grid.md).
+
+## Model supply current low under drive
+
+At tt the model's supply current was 10.6 % under the transistors' at the top staircase level
+(19.03 against 21.29 mA, agreement bench). The harmonic balance adds each device's dynamic
+admittance, taken at the instantaneous bias, to its DC table current. The product of that
+admittance's real part with the swing has a DC part, and at the cascode, whose current gain at
+f0 is 0.81, it takes 3.2 mA a side off the drain current at the top level. A pure transit delay
+carries no DC. Leaving the dynamic terms out of the DC moved the error to +12.2 % and the top
+level's phase from -3.95 to -8.74 degrees against -4.26 on the transistors, because the cascode
+node's DC moves with it, and leaving them out of the drain alone gave +18.5 %. Neither went in.
+The row model_supply stays open with its figure.
