@@ -1,83 +1,73 @@
-"""Drawn pa_core: the kit's PCells placed one at a time and wired with plain shapes.
-
-Fingers stand vertical. From the bottom up come the PMOS row (compensation and V_PP sense in
-one n-well at VPP), the common-source row and the cascode row. Each side's cascode fingers
-stand in columns over its own common-source fingers, mirror symmetric about x = 0 with the
-replica in the centre. Every finger of the two sides has its gate contacted at both ends.
-"""
-
 import os
+import sys
+from collections import Counter
+from itertools import groupby
 
 import klayout.db as db
 
-# DEVICES (must follow netlist/pa_core.spice)
-CS_W, CS_L, CS_FINGERS = 40.0, 0.13, 8      # sg13_lv_nmos fingers per side
-CG_W, CG_L, CG_FINGERS = 50.0, 0.45, 20     # sg13_hv_nmos fingers per side
-CM_W, CM_L, CM_FINGERS = 20.0, 0.13, 8      # sg13_lv_pmos fingers per side
-REP_CG_FINGERS = 5                          # replica cascode, one PCell
-CAP_SIDE = 9.0                              # cap_cmim, square
-# The bottom plate of each neutralising capacitor lands on the other side's cascode node.
-CAP_LEFT_BOTTOM = "CASN"                    # top plate INP
-CAP_RIGHT_BOTTOM = "CASP"                   # top plate INN
-
-# STRAPS
-# Limits from the process specification's maximum current densities, 11 years at 105 C.
-# A side peaks at 25 mA. The checks under STRAP CURRENTS assert every strip, crossing, band,
-# spine and riser against them, and the script prints the worst of each.
-PEAK_MA = 25.0
-J_METAL_MA_UM = 2.0         # Metal2 to Metal4
-I_M2_NARROW_MA = 0.6        # a Metal2 line of 0.2 to 0.3 um
-I_VIA_MA = 0.4              # Via1 to Via3, each
-BAR_W = 6.5
-assert BAR_W >= PEAK_MA / 2 / J_METAL_MA_UM
-
+NETLIST = "netlist/pa_core.spice"
 OUT = "build/gds/pa_core.gds"
+
+# NETLIST
+NET = {}                            # instance: (model, nodes, parameters)
+for fields in (line.split() for line in open(NETLIST)):
+    if fields and fields[0][0] in "Xx":
+        nodes = [f for f in fields[1:] if "=" not in f]
+        NET[fields[0]] = (nodes[-1], nodes[:-1], dict(f.split("=") for f in fields[1:] if "=" in f))
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+(CS_W, CS_L), (CG_W, CG_L), (CM_W, CM_L), (CAP_W, CAP_L) = (
+    (microns(NET[name][2]["w"]), microns(NET[name][2]["l"])) for name in ("XCSP1", "XCGP1", "XCMP1", "XCNP"))
+STEMS = Counter(name.rstrip("0123456789") for name in NET)
+CS_FINGERS, CG_FINGERS, CM_FINGERS, REP_CG_FINGERS = STEMS["XCSP"], STEMS["XCGP"], STEMS["XCMP"], STEMS["XREPCG"]
+CAP_BOTTOM = {"INP": "CASN", "INN": "CASP"}     # each top plate's other-side cascode node
+
+# STRAPS (process specification's current limits, 11 years at 105 C)
+PEAK_MA, BAR_W = 25.0, 6.5          # a side, and the ground bars
+J_METAL_MA_UM, J_TOPMETAL1_MA_UM, J_TOPMETAL2_MA_UM = 2.0, 15.0, 16.0   # Metal2 to Metal4, TM1, TM2
+I_M1_NARROW_MA, I_M2_NARROW_MA = 0.36, 0.6      # lines of 0.16 to 0.36 um and 0.2 to 0.3 um
+I_VIA_MA, I_TOPVIA1_MA, I_TOPVIA2_MA = 0.4, 1.4, 10.0
+assert BAR_W >= PEAK_MA / 2 / J_METAL_MA_UM
 
 # LAYERS (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL, PSD, TGO = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (44, 0)
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 V1, V2, V3, V4, TV1, TV2 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)
-METAL = [M1, M2, M3, M4, M5]
-VIA = [V1, V2, V3, V4]
+METAL, VIA = [M1, M2, M3, M4, M5], [V1, V2, V3, V4]
+NO_METAL_FILL = (160, 0)
+MODELS = {"nmos": "sg13_lv_nmos", "nmosHV": "sg13_hv_nmos", "pmos": "sg13_lv_pmos"}
 
-# PCell geometry of the kit (um): first strip centre, strip pitch, left edge of the first poly
+# GEOMETRY (um; kit PCells as first strip centre, strip pitch, first poly edge, end strip)
 LV = dict(strip0=0.15, pitch=0.51, poly0=0.34, edge=0.30)
 HV = dict(strip0=0.15, pitch=0.83, poly0=0.34, edge=0.30)
 GRID = 0.005
-UNIT_GAP = 0.5                      # Activ between neighbouring PCells
+UNIT_GAP = 0.5                      # Activ between neighbouring PMOS units
 PAD_NEAR, PAD_FAR = 0.25, 0.55      # gate pad poly, from the Activ edge
-VIA_SIZE = 0.19
+TIE_W = 0.8
+COLUMN_CS, COLUMN_CG = 2, 5         # fingers of one column
+SPINE_GAP, COLUMN_GAP = 1.0, 3.0    # Activ to spine, and between neighbouring columns
+OTHER = {"P": "N", "N": "P"}
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("pa_core")
-LIB = "SG13_dev"
+drawn = []                          # (model, gate or top plate, w, l) of every finger and capacitor
 
-
-def um(value):
-    return f"{value:g}u"
-
-
+# SHAPES
 def snap(value):
     return round(value / GRID) * GRID
-
-
 def rect(layer, x0, y0, x1, y1):
     x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
     top.shapes(layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
 def label(layer, text, x, y):
     top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def via_count(length, space, size=VIA_SIZE):
+def via_count(length, space, size=0.19):
     return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
-
-def vias(layer, x0, y0, x1, y1, space=0.29, size=VIA_SIZE):
-    """As many vias as fit in the box, centred."""
+def vias(layer, x0, y0, x1, y1, space=0.29, size=0.19):     # as many as fit, centred
     pitch = size + space
     nx, ny = via_count(x1 - x0, space, size), via_count(y1 - y0, space, size)
     sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
@@ -86,625 +76,430 @@ def vias(layer, x0, y0, x1, y1, space=0.29, size=VIA_SIZE):
         for j in range(ny):
             rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
 
-
-def stack(lower, upper, x, y, half=0.25):
-    """Via stack from metal index lower to upper (0 is Metal1), centred at (x, y)."""
+def stack(lower, upper, x, y, half=0.25):      # metal indices, 0 for Metal1
     x, y = snap(x), snap(y)
     for level in range(lower, upper + 1):
         rect(METAL[level], x - half, y - half, x + half, y + half)
-    for level in range(lower, upper):
-        rect(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
+        if level < upper:
+            vias(VIA[level], x - half + 0.1, y - half + 0.1, x + half - 0.1, y + half - 0.1, space=0.22)
 
 def place(name, x, y, **params):
-    cell = layout.create_cell(name, LIB, {key: um(v) if isinstance(v, float) else v for key, v in params.items()})
-    if cell is None:
-        raise RuntimeError(f"the kit's PCell {name} was not found; set KLAYOUT_PATH")
+    cell = layout.create_cell(name, "SG13_dev", {k: f"{v:g}u" if isinstance(v, float) else v for k, v in params.items()})
+    assert cell is not None, f"the kit's PCell {name} was not found; set KLAYOUT_PATH"
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
     return cell
 
+def tie(x0, y0, x1, y1):            # substrate tie on VSS
+    x0, x1 = sorted((x0, x1))
+    for layer in (ACTIV, M1):
+        rect(layer, x0, y0, x1, y1)
+    rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    vias(CONT, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, space=0.18, size=0.16)
 
-# COLUMNS
-# Each side's common-source fingers stand under its own cascode fingers, two under five, so
-# that the cascode node is a short vertical link inside one column. A column is a Metal4 spine
-# at each side of its devices; the cascode-node bands run between its two spines and nowhere
-# else, and the drains leave upward on TopMetal1, clear of every cascode-node shape.
-# The halves read P N N P and N P P N about the replica, so both sides centre on x = 0.
-
+# UNITS (one PCell each: strip nets from left to right, and each finger's gate)
 class Unit:
-    def __init__(self, kind, fingers, strips, gate, side=None):
-        self.kind, self.fingers, self.strips, self.gate, self.side = kind, fingers, strips, gate, side
-
-    def geometry(self):
-        return LV if self.kind in ("nmos", "pmos") else HV
+    def __init__(self, kind, strips, gates):
+        self.kind, self.strips, self.geometry = kind, strips, HV if kind == "nmosHV" else LV
+        self.gates = gates if isinstance(gates, list) else [gates] * (len(strips) - 1)
 
     def width(self):
-        g = self.geometry()
-        return g["edge"] + self.fingers * g["pitch"]
-
-
-def abba(count):
-    """Sides of one half's columns, P N N P ..."""
-    return ["PNNP"[i % 4] for i in range(count)]
-
-
-def runs(sides):
-    """Neighbouring columns of one side, two at most, as [side, columns]: one PCell pair each."""
-    out = []
-    for side in sides:
-        if out and out[-1][0] == side and out[-1][1] < 2:
-            out[-1][1] += 1
-        else:
-            out.append([side, 1])
-    return out
-
-
-OTHER = {"P": "N", "N": "P"}
-COLUMN_CS, COLUMN_CG = 2, 5         # fingers of one column
-COLUMNS = CS_FINGERS // COLUMN_CS   # per side
-assert COLUMNS * COLUMN_CG == CG_FINGERS
-COLUMN_MA = PEAK_MA / COLUMNS       # one column's share of a side
-SPINE_GAP = 1.0                     # Activ to spine
-COLUMN_GAP = 3.0                    # between the spines of neighbouring columns
-
-
-class Column:
-    def __init__(self, side, size, mirrored):
-        self.side, self.size = side, size
-        self.cas, self.out = "CAS" + side, "OUT" + side
-        cs_strips = [("VSS", self.cas)[k % 2] for k in range(COLUMN_CS * size + 1)]
-        cg_strips = [(self.cas, self.out)[k % 2] for k in range(COLUMN_CG * size + 1)]
-        if mirrored:
-            cg_strips = cg_strips[::-1]
-        self.cs = Unit("nmos", COLUMN_CS * size, cs_strips, "IN" + side, side)
-        self.cg = Unit("nmosHV", COLUMN_CG * size, cg_strips, "VCAS" + side, side)
-        self.spine_w = 1.6 * size
-        assert self.spine_w >= COLUMN_MA * size / 2 / J_METAL_MA_UM
-        self.riser_w = 2.0 * size
-
-    def width(self):
-        return self.cg.width() + 2 * (SPINE_GAP + self.spine_w)
-
-    def place(self, x):
-        self.x0, self.x1 = x, x + self.width()
-        self.xc = (self.x0 + self.x1) / 2
-        for unit in (self.cs, self.cg):
-            unit.x = snap(self.xc - unit.width() / 2)
-        self.spines = [(self.x0, self.x0 + self.spine_w), (self.x1 - self.spine_w, self.x1)]
-
-
-class Replica:
-    def __init__(self):
-        self.cs = Unit("nmos", 1, ["VSS", "REP"], "GREP")
-        self.cg = Unit("nmosHV", REP_CG_FINGERS, [("GREP", "REP")[k % 2] for k in range(REP_CG_FINGERS + 1)],
-                       "VCASP")
-
-    def width(self):
-        return self.cg.width()
-
-    def place(self, x):
-        self.x0, self.x1 = x, x + self.width()
-        for unit in (self.cs, self.cg):
-            unit.x = snap((self.x0 + self.x1) / 2 - unit.width() / 2)
-
-
-left = runs(abba(COLUMNS))
-right = [[OTHER[side], size] for side, size in reversed(left)]
-replica = Replica()
-columns = [Column(side, size, False) for side, size in left]
-columns += [Column(side, size, True) for side, size in right]
-order = columns[:len(left)] + [replica] + columns[len(left):]
-ARRAY_W = sum(part.width() for part in order) + COLUMN_GAP * (len(order) - 1)
-x = -ARRAY_W / 2
-for part in order:
-    part.place(x)
-    x += part.width() + COLUMN_GAP
-XA = ARRAY_W / 2            # outer edge of the outermost spines
-
-# one centroid for both sides
-for kind, geometry, l in (("cs", LV, CS_L), ("cg", HV, CG_L)):
-    for side in "PN":
-        centres = [getattr(c, kind).x + geometry["poly0"] + k * geometry["pitch"] + l / 2
-                   for c in columns if c.side == side for k in range(getattr(c, kind).fingers)]
-        assert abs(sum(centres) / len(centres)) < GRID, f"{kind} row: {side} side off centre"
-
-def cm_units():
-    """PMOS row from left to right: dummy, left half, dummy, sense, dummy, right half, dummy."""
-    sides = ["PNNP"[i % 4] for i in range(CM_FINGERS)]
-    left_runs = runs(sides)
-    right_runs = [[OTHER[side], n] for side, n in reversed(left_runs)]
-    gates = {"P": "INP", "N": "INN"}
-    dummy = lambda: Unit("pmos", 1, ["VPP", "VPP"], "VPP")
-    units = [dummy()]
-    units += [Unit("pmos", n, ["VPP"] * (n + 1), gates[side], side) for side, n in left_runs]
-    units += [dummy(), Unit("pmos", 1, ["VPP", "ISENSE"], "GREP"), dummy()]
-    units += [Unit("pmos", n, ["VPP"] * (n + 1), gates[side], side) for side, n in right_runs]
-    units.append(dummy())
-    for unit in units:
-        unit.dummy = unit.gate == "VPP"
-    total = sum(u.width() for u in units) + UNIT_GAP * (len(units) - 1)
-    x = -total / 2
-    for unit in units:
-        unit.x = snap(x)
-        x += unit.width() + UNIT_GAP
-    return units
-
-
-cm_row = cm_units()
-
-# HEIGHTS (bottom of each row's Activ and of each bus, 1 um high)
-# INP and INN buses stand 2 um apart, and the two cascode-node joins under the
-# common-source row share one height, as they never overlap.
-P0 = 6.0                    # PMOS row
-CM_BUS = {"INN": P0 - 2.6, "INP": P0 - 5.6}
-BUS_INN = P0 + CM_W + 1.6
-BUS_INP = BUS_INN + 3.0
-GREP_LAND = BUS_INP + 1.0 + 0.9     # GREP via stack between the INP bus and the CS gate pads
-JOIN_LOW = BUS_INP + 2.0    # Metal5 joins of the cascode-node columns, under the CS row
-CAP_TAB = JOIN_LOW + 2.5    # Metal5 from each capacitor to its column spine
-C0 = CAP_TAB + 2.5          # common-source row
-CS_TOP = C0 + CS_W
-REP_LAND = CS_TOP + 0.95    # REP from Metal2 to Metal3
-CS_BUS = {"INP": CS_TOP + 1.6, "INN": CS_TOP + 4.6}
-TIE_Y = CS_TOP + 6.2        # substrate tie in the gap
-CG_BUS_LOW = {"VCASP": CS_TOP + 7.8, "VCASN": CS_TOP + 9.4}
-JOIN_HIGH = {"CASP": CG_BUS_LOW["VCASP"], "CASN": CG_BUS_LOW["VCASN"]}  # Metal5 over the buses
-GREP_JOIN = CS_TOP + 11.0   # replica cascode drains joined on Metal4
-REP_JOIN = CS_TOP + 11.8    # and its sources on Metal3
-H0 = CS_TOP + 12.4          # cascode row
-CG_TOP = H0 + CG_W
-CG_BUS_HIGH = {"VCASN": CG_TOP + 1.6, "VCASP": CG_TOP + 3.2}
-OUT_LOW = CG_TOP + 6.0      # TopMetal2 output buses, 3 um high
-OUT_HIGH = OUT_LOW + 10.0
-OUT_BRIDGE = OUT_LOW + 5.5  # TopMetal1 where OUTN passes under OUTP
-IN_BUS = {"INP": [BUS_INP, CS_BUS["INP"]], "INN": [BUS_INN, CS_BUS["INN"]]}
-CM_IN_BUS = {"INP": [CM_BUS["INP"], BUS_INP], "INN": [CM_BUS["INN"], BUS_INN]}
-CAS_BUS = {net: [CG_BUS_LOW[net], CG_BUS_HIGH[net]] for net in ("VCASP", "VCASN")}
-
-
-# DEVICES AND THEIR STRIPS
+        return self.geometry["edge"] + len(self.gates) * self.geometry["pitch"]
 
 def draw_unit(unit, y0, w, l, widen=True):
-    g = unit.geometry()
-    cell = place(unit.kind, unit.x, y0, w=w * unit.fingers, l=l, ng=str(unit.fingers))
-    # the strip and poly positions below hold for the kit's PCell geometry only
+    g, fingers = unit.geometry, len(unit.gates)
+    cell = place(unit.kind, unit.x, y0, w=w * fingers, l=l, ng=str(fingers))
     activ = db.Region(cell.begin_shapes_rec(layout.layer(*ACTIV))).bbox()
     assert abs(activ.width() * layout.dbu - unit.width()) < 1e-6, f"{unit.kind} PCell geometry changed"
-    unit.y0, unit.y1 = y0, y0 + w
-    unit.strip_x = [unit.x + g["strip0"] + k * g["pitch"] for k in range(unit.fingers + 1)]
-    unit.poly_x = [unit.x + g["poly0"] + k * g["pitch"] for k in range(unit.fingers)]
-    unit.l = l
-    # Metal1 widened to hold Via1 along the strip
-    if widen:
-        for x in unit.strip_x:
-            rect(M1, x - 0.105, y0, x + 0.105, y0 + w)
-
-
-def strap_strips(unit, nets, m2_half):
-    """Metal2 with Via1 along each strip of the nets named."""
-    for net, x in zip(unit.strips, unit.strip_x):
-        if net in nets:
-            rect(M2, x - m2_half, unit.y0, x + m2_half, unit.y1)
-            vias(V1, x - 0.095, unit.y0 + 0.1, x + 0.095, unit.y1 - 0.1, space=0.22)
-
-
-def gate_pad(unit, where):
-    """Poly pad joining the unit's fingers beyond the Activ, a contact a finger; returns its Metal1 box."""
-    if where == "bottom":
-        y0, y1 = unit.y0 - PAD_FAR, unit.y0 - PAD_NEAR
-        fy0, fy1 = y0, unit.y0
-    else:
-        y0, y1 = unit.y1 + PAD_NEAR, unit.y1 + PAD_FAR
-        fy0, fy1 = unit.y1, y1
-    ext = max(0.0, (0.30 - unit.l) / 2)
-    x0, x1 = unit.poly_x[0] - ext, unit.poly_x[-1] + unit.l + ext
-    rect(GATPOLY, x0, y0, x1, y1)
-    for px in unit.poly_x:
-        rect(GATPOLY, px, fy0, px + unit.l, fy1)
-    ym = (y0 + y1) / 2
-    centres = [px + unit.l / 2 for px in unit.poly_x]
-    for cx in centres:
-        rect(CONT, cx - 0.08, ym - 0.08, cx + 0.08, ym + 0.08)
-    box = (centres[0] - 0.13, ym - 0.08, centres[-1] + 0.13, ym + 0.08)
-    rect(M1, *box)
-    return box
-
-
-def gate_stub(unit, where, bus):
-    """Gate pad at one end of the unit, run in Metal1 to the bus beyond it and dropped on it."""
-    box = gate_pad(unit, where)
-    cx = (box[0] + box[2]) / 2
-    if where == "top":
-        rect(M1, cx - 0.13, box[1], cx + 0.13, bus + 0.8)
-    else:
-        rect(M1, cx - 0.13, bus + 0.2, cx + 0.13, box[3])
-    rect(V1, cx - 0.095, bus + 0.405, cx + 0.095, bus + 0.595)
-    return box
-
-
-# BANDS
-
-def bands(y0, height, slots, gap):
-    """One band a slot: [(net, y0, y1)]."""
-    pitch = height / len(slots)
-    return [(net, snap(y0 + i * pitch + gap / 2), snap(y0 + (i + 1) * pitch - gap / 2))
-            for i, net in enumerate(slots)]
-
-
-def band_vias(unit, row_bands, m2_half, via1=False):
-    """Metal2 and Via2 where a strip meets a band of its net; Via1 too where the strip has none."""
-    for net, x in zip(unit.strips, unit.strip_x):
-        for band_net, b0, b1 in row_bands:
-            if net == band_net:
-                rect(M2, x - m2_half, b0, x + m2_half, b1)
-                vias(V2, x - 0.095, b0 + 0.1, x + 0.095, b1 - 0.1, space=0.22)
-                if via1:
-                    rect(M1, x - 0.105, b0, x + 0.105, b1)
-                    vias(V1, x - 0.095, b0 + 0.1, x + 0.095, b1 - 0.1, space=0.22)
-
-
-def collection(y0, w, per_um, spans):
-    """Longest strip stretch and most current one strip gives one band, in mA."""
-    spans = sorted(spans)
-    edges = [y0] + [(spans[i][1] + spans[i + 1][0]) / 2 for i in range(len(spans) - 1)] + [y0 + w]
-    line = max(per_um * max(b0 - low, high - b1) for (b0, b1), low, high in zip(spans, edges, edges[1:]))
-    through = max(per_um * (high - low) for low, high in zip(edges, edges[1:]))
-    return line, through, max(high - low for low, high in zip(edges, edges[1:])) / w
-
-
-# PMOS ROW
-for unit in cm_row:
-    draw_unit(unit, P0, CM_W, CM_L)
-    strap_strips(unit, {"VPP", "ISENSE"}, 0.14)
-cm_x0, cm_x1 = cm_row[0].x, cm_row[-1].x + cm_row[-1].width()
-rect(PSD, cm_x0 - 0.3, P0 - 0.3, cm_x1 + 0.3, P0 + CM_W + 0.3)
-NTAP_X = cm_x1 + 1.2
-for sign in (-1, 1):
-    x = sign * NTAP_X - (1.0 if sign < 0 else 0.0)
-    place("ntap1", x, P0, w=1.0, l=CM_W)
-rect(NWELL, -NTAP_X - 1.6, P0 - 1.0, NTAP_X + 1.6, P0 + CM_W + 0.6)
-cm_bands = [band for band in bands(P0, CM_W, ["VPP", None] * 3 + ["VPP"], 0.6) if band[0]]
-for net, b0, b1 in cm_bands:
-    rect(M3, -NTAP_X - 1.0, b0, NTAP_X + 1.0, b1)
-    for x in (-NTAP_X - 0.5, NTAP_X + 0.5):
-        stack(0, 2, x, (b0 + b1) / 2)
-for unit in cm_row:
-    band_vias(unit, cm_bands, 0.14)
-label(M3, "VPP", 0.0, (cm_bands[0][1] + cm_bands[0][2]) / 2)
-
-# COMMON-SOURCE ROW
-# Ground and cascode-node bands take turns, 0.3 um apart, so that a 1.7 um band holds the
-# four Via2 that a crossing of 1.25 mA needs. Ground runs the whole row; each cascode-node
-# band only spans its own column.
-cs_bands = bands(C0, CS_W, ["VSS", "CAS"] * 10, 0.3)
-for part in order:
-    draw_unit(part.cs, C0, CS_W, CS_L)
-for column in columns:
-    strap_strips(column.cs, {"VSS", column.cas}, 0.14)
-    named = [(column.cas if net == "CAS" else net, b0, b1) for net, b0, b1 in cs_bands]
-    band_vias(column.cs, named, 0.14)
-    for net, b0, b1 in cs_bands:
-        if net == "CAS":
-            rect(M3, column.x0, b0, column.x1, b1)
-            for s0, s1 in column.spines:
-                vias(V3, s0 + 0.1, b0 + 0.1, s1 - 0.1, b1 - 0.1)
-strap_strips(replica.cs, {"VSS", "REP"}, 0.14)
-band_vias(replica.cs, cs_bands, 0.14)
-
-# CASCODE ROW
-# The strips keep their PCell Metal1 and meet Metal2 only under a band of their own net, so
-# no drain strip runs beside a cascode-node Metal2. Bands 2 um apart take turns; the drain
-# bands stop over the devices and rise through Via3, Via4 and TopVia1 to a TopMetal1 riser.
-cg_bands = bands(H0, CG_W, ["CAS", "OUT"] * 6, 2.0)
-for part in order:
-    draw_unit(part.cg, H0, CG_W, CG_L, widen=part is replica)
-strap_strips(replica.cg, {"REP", "GREP"}, 0.20)
-cg_x0, cg_x1 = order[0].cg.x, order[-1].cg.x + order[-1].cg.width()
-rect(TGO, cg_x0 - 0.6, H0 - 0.8, cg_x1 + 0.6, H0 + CG_W + 0.8)
-for column in columns:
-    named = [(column.cas if net == "CAS" else column.out, b0, b1) for net, b0, b1 in cg_bands]
-    band_vias(column.cg, named, 0.20, via1=True)
-    outs = [x for net, x in zip(column.cg.strips, column.cg.strip_x) if net == column.out]
-    pad = (column.xc - column.riser_w / 2, column.xc + column.riser_w / 2)
-    for net, b0, b1 in cg_bands:
-        if net == "CAS":
-            rect(M3, column.x0, b0, column.x1, b1)
-            for s0, s1 in column.spines:
-                vias(V3, s0 + 0.1, b0 + 0.1, s1 - 0.1, b1 - 0.1)
-        else:
-            rect(M3, min(outs) - 0.25, b0, max(outs) + 0.25, b1)
-            rect(M4, pad[0], b0, pad[1], b1)
-            rect(M5, pad[0], b0, pad[1], b1)
-            vias(V3, pad[0] + 0.1, b0 + 0.1, pad[1] - 0.1, b1 - 0.1)
-            vias(V4, pad[0] + 0.1, b0 + 0.1, pad[1] - 0.1, b1 - 0.1)
-            vias(TV1, pad[0] + 0.42, b0 + 0.42, pad[1] - 0.42, b1 - 0.42, space=0.42, size=0.42)
-
-
-# STRAP CURRENTS
-# Ground in the CS row carries both sides. A column's share leaves its cascode-node bands by
-# both spines, and its drain bands by one riser each.
-I_M1_NARROW_MA = 0.36       # a Metal1 line of 0.16 to 0.36 um
-I_TOPVIA1_MA = 1.4
-J_TOPMETAL1_MA_UM = 15.0
-J_TOPMETAL2_MA_UM = 16.0
-I_TOPVIA2_MA = 10.0
-
-
-def band_height(row_bands, net):
-    return min(b1 - b0 for band_net, b0, b1 in row_bands if band_net == net)
-
-
-cs_per_um = PEAK_MA / CS_FINGERS / CS_W * 2
-cg_per_um = PEAK_MA / CG_FINGERS / CG_W * 2
-cs_line, cs_through, cs_share = collection(C0, CS_W, cs_per_um, [(b0, b1) for n, b0, b1 in cs_bands if n == "CAS"])
-vss = collection(C0, CS_W, cs_per_um, [(b0, b1) for n, b0, b1 in cs_bands if n == "VSS"])
-cs_line, cs_through = max(cs_line, vss[0]), max(cs_through, vss[1])
-cs_h = band_height(cs_bands, "CAS")
-assert cs_line <= I_M2_NARROW_MA, "common-source strip"
-assert cs_through <= I_VIA_MA * via_count(cs_h - 0.2, 0.22), "Via2 at a common-source crossing"
-# ground band, half to each end
-ground_end = 2 * PEAK_MA * vss[2] / 2
-assert ground_end <= J_METAL_MA_UM * cs_h, "ground band"
-assert ground_end <= I_VIA_MA * via_count(cs_h - 0.2, 0.29) * via_count(BAR_W - 0.2, 0.29), "Via3 at a ground bar"
-cg_line = cg_through = cg_share = 0.0
-for net in ("CAS", "OUT"):
-    line, through, share = collection(H0, CG_W, cg_per_um, [(b0, b1) for n, b0, b1 in cg_bands if n == net])
-    cg_line, cg_through, cg_share = max(cg_line, line), max(cg_through, through), max(cg_share, share)
-cg_h = band_height(cg_bands, "CAS")
-assert cg_line <= I_M1_NARROW_MA, "cascode strip"
-assert cg_through <= I_VIA_MA * via_count(cg_h - 0.2, 0.22), "Via1 and Via2 at a cascode crossing"
-spine_ma = band_ma = riser_ma = 0.0
-for column in columns:
-    current = COLUMN_MA * column.size
-    spine_ma = max(spine_ma, current / 2 / column.spine_w)
-    for h, share in ((cs_h, cs_share), (cg_h, cg_share)):
-        end = current * share / 2
-        assert end <= J_METAL_MA_UM * h, "cascode-node band"
-        assert end <= I_VIA_MA * via_count(h - 0.2, 0.29) * via_count(column.spine_w - 0.2, 0.29), "Via3 at a spine"
-    out_band = current * cg_share
-    band_ma = max(band_ma, out_band)
-    assert out_band <= I_VIA_MA * via_count(cg_h - 0.2, 0.29) * via_count(column.riser_w - 0.2, 0.29)
-    assert out_band <= I_TOPVIA1_MA * via_count(cg_h - 0.84, 0.42, 0.42) * via_count(column.riser_w - 0.84, 0.42, 0.42)
-    riser_ma = max(riser_ma, current / column.riser_w)
-    assert current <= I_TOPVIA2_MA * column.size, "TopVia2 at an output bus"
-assert spine_ma <= J_METAL_MA_UM and riser_ma <= J_TOPMETAL1_MA_UM
-
-# SUBSTRATE TIES
-# One strip in the gap between the NMOS rows and one at each end of them, all on VSS
-PTAP_X = XA + 2.0
-place("ptap1", -PTAP_X + 0.6, TIE_Y, w=2 * PTAP_X - 1.2, l=1.0)
-for sign in (-1, 1):
-    x = sign * PTAP_X - (1.0 if sign < 0 else 0.0)
-    place("ptap1", x, C0, w=1.0, l=CG_TOP - C0)
-    # Metal1 bridge from the end strip to the gap strip, their Activ kept apart
-    rect(M1, sign * (PTAP_X - 1.2), TIE_Y + 0.2, sign * (PTAP_X + 0.5), TIE_Y + 0.8)
-
-# GATES
-# Every finger of the two sides is contacted at both ends. The replica's common source and
-# the sense carry bias current only and take their gate at one end.
-for unit in cm_row:
-    if unit.dummy:
-        box = gate_pad(unit, "bottom")
-        rect(M1, unit.strip_x[0] - 0.105, box[1], unit.strip_x[-1] + 0.105, box[3])
-        rect(M1, unit.strip_x[0] - 0.105, box[1], unit.strip_x[0] + 0.105, P0)
-        rect(M1, unit.strip_x[-1] - 0.105, box[1], unit.strip_x[-1] + 0.105, P0)
-    elif unit.gate == "GREP":
-        # sense gate up to the replica's gate pad
-        box = gate_pad(unit, "top")
-        rect(M1, -0.13, box[1], 0.13, C0 - PAD_NEAR - 0.15)
-    else:
-        # The top stubs rise in Metal3, clear of the common-source stubs that come down in
-        # Metal1 between the same two buses.
-        box = gate_pad(unit, "top")
-        cx = (box[0] + box[2]) / 2
-        via_y = P0 + CM_W + 0.72
-        rect(M1, cx - 0.13, box[1], cx + 0.13, via_y + 0.15)
-        rect(M2, cx - 0.2, via_y - 0.2, cx + 0.2, via_y + 0.2)
-        rect(V1, cx - 0.095, via_y - 0.095, cx + 0.095, via_y + 0.095)
-        rect(V2, cx - 0.095, via_y - 0.095, cx + 0.095, via_y + 0.095)
-        bus = BUS_INP if unit.gate == "INP" else BUS_INN
-        rect(M3, cx - 0.2, via_y - 0.2, cx + 0.2, bus + 0.7)
-        rect(V2, cx - 0.095, bus + 0.405, cx + 0.095, bus + 0.595)
-        gate_stub(unit, "bottom", CM_BUS[unit.gate])
-
-for part in order:
-    if part is replica:
-        gate_pad(part.cs, "bottom")
-    else:
-        gate_stub(part.cs, "bottom", BUS_INP if part.cs.gate == "INP" else BUS_INN)
-        gate_stub(part.cs, "top", CS_BUS[part.cs.gate])
-    gate_stub(part.cg, "top", CG_BUS_HIGH[part.cg.gate])
-    gate_stub(part.cg, "bottom", CG_BUS_LOW[part.cg.gate])
-
-# REPLICA AND SENSE NETS
-cs_rep, cg_rep = replica.cs, replica.cg
-sense = cm_row[len(cm_row) // 2]
-
+    unit.y0, unit.y1, unit.l = y0, y0 + w, l
+    unit.strip_x = [unit.x + g["strip0"] + k * g["pitch"] for k in range(fingers + 1)]
+    unit.poly_x = [unit.x + g["poly0"] + k * g["pitch"] for k in range(fingers)]
+    drawn.extend((MODELS[unit.kind], gate, w, l) for gate in unit.gates)
+    for x in unit.strip_x if widen else []:     # Metal1 wide enough for Via1
+        rect(M1, x - 0.105, y0, x + 0.105, y0 + w)
 
 def strips_of(unit, net):
     return [x for strip, x in zip(unit.strips, unit.strip_x) if strip == net]
 
+def gate_pads(unit, where):
+    # A pad a run of fingers on one gate. A dummy run at either end takes the net of the strip
+    # beside it and is tied to that strip; the Metal1 boxes of the other gates are returned.
+    bottom = where == "bottom"
+    y0, y1 = (unit.y0 - PAD_FAR, unit.y0 - PAD_NEAR) if bottom else (unit.y1 + PAD_NEAR, unit.y1 + PAD_FAR)
+    ym, ext, edge = (y0 + y1) / 2, max(0.0, (0.30 - unit.l) / 2), unit.y0 if bottom else unit.y1
+    boxes = {}
+    for gate, run in groupby(range(len(unit.gates)), key=lambda k: unit.gates[k]):
+        run = list(run)
+        xs = unit.poly_x[run[0]:run[-1] + 1]
+        rect(GATPOLY, xs[0] - ext, y0, xs[-1] + unit.l + ext, y1)
+        for px in xs:
+            rect(GATPOLY, px, edge, px + unit.l, y0 if bottom else y1)
+            rect(CONT, px + unit.l / 2 - 0.08, ym - 0.08, px + unit.l / 2 + 0.08, ym + 0.08)
+        box = [xs[0] + unit.l / 2 - 0.13, ym - 0.08, xs[-1] + unit.l / 2 + 0.13, ym + 0.08]
+        ends = [k for k in (0, -1) if unit.strips[k] == gate and run[k] == (0, len(unit.gates) - 1)[k]]
+        if ends:
+            strip = unit.strip_x[ends[0]]
+            box = [min(box[0], strip - 0.105), box[1], max(box[2], strip + 0.105), box[3]]
+            rect(M1, strip - 0.105, ym, strip + 0.105, edge + (0.2 if bottom else -0.2))
+        else:
+            boxes[gate] = box
+        rect(M1, *box)
+    return boxes
 
-# REP, the cascode sources joined on Metal3 under the cascode row and run down the gap to
-# the replica's drain
-rep_cs_x, rep_cg_x = strips_of(cs_rep, "REP"), strips_of(cg_rep, "REP")
-for x in rep_cs_x:
-    rect(M2, x - 0.14, CS_TOP, x + 0.14, REP_LAND)
-    stack(1, 2, x, REP_LAND)
-for x in rep_cg_x:
-    rect(M2, x - 0.2, REP_JOIN, x + 0.2, H0)
-    stack(1, 2, x, REP_JOIN)
-rect(M3, min(rep_cg_x) - 0.25, REP_JOIN - 0.25, max(rep_cg_x) + 0.25, REP_JOIN + 0.25)
-rep_x = min(rep_cg_x, key=abs)
-rect(M3, rep_x - 0.2, REP_LAND, rep_x + 0.2, REP_JOIN)
-rect(M3, min(rep_cs_x + [rep_x]) - 0.25, REP_LAND - 0.25, max(rep_cs_x + [rep_x]) + 0.25, REP_LAND + 0.25)
+def stub(box, bus):                 # Metal1 to the Metal2 bus beyond the pad
+    cx, up = (box[0] + box[2]) / 2, bus > box[1]
+    rect(M1, cx - 0.13, box[1] if up else bus + 0.15, cx + 0.13, bus + 0.85 if up else box[3])
+    vias(V1, cx - 0.095, bus + 0.1, cx + 0.095, bus + 0.9, space=0.22)
 
-# GREP, the cascode drains joined on Metal4 below the REP join, then over the CS row
-grep_x = strips_of(cg_rep, "GREP")
-for x in grep_x:
-    rect(M2, x - 0.2, GREP_JOIN, x + 0.2, H0)
-    stack(1, 3, x, GREP_JOIN)
-rect(M4, min(grep_x) - 0.25, GREP_JOIN - 0.25, max(grep_x) + 0.25, GREP_JOIN + 0.25)
-stack(0, 3, 0.0, GREP_LAND)
-rect(M4, -0.25, GREP_LAND - 0.25, 0.25, GREP_JOIN + 0.25)
-label(M4, "GREP", 0.0, (GREP_LAND + C0) / 2)
+def riser(box, via_y, bus):         # Metal1 to via_y, then Metal3 over whatever lies between
+    cx, up = (box[0] + box[2]) / 2, bus > via_y
+    rect(M1, cx - 0.13, box[1] if up else via_y, cx + 0.13, via_y if up else box[3])
+    for layer, via in ((M1, V1), (M2, V2)):
+        rect(layer, cx - 0.31, via_y - 0.15, cx + 0.31, via_y + 0.15)
+        vias(via, cx - 0.3, via_y - 0.095, cx + 0.3, via_y + 0.095, space=0.22)
+    rect(M3, cx - 0.31, via_y - (0.15 if up else -0.15), cx + 0.31, bus + (0.85 if up else 0.15))
+    vias(V2, cx - 0.3, bus + 0.1, cx + 0.3, bus + 0.9, space=0.22)
 
-# ISENSE, the sense drain down to Metal3 and under the PMOS gate buses
-xs = strips_of(sense, "ISENSE")[0]
-rect(M2, xs - 0.14, P0 - 1.0, xs + 0.14, P0)
-stack(1, 2, xs, P0 - 1.0)
-rect(M3, xs - 0.2, 0.3, xs + 0.2, P0 - 1.0)
-label(M3, "ISENSE", xs, 1.0)
+# COLUMNS
+# Two common-source fingers under five cascode fingers of the same side, so the cascode node
+# stays inside the column between two Metal4 spines. The halves read P N N P and N P P N
+# about the replica, so both sides centre on x = 0.
+COLUMNS = CS_FINGERS // COLUMN_CS   # per side
+assert COLUMNS * COLUMN_CS == CS_FINGERS and COLUMNS * COLUMN_CG == CG_FINGERS
+COLUMN_MA = PEAK_MA / COLUMNS
+
+class Column:
+    def __init__(self, side, size, mirrored):
+        self.side, self.size, self.cas, self.out = side, size, "CAS" + side, "OUT" + side
+        cg_strips = [(self.cas, self.out)[k % 2] for k in range(COLUMN_CG * size + 1)]
+        self.cs = Unit("nmos", [("VSS", self.cas)[k % 2] for k in range(COLUMN_CS * size + 1)], "IN" + side)
+        self.cg = Unit("nmosHV", cg_strips[::-1] if mirrored else cg_strips, "VCAS" + side)
+        self.spine_w, self.riser_w = 1.6 * size, 2.0 * size
+        self.width = self.cg.width() + 2 * (SPINE_GAP + self.spine_w)
+
+class Replica:
+    # A dummy a side at the main pitch. The one on the drain side shares the REP strip, so it
+    # is shorted on REP rather than on VSS.
+    cs = Unit("nmos", ["VSS", "VSS", "REP", "REP"], ["VSS", "GREP", "REP"])
+    cg = Unit("nmosHV", [("GREP", "REP")[k % 2] for k in range(REP_CG_FINGERS + 1)], "VCASP")
+    side, width = None, cg.width()
+
+left = [[side, len(list(run))] for side, run in groupby("PNNP"[i % 4] for i in range(COLUMNS))]
+replica = Replica()
+columns = [Column(side, size, False) for side, size in left]
+columns += [Column(OTHER[side], size, True) for side, size in reversed(left)]
+order = columns[:len(left)] + [replica] + columns[len(left):]
+x = -(sum(part.width for part in order) + COLUMN_GAP * (len(order) - 1)) / 2
+for part in order:
+    part.x0, part.x1, part.xc = x, x + part.width, x + part.width / 2
+    for unit in (part.cs, part.cg):
+        unit.x = snap(part.xc - unit.width() / 2)
+    if part is not replica:
+        part.spines = [(part.x0, part.x0 + part.spine_w), (part.x1 - part.spine_w, part.x1)]
+    x = part.x1 + COLUMN_GAP
+XA = order[-1].x1                   # outer edge of the outermost spines
+for kind, geometry, l in (("cs", LV, CS_L), ("cg", HV, CG_L)):  # one centroid for both sides
+    for side in "PN":
+        centres = [getattr(c, kind).x + geometry["poly0"] + k * geometry["pitch"] + l / 2
+                   for c in columns if c.side == side for k in range(len(getattr(c, kind).gates))]
+        assert abs(sum(centres) / len(centres)) < GRID, f"{kind} row: {side} side off centre"
+
+# PMOS ROW UNITS
+# The sense finger has a dummy a side, the one on the drain side shorted on ISENSE.
+pmos_left = [[side, len(list(run))] for side, run in groupby("PNNP"[i % 4] for i in range(CM_FINGERS))]
+sense = Unit("pmos", ["VPP", "VPP", "ISENSE", "ISENSE"], ["VPP", "GREP", "ISENSE"])
+cm_row = [Unit("pmos", ["VPP", "VPP"], "VPP")] + [Unit("pmos", ["VPP"] * (n + 1), "IN" + side) for side, n in pmos_left]
+cm_row += [sense] + [Unit("pmos", ["VPP"] * (n + 1), "IN" + OTHER[side]) for side, n in reversed(pmos_left)]
+cm_row.append(Unit("pmos", ["VPP", "VPP"], "VPP"))
+x = -(sum(u.width() for u in cm_row) + UNIT_GAP * (len(cm_row) - 1)) / 2
+for unit in cm_row:
+    unit.x, x = snap(x), x + unit.width() + UNIT_GAP
+
+# HEIGHTS (bottom of each row's Activ, of each 1 um bus and of each tie row)
+P0, RING_LOW, GREP_LOW = 8.0, 0.4, 7.0     # PMOS row, n-well ring, GREP and ISENSE leaving it
+CM_BUS = {"INN": P0 - 2.6, "INP": P0 - 5.6}
+PMOS_VIA, GREP_HIGH, TIE_PMOS = P0 + CM_W + 0.85, P0 + CM_W + 1.0, P0 + CM_W + 1.6
+BUS_OF = {"INN": P0 + CM_W + 3.2, "INP": P0 + CM_W + 6.2}
+# Metal5 joins of the cascode-node columns, Metal5 tabs from the capacitors, common-source row
+JOIN_LOW, CAP_TAB, C0 = BUS_OF["INP"] + 1.5, BUS_OF["INP"] + 3.0, BUS_OF["INP"] + 6.5
+TIE_CS, CS_VIA, CS_TOP, GREP_TOP = C0 - 2.4, C0 - 1.0, C0 + CS_W, C0 + CS_W + 1.0
+CS_BUS = {"INP": CS_TOP + 1.6, "INN": CS_TOP + 4.6}
+TIE_GAP = CS_TOP + 6.2
+CG_BUS_LOW = {"VCASP": CS_TOP + 7.8, "VCASN": CS_TOP + 9.4}
+JOIN_HIGH = {"CASP": CG_BUS_LOW["VCASP"], "CASN": CG_BUS_LOW["VCASN"]}  # Metal5 over the buses
+GREP_JOIN, REP_JOIN = CS_TOP + 11.0, CS_TOP + 11.8                      # Metal4 and Metal3
+H0, CG_TOP = CS_TOP + 12.4, CS_TOP + 12.4 + CG_W   # cascode row
+CG_BUS_HIGH, TIE_TOP = {"VCASN": CG_TOP + 1.6, "VCASP": CG_TOP + 3.2}, CG_TOP + 5.0
+OUT_Y, OUT_H = {"OUTP": CG_TOP + 7.0, "OUTN": CG_TOP + 12.0}, 3.0       # TopMetal2 tracks
+
+# BANDS
+def bands(y0, height, slots, gap):              # [(net, y0, y1)], one band a slot
+    pitch = height / len(slots)
+    return [(net, snap(y0 + i * pitch + gap / 2), snap(y0 + (i + 1) * pitch - gap / 2))
+            for i, net in enumerate(slots)]
+def spans(row_bands, net):
+    return [(b0, b1) for n, b0, b1 in row_bands if n == net]
+
+def strap(unit, row_bands, m2_half, along=()):
+    # Metal2 and Via1 along the strips of the nets named, or else only under their bands
+    for net, x in zip(unit.strips, unit.strip_x):
+        if net in along:
+            rect(M2, x - m2_half, unit.y0, x + m2_half, unit.y1)
+            vias(V1, x - 0.095, unit.y0 + 0.1, x + 0.095, unit.y1 - 0.1, space=0.22)
+        for b0, b1 in spans(row_bands, net):
+            rect(M2, x - m2_half, b0, x + m2_half, b1)
+            for layer, via in ((M2, V2), (M1, V1))[:1 if net in along else 2]:
+                rect(layer, x - 0.105, b0, x + 0.105, b1)
+                vias(via, x - 0.095, b0 + 0.1, x + 0.095, b1 - 0.1, space=0.22)
+
+# PMOS ROW
+cm_bands = bands(P0, CM_W, ["VPP", "ISENSE"] * 3 + ["VPP"], 0.6)
+for unit in cm_row:
+    draw_unit(unit, P0, CM_W, CM_L)
+    strap(unit, cm_bands, 0.14, {"VPP", "ISENSE"})
+rect(PSD, cm_row[0].x - 0.3, P0 - 0.3, cm_row[-1].x + cm_row[-1].width() + 0.3, P0 + CM_W + 0.3)
+NTAP_X = cm_row[-1].x + cm_row[-1].width() + 1.2
+for sign in (-1, 1):
+    place("ntap1", sign * NTAP_X - (1.0 if sign < 0 else 0.0), P0, w=1.0, l=CM_W)
+rect(NWELL, -NTAP_X - 1.6, P0 - 1.0, NTAP_X + 1.6, P0 + CM_W + 0.6)
+sense_x = strips_of(sense, "ISENSE")
+for b0, b1 in spans(cm_bands, "VPP"):
+    rect(M3, -NTAP_X - 1.0, b0, NTAP_X + 1.0, b1)
+    for x in (-NTAP_X - 0.5, NTAP_X + 0.5):
+        stack(0, 2, x, (b0 + b1) / 2)
+for b0, b1 in spans(cm_bands, "ISENSE"):
+    rect(M3, sense_x[0] - 0.25, b0, sense_x[-1] + 0.25, b1)
+b0, b1 = spans(cm_bands, "ISENSE")[0]
+vias(V3, sense_x[-1] - 0.1, b0 + 0.1, sense_x[-1] + 0.1, b1 - 0.1)
+rect(M4, sense_x[-1] - 0.2, GREP_LOW, sense_x[-1] + 0.2, b1)
+stack(2, 3, sense_x[-1], GREP_LOW)
+rect(M3, sense_x[-1] - 0.2, RING_LOW + 1.4, sense_x[-1] + 0.2, GREP_LOW)
+label(M3, "ISENSE", sense_x[-1], RING_LOW + 1.8)
+label(M3, "VPP", 0.0, sum(spans(cm_bands, "VPP")[0]) / 2)
+
+# COMMON-SOURCE ROW
+# Bands 0.3 um apart, so that a 1.7 um band holds the four Via2 that a crossing of 1.25 mA needs
+cs_bands = bands(C0, CS_W, ["VSS", "CAS"] * 10, 0.3)
+for part in order:
+    draw_unit(part.cs, C0, CS_W, CS_L)
+    cas = "REP" if part is replica else part.cas
+    strap(part.cs, [(cas if net == "CAS" else net, b0, b1) for net, b0, b1 in cs_bands], 0.14, {"VSS", cas})
+
+# CASCODE ROW
+# Strips meet Metal2 only under their own bands, so no drain strip runs beside a cascode node.
+cg_bands = bands(H0, CG_W, ["CAS", "OUT"] * 6, 2.0)
+for part in order:
+    draw_unit(part.cg, H0, CG_W, CG_L, widen=part is replica)
+    rect(TGO, part.cg.x - 0.6, H0 - 0.8, part.cg.x + part.cg.width() + 0.6, CG_TOP + 0.8)
+strap(replica.cg, [], 0.20, {"REP", "GREP"})
+for column in columns:
+    strap(column.cg, [(column.cas if n == "CAS" else column.out, b0, b1) for n, b0, b1 in cg_bands], 0.20)
+    outs = strips_of(column.cg, column.out)
+    a, b = column.xc - column.riser_w / 2, column.xc + column.riser_w / 2
+    for b0, b1 in spans(cg_bands, "OUT"):
+        rect(M3, min(outs) - 0.25, b0, max(outs) + 0.25, b1)
+        for layer, via in ((M4, V3), (M5, V4)):
+            rect(layer, a, b0, b, b1)
+            vias(via, a + 0.1, b0 + 0.1, b - 0.1, b1 - 0.1)
+        vias(TV1, a + 0.42, b0 + 0.42, b - 0.42, b1 - 0.42, space=0.42, size=0.42)
+
+# STRAP CURRENTS
+def collection(y0, w, per_um, band_spans):
+    # longest strip stretch, most current one strip gives one band (mA), and that band's share
+    edges = [y0] + [(a[1] + b[0]) / 2 for a, b in zip(band_spans, band_spans[1:])] + [y0 + w]
+    line = max(per_um * max(b0 - low, high - b1) for (b0, b1), low, high in zip(band_spans, edges, edges[1:]))
+    widest = max(high - low for low, high in zip(edges, edges[1:]))
+    return line, per_um * widest, widest / w
+
+cs_per_um, cg_per_um = PEAK_MA / CS_FINGERS / CS_W * 2, PEAK_MA / CG_FINGERS / CG_W * 2
+(cs_line, cs_through, cs_share), vss = (collection(C0, CS_W, cs_per_um, spans(cs_bands, n)) for n in ("CAS", "VSS"))
+cs_line, cs_through, ground_end = max(cs_line, vss[0]), max(cs_through, vss[1]), PEAK_MA * vss[2]
+cg_line, cg_through, cg_share = map(max, zip(*(collection(H0, CG_W, cg_per_um, spans(cg_bands, n)) for n in ("CAS", "OUT"))))
+cs_h, cg_h = (min(b1 - b0 for b0, b1 in spans(row_bands, "CAS")) for row_bands in (cs_bands, cg_bands))
+assert cs_line <= I_M2_NARROW_MA and cg_line <= I_M1_NARROW_MA, "strip"
+assert cs_through <= I_VIA_MA * via_count(cs_h - 0.2, 0.22), "Via2 at a common-source crossing"
+assert cg_through <= I_VIA_MA * via_count(cg_h - 0.2, 0.22), "Via1 and Via2 at a cascode crossing"
+assert ground_end <= J_METAL_MA_UM * cs_h, "ground band"
+assert ground_end <= I_VIA_MA * via_count(cs_h - 0.2, 0.29) * via_count(BAR_W - 0.2, 0.29), "Via3 at a ground bar"
+for column in columns:
+    current, band = COLUMN_MA * column.size, COLUMN_MA * column.size * cg_share
+    for h, share in ((cs_h, cs_share), (cg_h, cg_share)):
+        assert current * share / 2 <= J_METAL_MA_UM * h, "cascode-node band"
+        assert current * share / 2 <= I_VIA_MA * via_count(h - 0.2, 0.29) * via_count(column.spine_w - 0.2, 0.29)
+    assert band <= I_VIA_MA * via_count(cg_h - 0.2, 0.29) * via_count(column.riser_w - 0.2, 0.29)
+    assert band <= I_TOPVIA1_MA * via_count(cg_h - 0.84, 0.42, 0.42) * via_count(column.riser_w - 0.84, 0.42, 0.42)
+    assert current <= I_TOPVIA2_MA * column.size, "TopVia2 at an output track"
+spine_ma = max(COLUMN_MA * c.size / 2 / c.spine_w for c in columns)
+band_ma = max(COLUMN_MA * c.size * cg_share for c in columns)
+riser_ma = max(COLUMN_MA * c.size / c.riser_w for c in columns)
+assert spine_ma <= J_METAL_MA_UM and riser_ma <= J_TOPMETAL1_MA_UM and PEAK_MA <= J_TOPMETAL2_MA_UM * OUT_H
+
+# SUBSTRATE TIES
+# Rings around each half, the replica and the n-well, sharing sides
+PTAP_X, RING_X = XA + 2.0, NTAP_X + 1.9
+uprights = [PTAP_X + TIE_W / 2, replica.x1 + COLUMN_GAP / 2]
+for y in (TIE_CS, TIE_GAP, TIE_TOP):
+    tie(-PTAP_X - TIE_W, y, PTAP_X + TIE_W, y + TIE_W)
+for y in (RING_LOW, TIE_PMOS):
+    tie(-RING_X - TIE_W, y, RING_X + TIE_W, y + TIE_W)
+for sign in (-1, 1):
+    for x in uprights:
+        for y0, y1 in ((TIE_CS, TIE_GAP), (TIE_GAP, TIE_TOP)):
+            tie(sign * x - TIE_W / 2, y0 + TIE_W, sign * x + TIE_W / 2, y1)
+        for b0, b1 in spans(cs_bands, "VSS"):
+            stack(0, 2, sign * x, (b0 + b1) / 2)
+    for y0, y1 in ((RING_LOW, TIE_PMOS), (TIE_PMOS, TIE_CS)):
+        tie(sign * RING_X, y0 + TIE_W, sign * (RING_X + TIE_W), y1)
+
+# GATES (both ends)
+def connect(unit, grep_y, signal):  # signal(gate, box, at_bottom) routes the other gates
+    for where in ("bottom", "top"):
+        for gate, box in gate_pads(unit, where).items():
+            if gate == "GREP":      # Metal1 to a stack up to the GREP riser
+                y, cx = grep_y[where == "top"], (box[0] + box[2]) / 2
+                rect(M1, cx - 0.13, min(box[1], y), cx + 0.13, max(box[3], y))
+                stack(0, 3, cx, y)
+            else:
+                signal(gate, box, where == "bottom")
+
+for unit in cm_row:
+    connect(unit, (GREP_LOW, GREP_HIGH),
+            lambda g, box, low: stub(box, CM_BUS[g]) if low else riser(box, PMOS_VIA, BUS_OF[g]))
+for part in order:
+    connect(part.cs, (CS_VIA, GREP_TOP),
+            lambda g, box, low: riser(box, CS_VIA, BUS_OF[g]) if low else stub(box, CS_BUS[g]))
+    connect(part.cg, None, lambda g, box, low: stub(box, (CG_BUS_HIGH, CG_BUS_LOW)[low][g]))
+
+# REPLICA NETS
+rep_cs_x, rep_cg_x, grep_x = strips_of(replica.cs, "REP"), strips_of(replica.cg, "REP"), strips_of(replica.cg, "GREP")
+rep_x = max(rep_cg_x)
+for b0, b1 in spans(cs_bands, "CAS"):
+    rect(M3, rep_cs_x[0] - 0.25, b0, rep_x + 0.25, b1)
+    vias(V3, rep_x - 0.1, b0 + 0.1, rep_x + 0.1, b1 - 0.1)
+rect(M4, rep_x - 0.2, spans(cs_bands, "CAS")[0][0], rep_x + 0.2, REP_JOIN)
+stack(2, 3, rep_x, REP_JOIN)
+for xs, y, upper in ((rep_cg_x, REP_JOIN, 2), (grep_x, GREP_JOIN, 3)):
+    for x in xs:
+        rect(M2, x - 0.2, y, x + 0.2, H0)
+        stack(1, upper, x, y)
+    rect(METAL[upper], min(xs) - 0.25, y - 0.25, max(xs) + 0.25, y + 0.25)
+rect(M4, -0.25, GREP_LOW - 0.25, 0.25, GREP_JOIN + 0.25)
+label(M4, "GREP", 0.0, (TIE_CS + C0) / 2)
 
 # SPINES AND JOINS
-# The columns of one side carry equal currents, so their joins carry none and stay thin, on
-# Metal5 over the spines. Under the CS row each half joins its two outer columns of one side;
-# in the gap one join a side crosses the centre, over its own cascode gate bus.
-JOIN_W = 0.6
-for column in columns:
+# The columns of one side carry equal currents, so their Metal5 joins carry none and stay thin.
+for column in columns:              # cascode-node bands of both rows between the spines
+    for b0, b1 in spans(cs_bands, "CAS") + spans(cg_bands, "CAS"):
+        rect(M3, column.x0, b0, column.x1, b1)
+        for s0, s1 in column.spines:
+            vias(V3, s0 + 0.1, b0 + 0.1, s1 - 0.1, b1 - 0.1)
     for s0, s1 in column.spines:
         rect(M4, s0, JOIN_LOW, s1, CG_TOP)
 
+def join(net, pair, y):
+    x0, x1 = pair[0].spines[1][0], pair[1].spines[0][1]
+    rect(M5, x0, y, x1, y + 0.6)
+    for s0, s1 in (s for c in columns if c.cas == net for s in c.spines if x0 - GRID <= s[0] and s[1] <= x1 + GRID):
+        vias(V4, s0 + 0.05, y + 0.05, s1 - 0.05, y + 0.55)
 
-def join(net, x0, x1, y):
-    rect(M5, x0, y, x1, y + JOIN_W)
-    for column in columns:
-        if column.cas == net:
-            for s0, s1 in column.spines:
-                if s0 >= x0 - GRID and s1 <= x1 + GRID:
-                    vias(V4, s0 + 0.05, y + 0.05, s1 - 0.05, y + JOIN_W - 0.05)
-
-
-half = len(left)
-for group in (columns[:half], columns[half:]):
-    for side in "PN":
-        own = [c for c in group if c.side == side]
-        if len(own) == 2:
-            join("CAS" + side, own[0].spines[1][0], own[1].spines[0][1], JOIN_LOW + 0.2)
 for side in "PN":
-    inner = [c for c in columns if c.side == side and c.size == 1]
-    inner = min(inner, key=lambda c: abs(c.xc))
+    for group in (columns[:len(left)], columns[len(left):]):
+        if len([c for c in group if c.side == side]) == 2:
+            join("CAS" + side, [c for c in group if c.side == side], JOIN_LOW + 0.2)
+    inner = min((c for c in columns if c.side == side and c.size == 1), key=lambda c: abs(c.xc))
     double = [c for c in columns if c.side == side and c.size == 2][0]
-    pair = sorted((inner, double), key=lambda c: c.xc)
-    join("CAS" + side, pair[0].spines[1][0], pair[1].spines[0][1], JOIN_HIGH["CAS" + side] + 0.2)
+    join("CAS" + side, sorted((inner, double), key=lambda c: c.xc), JOIN_HIGH["CAS" + side] + 0.2)
 
 # GROUND BARS
-# Beyond the end ties, beside the CS row and the gap
 BAR_X = XA + 3.0
-vss_y0, vss_y1 = C0, TIE_Y + 1.0
-for net, b0, b1 in cs_bands:
-    if net == "VSS":
-        rect(M3, -(BAR_X + BAR_W), b0, BAR_X + BAR_W, b1)
-for sign in (-1, 1):
-    rect(M4, sign * BAR_X, vss_y0, sign * (BAR_X + BAR_W), vss_y1)
-    for net, b0, b1 in cs_bands:
-        if net == "VSS":
-            xs_bar = sorted((sign * BAR_X, sign * (BAR_X + BAR_W)))
-            vias(V3, xs_bar[0] + 0.1, b0 + 0.1, xs_bar[1] - 0.1, b1 - 0.1)
-            stack(0, 2, sign * (PTAP_X + 0.5), (b0 + b1) / 2)
-label(M4, "VSS", -(BAR_X + BAR_W / 2), (vss_y0 + vss_y1) / 2)
+for b0, b1 in spans(cs_bands, "VSS"):
+    rect(M3, -(BAR_X + BAR_W), b0, BAR_X + BAR_W, b1)
+    for x0 in (-BAR_X - BAR_W, BAR_X):
+        vias(V3, x0 + 0.1, b0 + 0.1, x0 + BAR_W - 0.1, b1 - 0.1)
+for x0 in (-BAR_X - BAR_W, BAR_X):
+    rect(M4, x0, C0, x0 + BAR_W, TIE_GAP + TIE_W)
+label(M4, "VSS", -(BAR_X + BAR_W / 2), (C0 + TIE_GAP) / 2)
 
 # OUTPUTS
-# A TopMetal1 riser over each column up to its side's TopMetal2 bus. OUTP runs low on the
-# left and high on the right, OUTN the other way round, and OUTN passes under OUTP's step at
-# x = 0 on TopMetal1; so the two sides see the same buses.
-OUT_BUS_H = 3.0
-assert PEAK_MA <= J_TOPMETAL2_MA_UM * OUT_BUS_H
-STEP_W = 3.0
-BUS_SPACE = 2.0
-
-
-def out_height(net, x):
-    return OUT_LOW if (net == "OUTP") == (x < 0) else OUT_HIGH
-
-
+# Mirror images but for the 5 um that OUTN's risers climb further, under the OUTP track
 for column in columns:
-    y = out_height(column.out, column.xc)
-    a, b = column.xc - column.riser_w / 2, column.xc + column.riser_w / 2
-    rect(TM1, a, H0, b, y + OUT_BUS_H)
-    vias(TV2, a + 0.5, y + 0.5, b - 0.5, y + OUT_BUS_H - 0.5, space=1.06, size=0.9)
-for net in ("OUTP", "OUTN"):
-    for sign in (-1, 1):
-        far = max(abs(c.xc) + c.riser_w / 2 for c in columns if c.out == net and c.xc * sign > 0)
-        near = -sign * STEP_W / 2 if net == "OUTP" else sign * (STEP_W / 2 + BUS_SPACE)
-        y = out_height(net, sign)
-        rect(TM2, sign * far, y, near, y + OUT_BUS_H)
-        if sign < 0:
-            label(TM2, net, -far + 1.0, y + OUT_BUS_H / 2)
-rect(TM2, -STEP_W / 2, OUT_LOW, STEP_W / 2, OUT_HIGH + OUT_BUS_H)
-BRIDGE_X = STEP_W / 2 + BUS_SPACE + 2.0
-for sign, y in ((-1, OUT_HIGH), (1, OUT_LOW)):
-    a, b = sorted((sign * (BRIDGE_X - 2.0), sign * BRIDGE_X))
-    rect(TM1, a, min(y, OUT_BRIDGE), b, max(y + OUT_BUS_H, OUT_BRIDGE + 2.0))
-    vias(TV2, a + 0.5, y + 0.5, b - 0.5, y + OUT_BUS_H - 0.5, space=1.06, size=0.9)
-rect(TM1, -BRIDGE_X, OUT_BRIDGE, BRIDGE_X, OUT_BRIDGE + 2.0)
+    a, b, y = column.xc - column.riser_w / 2, column.xc + column.riser_w / 2, OUT_Y[column.out]
+    rect(TM1, a, H0, b, y + OUT_H)
+    vias(TV2, a + 0.5, y + 0.5, b - 0.5, y + OUT_H - 0.5, space=1.06, size=0.9)
+for net, sign in (("OUTP", -1), ("OUTN", 1)):
+    own = [c for c in columns if c.out == net]
+    x0, x1 = min(c.xc - c.riser_w / 2 for c in own), max(c.xc + c.riser_w / 2 for c in own)
+    rect(TM2, x0, OUT_Y[net], x1, OUT_Y[net] + OUT_H)
+    label(TM2, net, x0 + 1.0 if sign < 0 else x1 - 1.0, OUT_Y[net] + OUT_H / 2)
 
 # GATE BUSES
-# Inner links join the PMOS buses to the buses under the CS row; outer links, beyond the
-# ground bars, join those to the buses over it. INP reaches the left capacitor and INN the
-# right one.
-CG_LINK_X = {"VCASN": XA + 3.5, "VCASP": XA + 4.5}
-CM_LINK_X = {"INN": NTAP_X + 2.2, "INP": NTAP_X + 5.2}
-IN_LINK_X = {"INN": BAR_X + BAR_W + 2.0, "INP": BAR_X + BAR_W + 5.0}
-
-
-def link(x, buses):
-    for y in buses:
-        stack(1, 3, x, y + 0.5)
-    rect(M4, x - 0.25, min(buses) + 0.25, x + 0.25, max(buses) + 0.75)
-
-
-land_x = IN_LINK_X["INP"] + 2.5
-land_y = CAP_TAB - 1.6 - CAP_SIDE / 2       # capacitor centre
-for net, y in (("INP", BUS_INP), ("INN", BUS_INN)):
-    sign = -1 if net == "INP" else 1
-    far = -(IN_LINK_X[net] + 0.25) * sign
-    rect(M2, sign * land_x + 0.5 * sign, y, far, y + 1.0)
+LINKS = [(NTAP_X + 2.2, CM_BUS["INN"], BUS_OF["INN"]), (NTAP_X + 5.2, CM_BUS["INP"], BUS_OF["INP"]),
+         (BAR_X + BAR_W + 2.0, BUS_OF["INN"], CS_BUS["INN"]), (BAR_X + BAR_W + 5.0, BUS_OF["INP"], CS_BUS["INP"]),
+         (XA + 3.5, CG_BUS_LOW["VCASN"], CG_BUS_HIGH["VCASN"]), (XA + 4.5, CG_BUS_LOW["VCASP"], CG_BUS_HIGH["VCASP"])]
+for link_x, low, high in LINKS:
+    for y in (low, high):
+        rect(M2, -link_x - 0.25, y, link_x + 0.25, y + 1.0)
+        for sign in (-1, 1):
+            stack(1, 3, sign * link_x, y + 0.5)
+    for sign in (-1, 1):
+        rect(M4, sign * link_x - 0.25, low + 0.25, sign * link_x + 0.25, high + 0.75)
+land_x = LINKS[3][0] + 2.5
+land_y = CAP_TAB - 1.6 - CAP_L / 2          # capacitor centre
+for net, sign in (("INP", -1), ("INN", 1)):
+    y = BUS_OF[net]
+    rect(M2, sign * (land_x + 0.5), y, -sign * (LINKS[2 if net == "INN" else 3][0] + 0.25), y + 1.0)
     rect(M2, sign * land_x - 0.5, land_y - 0.5, sign * land_x + 0.5, y + 1.0)
-    label(M2, net, far, y + 0.5)
-for net, y in CM_BUS.items():
-    rect(M2, -CM_LINK_X[net] - 0.25, y, CM_LINK_X[net] + 0.25, y + 1.0)
-for net, y in CS_BUS.items():
-    rect(M2, -IN_LINK_X[net] - 0.25, y, IN_LINK_X[net] + 0.25, y + 1.0)
-for net, buses in CAS_BUS.items():
-    for y in buses:
-        rect(M2, -CG_LINK_X[net] - 0.25, y, CG_LINK_X[net] + 0.25, y + 1.0)
+    label(M2, net, -sign * (LINKS[2 if net == "INN" else 3][0] + 0.25), y + 0.5)
+for net in ("VCASP", "VCASN"):
     label(M2, net, 0.0, CG_BUS_HIGH[net] + 0.5)
-for sign in (-1, 1):
-    for net in ("INP", "INN"):
-        link(sign * CM_LINK_X[net], CM_IN_BUS[net])
-        link(sign * IN_LINK_X[net], IN_BUS[net])
-    for net, buses in CAS_BUS.items():
-        link(sign * CG_LINK_X[net], buses)
 
 # NEUTRALISING CAPACITORS
-# Mirrored about x = 0, beyond the outer links. A Metal5 tab from the bottom plate runs in
-# to the outermost spine on its half of the net named for it.
-CAP_X = land_x + 2.0 + CAP_SIDE / 2 + 0.6
-CAP_Y = land_y - CAP_SIDE / 2
-for sign, bottom in ((-1, CAP_LEFT_BOTTOM), (1, CAP_RIGHT_BOTTOM)):
-    centre = sign * CAP_X
-    place("cmim", centre - CAP_SIDE / 2, CAP_Y, w=CAP_SIDE, l=CAP_SIDE)
-    plate = (centre - CAP_SIDE / 2 - 0.6, centre + CAP_SIDE / 2 + 0.6)
-    rect(M5, plate[0], CAP_Y + CAP_SIDE, plate[1], CAP_TAB + 1.0)
-    own = [c for c in columns if c.cas == bottom and c.xc * sign > 0]
-    target = max(own, key=lambda c: abs(c.xc))
-    s0, s1 = target.spines[0] if sign < 0 else target.spines[1]
+CAP_X = land_x + 2.0 + CAP_W / 2 + 0.6
+for sign, plate in ((-1, "INP"), (1, "INN")):
+    centre, lx = sign * CAP_X, sign * land_x
+    place("cmim", centre - CAP_W / 2, land_y - CAP_L / 2, w=CAP_W, l=CAP_L)
+    drawn.append(("cap_cmim", plate, CAP_W, CAP_L))
+    rect(M5, centre - CAP_W / 2 - 0.6, land_y + CAP_L / 2, centre + CAP_W / 2 + 0.6, CAP_TAB + 1.0)
+    own = [c for c in columns if c.cas == CAP_BOTTOM[plate] and c.xc * sign > 0]
+    s0, s1 = max(own, key=lambda c: abs(c.xc)).spines[0 if sign < 0 else 1]
     rect(M5, min(centre, s0), CAP_TAB, max(centre, s1), CAP_TAB + 1.0)
     vias(V4, s0 + 0.1, CAP_TAB + 0.1, s1 - 0.1, CAP_TAB + 0.9)
-
-    # top plate on TopMetal1 out to a via stack beside the links
-    lx = sign * land_x
     rect(TM1, centre, land_y - 1.0, lx - sign * 0.8, land_y + 1.0)
     rect(M5, lx - 0.5, land_y - 0.5, lx + 0.5, land_y + 0.5)
     rect(TV1, lx - 0.21, land_y - 0.21, lx + 0.21, land_y + 0.21)
     stack(1, 4, lx, land_y, half=0.5)
 
+# NO-FILL
+# Magic reads Activ.nofill and GatPoly.nofill as obstructions that replace the poly or the
+# diffusion they cover, so each leaves out the other layer's own shapes, where no fill can land
+# anyway. The metals take NoMetFiller, which the kit's fill scripts honour like the metal
+# no-fill layers: Magic reads those as shields, and the extraction lost 1.1 of 1.34 pF with them.
+bbox, whole = top.dbbox(), db.Region(top.bbox())
+activ, poly = (db.Region(top.begin_shapes_rec(layout.layer(*layer))) for layer in (ACTIV, GATPOLY))
+top.shapes(layout.layer(ACTIV[0], 23)).insert(whole - (poly - activ).sized(100))
+top.shapes(layout.layer(GATPOLY[0], 23)).insert(whole - (activ - poly).sized(100))
+top.shapes(layout.layer(*NO_METAL_FILL)).insert(whole)
+
+# NETLIST CHECK
+# LVS compares only each net's total W and L, so every drawn finger and capacitor is paired
+# here with a netlist instance of its model on its gate (top plate). The extraction gives
+# rfmode = 1 to every MOS on a gate that has it in the netlist.
+rf_gates = {nodes[1] for model, nodes, params in NET.values() if params.get("rfmode") == "1"}
+schematic = Counter((model, nodes[0], microns(p["w"]), microns(p["l"])) if model == "cap_cmim" else
+                    (model, nodes[1], microns(p["w"]), microns(p["l"]), int(p.get("ng", 1)), int(p.get("rfmode", 0)))
+                    for model, nodes, p in NET.values())
+layout_side = Counter(d if d[0] == "cap_cmim" else d + (1, int(d[1] in rf_gates)) for d in drawn)
+if schematic != layout_side:
+    for text, items in (("not drawn", schematic - layout_side), ("not in the netlist", layout_side - schematic)):
+        print("".join(f"pa_core: {text}: {item}\n" for item in sorted(items)), end="", file=sys.stderr)
+    print("pa_core: (model, gate, w, l, ng, rfmode) differ between layout and netlist; no GDS written", file=sys.stderr)
+    if os.path.exists(OUT):
+        os.remove(OUT)
+    sys.exit(1)
+
 # OUTPUT
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
-bbox = top.dbbox()
-print(f"pa_core: {bbox.width():.2f} um x {bbox.height():.2f} um, written to {OUT}")
-print(f"straps at {PEAK_MA:g} mA a side: strips {cs_line:.2f} mA (CS, Metal2) and {cg_line:.2f} mA "
-      f"(cascode, Metal1), crossing {max(cs_through, cg_through):.2f} mA, ground band end {ground_end:.2f} mA, "
-      f"spine {spine_ma:.2f} mA/um, drain band {band_ma:.2f} mA, riser {riser_ma:.2f} mA/um")
+print(f"pa_core: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(drawn)} devices as in {NETLIST}, written to {OUT}")
+print(f"straps at {PEAK_MA:g} mA a side: strips {cs_line:.2f} (CS) and {cg_line:.2f} mA (cascode), crossing "
+      f"{max(cs_through, cg_through):.2f} mA, ground band end {ground_end:.2f} mA, spine {spine_ma:.2f} mA/um, "
+      f"drain band {band_ma:.2f} mA, riser {riser_ma:.2f} mA/um")

@@ -32,6 +32,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(GDS, False)
 view.max_hier()
+view.clear_layers()                 # the file's own layers include no-fill over the whole cell
 for number, datatype, name, colour, stipple in SHOWN:
     props = lay.LayerPropertiesNode()
     props.source = f"{name} {number}/{datatype}@1"

@@ -98,15 +98,29 @@ XCNN INN CASP cap_cmim w=9u l=9u
 * One common-source finger (1/8 of one side) under five cascode fingers (1/4 of one side).
 * The cascode runs at half the main density, so at ff_cold it stays out of triode with its
 * drain at GREP and the replica's drain sits near the main cascode node.
-XREPCS REP GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XREPCG1 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
-XREPCG2 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
-XREPCG3 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
-XREPCG4 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
-XREPCG5 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u
+XREPCS REP GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u
+* A dummy a side at the main pitch gives it the main fingers' shared diffusion. Each is
+* shorted on the strip it shares, VSS on the source side and REP on the drain side.
+XREPDS VSS VSS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=7.6p ps=80.68u pd=40.38u
+XREPDD REP REP REP VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=13.6p ps=40.38u pd=80.68u
+* The cascode fingers share VCASP with the main cascode, so the extraction puts them on the
+* RF view, and they are described that way here.
+XREPCG1 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG2 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG3 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG4 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG5 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
 
 * VPP SENSE
-* One finger of the compensation PMOS
-XSENSE ISENSE GREP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* One finger of the compensation PMOS, between two dummies shorted on the strip each shares,
+* VPP on the source side and ISENSE on the drain side
+XSENSE ISENSE GREP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=3.8p ps=20.38u pd=20.38u
+XSENSEDS VPP VPP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=3.8p ps=40.68u pd=20.38u
+XSENSEDD ISENSE ISENSE ISENSE VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=3.8p ad=6.8p ps=20.38u pd=40.68u
+
+* ROW DUMMIES
+* One at each end of the compensation row, so that its outer fingers see the same poly pitch
+XCMD1 VPP VPP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCMD2 VPP VPP VPP VPP sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .ends pa_core
