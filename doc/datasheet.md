@@ -167,8 +167,9 @@ The transistor points are staircase levels on the extracted core, and the lines 
 
 ## Layout
 
-pa_core is drawn by layout/pa_core.py from the kit's PCells, 153 um by 159 um. The halves are
+pa_core is drawn by layout/pa_core.py from the kit's PCells, 153 um by 158 um. The halves are
 interleaved column by column about one centroid, with the replica and the sense device in the
-centre. It is clean in the kit's KLayout DRC and matches its schematic in LVS.
+centre, each between dummies, and p-tap rings around each half, the replica and the PMOS
+n-well. It is clean in the kit's KLayout DRC and matches its schematic in LVS.
 
 ![pa_core layout](pa_core_layout.png)

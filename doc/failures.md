@@ -199,3 +199,54 @@ vpp_table_temperature_order stands in signoff/pending.
 
 The planted fault output_cap_decimal did not apply after the output network's comment changed
 (CI run of commit db6fe6b). Its context line was brought up to date.
+
+## No-fill layers read as layout by the extraction
+
+The redraw first covered the cell with every no-fill layer of the kit (datatype 23). DRC stayed
+clean, but LVS found 102 nets against 13. Magic reads Activ.nofill and GatPoly.nofill as
+obstructions on its diffusion and poly plane, and they replaced every stretch of poly off the
+diffusion and every source and drain strip they covered, which opened every gate. With those two
+cut back around the other layer's own shapes LVS matched, but the extracted wiring came to 241 fF
+against 1338 fF without any no-fill, because Magic reads the metal no-fill layers as shields
+between the wiring and the substrate. The metals now take NoMetFiller (160/0), which the kit's
+fill scripts honour as well, and the extracted wiring is 1338 fF again (commit a9ec922). A
+passing LVS says nothing of the capacitance, so the wiring figure of pex is compared whenever
+layers are added. The row metal_nofill in signoff/pending records the limitation.
+
+## Replica cascode described off the RF view
+
+The layout's new netlist check stopped on its first run: the five replica cascode fingers were
+written without rfmode, but they share VCASP with the main cascode, and the extraction gives
+rfmode = 1 to every device on a gate net that has it in the schematic. The extracted core had
+simulated them on the RF view all along, and only the schematic differed. The netlist now gives
+them rfmode = 1.
+
+## Gate feeds through single vias
+
+The tie row under the common-source row moved the lower gate feed of that row onto Metal3,
+through one Via1 and one Via2 at each end. The extraction with resistance then gave 19.9 ohm from
+INP to the common-source gates against 15.0 ohm before (Magic counts 9 ohm a cut). Every gate stub
+and riser now has two cuts at each via level and the capacitor's top-plate stack a 2 x 2 array,
+which gave 14.2 ohm to the gates, 6.7 ohm from VCASP to the cascode gates (9.4 before) and 18.9
+ohm to the neutralising capacitor (39.1 before) (runs/extracted_vs_schematic.md). The sign-off
+extracts capacitance only, so none of this shows in its figures.
+
+## Outputs routed unequally
+
+OUTN crossed under OUTP on a narrow TopMetal1 bridge and was labelled at the end away from two of
+its three columns, which gave 3.46 ohm from its port to the drains against 2.24 ohm for OUTP.
+Each output now has its own TopMetal2 track, OUTP low and OUTN high, labelled at mirror-image
+ends, and the two differ by 1.5 % (2.22 and 2.25 ohm).
+
+## Staircase CPU time with two dummies a side
+
+With two dummies either side of the replica and the sense device the extracted core carried six
+more devices, and the staircase at tt took 191 CPU-s against 172.7 CPU-s for the previous layout
+in single runs on one machine, over its 180 s budget. Every dummy is a PSP instance that ngspice
+evaluates at every step. One dummy a side keeps the shared diffusion and the main pitch on both
+sides, and the run took 177.5 CPU-s (runs/budgets.md).
+
+## Layout picture hidden by the no-fill layers
+
+layout/plot.py loaded every layer of the GDS with default styles before adding its own list, so
+the no-fill layers covered the whole picture. It now clears the defaults first.

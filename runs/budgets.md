@@ -25,6 +25,13 @@ ss_cold and 181.3 s at ff_cold, so the budget is not held at every corner. The m
 minute at every corner there. The whole of .ci/run, with both configurations and the three
 planted faults, took 12 min 6 s of wall time in that run.
 
+The redrawn core of commit a9ec922 puts a dummy either side of the replica and the sense
+device, two devices more in the extracted netlist than before. Single staircase runs at tt on
+one machine beside other jobs (`signoff sim signoff/amiphase.toml staircase --corner tt --out
+build/st_tt`) took 172.7 CPU-s on commit 562d219 and 177.5 CPU-s on commit a9ec922. An uncommitted
+development version with two dummies a side, six devices more, took 191 CPU-s in the same kind of
+run, over the budget at tt, so the units keep one dummy a side.
+
 ## Idle current and codes
 
 From the CI run of commit 5ce694b (trim bench, extracted pa_core; the V_PP codes are those of the

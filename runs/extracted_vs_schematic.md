@@ -43,3 +43,39 @@ refuses it (compression not bracketed); its gain is 7.1 dB lower for the reason 
 difference is far above 0.5 dB and 1 degree, and it is traced to the pre-layout estimate and the
 wiring, not to a fault of the layout: LVS matches, and the extracted devices alone reproduce the
 schematic described without the estimate.
+
+## Port-to-device resistance, P against N
+
+The outputs were redrawn as mirror images, and one extraction with resistance records how
+closely the two sides now agree. It is a one-off on a copy of signoff/pa_core.toml with
+parasitics = "rc" in its cell; the sign-off itself extracts capacitance only. The script
+layout/port_resistance.py reduces Magic's resistor network of each net to the resistance from
+the starting node to every device terminal on it, with the rest of the net open. The replica's
+cascode gates share VCASP and are left out, so that the two sides compare.
+
+```
+mkdir -p build/rc
+sed 's/^layout = "build\/gds\/pa_core.gds"/&\nparasitics = "rc"/' signoff/pa_core.toml > build/rc/pa_core_rc.toml
+signoff extract build/rc/pa_core_rc.toml pa_core
+python3 layout/port_resistance.py build/extracted/pa_core.spice
+```
+
+Extracted layout at commit a9ec922, and the same commands on commit 562d219 for the layout
+before the redraw. Resistance in ohm, mean and worst over the device terminals that Magic gives
+each net.
+
+| Path | P mean | N mean | P worst | N worst | N against P | Before, P / N mean |
+|---|---|---|---|---|---|---|
+| OUTP, OUTN to the cascode drains | 2.215 | 2.249 | 2.592 | 2.637 | +1.5 % | 2.240 / 3.456 (+54.3 %) |
+| VCASP, VCASN to the cascode gates | 6.743 | 6.760 | 7.679 | 7.698 | +0.3 % | 9.400 / 9.496 |
+| INP, INN to the common-source gates | 14.205 | 14.505 | 16.048 | 16.387 | +2.1 % | 15.043 / 15.596 |
+| INP, INN to the compensation gates | 16.406 | 15.742 | 18.837 | 18.166 | -4.1 % | 21.719 / 20.938 |
+| INP, INN to the neutralising capacitor's top plate | 18.900 | 18.508 | 18.900 | 18.508 | -2.1 % | 39.050 / 38.823 |
+| Cascode node, from the capacitor's bottom plate to the devices | 13.329 | 13.339 | 27.350 | 27.403 | +0.1 % | 13.302 / 13.311 |
+
+Every path now agrees within 4.1 % between the sides. Before the redraw OUTN crossed under
+OUTP on a narrow TopMetal1 bridge and was labelled at the end away from two of its three
+columns. Now each output has its own TopMetal2 track, labelled at its outer end, and the
+routes differ only in the 5 um that the OUTN risers climb further to the upper track. The gate
+paths fell because every gate stub and riser now has two cuts at each via level and the
+capacitor's top-plate stack a 2 x 2 array (Magic counts 9 ohm for each Via1 to Via4 cut).
