@@ -11,7 +11,11 @@ def ampm_by_code(simulator, corner, codes, condition=None):
     summaries = {}
     for code in trim.VPP_CODES:
         path = staircase.run_transient(simulator, corner, dataclasses.replace(codes, vpp_code=code), condition)
-        summaries[code] = measure.measure_staircase(path, vdd, len(fixture.LEVELS_DBM))[2]
+        # A code whose staircase does not bracket compression has no AM-PM; the others still count.
+        try:
+            summaries[code] = measure.measure_staircase(path, vdd, len(fixture.LEVELS_DBM))[2]
+        except measure.MeasureError as error:
+            print(f"code {code} gave no figures: {error}")
     return summaries
 
 
@@ -26,6 +30,8 @@ def main():
         print(f"op1db_code{code}_dbm = {summary.op1db_dbm:.4f}")
 
     ampm = {code: summary.ampm_deg for code, summary in summaries.items()}
+    if codes.vpp_code not in ampm:
+        raise measure.MeasureError(f"the applied code {codes.vpp_code} gave no figures")
     best = min(ampm, key=ampm.get)
     print(f"best_vpp_code = {best}")
     print(f"applied_minus_best_deg = {ampm[codes.vpp_code] - ampm[best]:.4f}")
