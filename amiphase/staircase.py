@@ -1,5 +1,7 @@
 """Trim, then one transient of six power levels, measured by DFT."""
 
+import argparse
+
 from amiphase import fixture, measure, trim
 
 # Node pairs across each device, inside the IP top (XDUT) and its core (XCORE)
@@ -17,14 +19,22 @@ NODES = {
     "vcasp": "xdut.vcasp", "vcasn": "xdut.vcasn", "vpp": "xdut.vpp",
     "casp": f"{CORE}.casp", "casn": f"{CORE}.casn",
 }
+SAVED = ["v(source)", "v(rfin)", "v(rfout)", "i(vvdd)", *(f"v({node})" for node in NODES.values())]
+
+# The step is held at its limit through all six levels. Truncation-error control
+# shortens it as the drive rises, which gives each level its own integration phase error and
+# added 0.3 deg to AM-PM at tt.
+HELD_STEP_TRTOL = 1000
 
 
-def run_transient(simulator, corner, codes, condition=None):
+def run_transient(simulator, corner, codes, condition=None, max_step=fixture.MAX_STEP):
     """The six levels at the corner, or at condition (supply, temperature) of the corner's process."""
     vdd, temperature = condition or (corner.vdd, corner.temp)
     trim.apply(simulator, temperature, vdd=vdd, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
+    simulator.command(f"option trtol={HELD_STEP_TRTOL}")
+    simulator.command("save " + " ".join(SAVED))
     # a quarter cycle past the last level, so rounding of the stop time never cuts its window
-    simulator.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {fixture.MAX_STEP:.4e}")
+    simulator.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {max_step:.4e}")
     simulator.command("let source = v(source)")
     simulator.command("let rfin = v(rfin)")
     simulator.command("let rfout = v(rfout)")
@@ -39,11 +49,16 @@ def run_transient(simulator, corner, codes, condition=None):
     return path
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m amiphase.staircase")
+    parser.add_argument("--steps-per-cycle", type=float, default=fixture.STEPS_PER_CYCLE,
+                        help="time steps in one carrier cycle")
+    args = parser.parse_args(argv)
     corner = fixture.Corner()
     simulator, codes = trim.trimmed(corner)
+    cpu_trim = fixture.cpu_seconds()
 
-    path = run_transient(simulator, corner, codes)
+    path = run_transient(simulator, corner, codes, max_step=1 / (args.steps_per_cycle * measure.F0))
     wave, levels, summary = measure.measure_staircase(path, corner.vdd, len(fixture.LEVELS_DBM), extra=list(NODES))
 
     for index, level in enumerate(levels):
@@ -63,6 +78,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"cpu_trim_s = {cpu_trim:.1f}")
     print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 

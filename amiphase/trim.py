@@ -16,10 +16,16 @@ IQ_TOLERANCE = 0.10
 SENSE_FRACTION = 0.1  # of IREF, between taps at tt, ss and ff so that no corner senses an end code
 BIAS_CODES = range(16)
 VPP_CODES = range(8)
-# A 1 ns transient moved the ff_cold bias code by one, where two codes lie nearly equally
-# far from the target, so the idle transients keep their 2 ns.
-IDLE_STOP = 2e-9
+BIAS_SEARCH_VPP_CODE = 4  # as in the testbench, held while the bias code is searched
+
+# The operating point leaves the RF devices' non-quasi-static nodes unset, so each idle transient
+# starts with a kick that rings for about 4 ns. A looser truncation-error tolerance and a 50 ps
+# step limit get through it in fewer points, and the time average over the last ns of 3 ns lies
+# within 0.013 % of the settled current.
+IDLE_STOP = 3e-9
 IDLE_AVERAGE = 1e-9
+IDLE_MAX_STEP = 50e-12
+IDLE_TRTOL = 30
 TABLE = Path(__file__).with_name("vpp_table.csv")
 
 
@@ -73,22 +79,37 @@ def applied_code(table, sensed, vdd, temperature):
 
 # SIMULATOR STEPS
 
-def idle_current(simulator, stop=IDLE_STOP):
-    simulator.command(f"tran 10p {stop:g}")
-    time = simulator.vector("time")
-    current = -simulator.vector("i(vvdd)")
-    window = time >= stop - IDLE_AVERAGE
+def window_mean(time, values, start):
+    """Time average of values from start to the end of the record."""
+    window = time >= start
     if window.sum() < 3:
         raise TrimError("idle transient too short to average")
-    return float(np.mean(current[window]))
+    time, values = time[window], values[window]
+    return float(np.sum(np.diff(time) * (values[1:] + values[:-1])) / 2 / (time[-1] - time[0]))
+
+
+def idle_currents(simulator, stop=IDLE_STOP):
+    """Supply and sense currents, from one transient with the RF drive off.
+
+    Run it after apply. The tolerance set on a circuit that had already run a transient, with
+    no reload between, stopped the next transient on a too-small step.
+    """
+    simulator.command(f"option trtol={IDLE_TRTOL}")
+    simulator.command(f"tran 10p {stop:g} 0 {IDLE_MAX_STEP:g}")
+    time = simulator.vector("time")
+    start = stop - IDLE_AVERAGE
+    supply = window_mean(time, -simulator.vector("i(vvdd)"), start)
+    # the sense PMOS drives its current into the positive terminal of VISENSE
+    sense = window_mean(time, simulator.vector("i(visense)"), start)
+    return supply, sense
+
+
+def idle_current(simulator, stop=IDLE_STOP):
+    return idle_currents(simulator, stop)[0]
 
 
 def sense_current(simulator, stop=IDLE_STOP):
-    simulator.command(f"tran 10p {stop:g}")
-    time = simulator.vector("time")
-    # the sense PMOS drives its current into the positive terminal of VISENSE
-    current = simulator.vector("i(visense)")
-    return float(np.mean(current[time >= stop - IDLE_AVERAGE]))
+    return idle_currents(simulator, stop)[1]
 
 
 def apply(simulator, temperature=None, **params):
@@ -125,16 +146,22 @@ def run(simulator, corner, table=None):
     """Trim at the tester condition, then pick the code for the corner's own supply and temperature."""
     table = table if table is not None else read_table()
 
+    held = {}
+
     def idle_at(code):
-        at_tester(simulator, bcode=code)
-        return idle_current(simulator)
+        at_tester(simulator, bcode=code, vcode=BIAS_SEARCH_VPP_CODE)
+        held[code] = idle_currents(simulator)
+        return held[code][0]
 
     result, idle = trimsearch.bisect_code(idle_at, IQ_TARGET, IQ_TOLERANCE, len(BIAS_CODES))
 
-    sense = {}
+    # The search already simulated the chosen bias code at its own V_PP code.
+    sense = {BIAS_SEARCH_VPP_CODE: held[result.code][1]}
     for code in VPP_CODES:
-        at_tester(simulator, bcode=result.code, vcode=code)
-        sense[code] = sense_current(simulator)
+        if code not in sense:
+            at_tester(simulator, bcode=result.code, vcode=code)
+            sense[code] = sense_current(simulator)
+    sense = dict(sorted(sense.items()))
     sensed = trimsearch.crossing_code(sense, SENSE_FRACTION * fixture.IREF_AMPS)
 
     return Trim(
