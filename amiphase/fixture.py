@@ -19,7 +19,7 @@ LEVELS_DBM = [-40.0, -16.0, -13.0, -10.0, -7.0, -4.0]
 
 IREF_AMPS = 10e-6  # as in bench/pins.inc
 RAMP_CYCLES = 1.0
-STEPS_PER_CYCLE = 100  # of the carrier, through the staircase transient
+STEPS_PER_CYCLE = 80  # of the carrier, through the staircase transient
 MAX_STEP = 1 / (measure.F0 * STEPS_PER_CYCLE)
 
 

@@ -21,17 +21,18 @@ NODES = {
 }
 SAVED = ["v(source)", "v(rfin)", "v(rfout)", "i(vvdd)", *(f"v({node})" for node in NODES.values())]
 
-# The step is held at its limit through all six levels. Truncation-error control
-# shortens it as the drive rises, which gives each level its own integration phase error and
-# added 0.3 deg to AM-PM at tt.
-HELD_STEP_TRTOL = 1000
+# The six levels run on the trapezoidal rule with the step held at its limit. Truncation-error
+# control shortened the step as the drive rose and gave each level its own phase error, and
+# Gear's damping of the networks read AM-PM 0.13 deg low at ff_cold even at 100 steps a cycle.
+# The trim's idle transients stay on Gear.
+HELD_STEP = "method=trap trtol=1000"
 
 
 def run_transient(simulator, corner, codes, condition=None, max_step=fixture.MAX_STEP):
     """The six levels at the corner, or at condition (supply, temperature) of the corner's process."""
     vdd, temperature = condition or (corner.vdd, corner.temp)
     trim.apply(simulator, temperature, vdd=vdd, bcode=codes.bias_code, vcode=codes.vpp_code, drive=1)
-    simulator.command(f"option trtol={HELD_STEP_TRTOL}")
+    simulator.command(f"option {HELD_STEP}")
     simulator.command("save " + " ".join(SAVED))
     # a quarter cycle past the last level, so rounding of the stop time never cuts its window
     simulator.command(f"tran 1p {fixture.stop_time() + 0.25 / measure.F0:.6e} 0 {max_step:.4e}")
