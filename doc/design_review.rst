@@ -98,8 +98,9 @@ Findings of the plan review
      - The trim and the staircase share one ngspice run, and the tap tree and the bisected bias
        trim keep them short. The trim fault is aimed at the trim bench. The output-network faults
        need the staircase, because its gain and OP1dB are the figures that the model moves too.
-       With the attenuator in the path the staircase on the extracted core takes 3.5 to 4
-       CPU-minutes, and the whole CI about 15 minutes on eight cores.
+       The six levels run on a held trapezoidal step of 1/80 cycle with only the read vectors
+       saved, and the staircase on the extracted core with the attenuator takes 100 to 108
+       CPU-seconds with its trim (single runs at commit 41b28eb).
      - runs/budgets.md
    * - M1
      - alpha = 1 peaks the HV drain at 3.4 V at ff_cold.

@@ -68,9 +68,14 @@ match, and one half's idle current against 8 times the replica's within 0.96 % t
 four corners on the extracted netlist (limit 5 %). Figures in bold miss their limit and stand in signoff/pending.
 OP1dB is short of 7 dBm at the slow corners: with the cascode gate at VDD the common-source
 device leaves saturation at the current peak there, and six recorded attempts are in
-runs/op1db/. AM-PM at ff_cold meets its limit since the gate winding gained a centre tap to VSS
+runs/op1db/. AM-PM at ff_cold met its limit in that run after the gate winding gained a centre tap to VSS
 for the common mode at 2f0 and the drain caps grew to 1 pF (runs/ampm/attempt_5.md). It was
 7.91 degrees before, and PAE at OP1dB at ss_hot was 14.9 %.
+The AM-PM figures of the table came from a staircase whose time step shrank with the drive. With
+the step held on the trapezoidal rule (single `signoff sim` runs at commit 41b28eb on the
+extracted core, not CI, runs/budgets.md) the staircase reads 2.26, 1.25, 2.02 and 5.01 degrees at tt, ss_hot, ss_cold and
+ff_cold, so AM-PM at ff_cold no longer meets its limit, and the model's AM-PM agreement at tt is
+1.78 degrees against 1.5.
 The datasheet is doc/datasheet.md.
 
 ## Model

@@ -199,3 +199,44 @@ vpp_table_temperature_order stands in signoff/pending.
 
 The planted fault output_cap_decimal did not apply after the output network's comment changed
 (CI run of commit db6fe6b). Its context line was brought up to date.
+
+## Staircase over its CPU budget at ss_cold and ff_cold
+
+The staircase with its trim took 189.8 s at ss_cold and 181.3 s at ff_cold against 180 s (CI run
+of commit 7bfdf52). Four fifths of it was the six-level transient, whose step truncation-error
+control held near 2.6 ps against the 5.1 ps limit (22100 to 28200 time points, three Newton
+iterations each), with all 4062 vectors saved. The trim's 2 ns idle transients spent most of
+their points in the start-up kick. The six levels now run on the trapezoidal rule with the step
+held at 1/80 cycle and only the read vectors saved, and the idle transients settle in fewer
+points. The bench takes 99.9 to 108.1 s at the four corners (single runs at commit 41b28eb,
+runs/budgets.md).
+
+## AM-PM set by the step control
+
+With the step left to truncation-error control the step shrank as the drive rose, so each level
+carried its own integration phase error. At tt the top level's phase against the lowest read
+-4.26 degrees against -5.81 on a step of 1/320 cycle, and AM-PM read 2.58 degrees against 2.26.
+Held steps on Gear removed that but read AM-PM low at ff_cold by Gear's damping of the networks
+(4.92, 5.00 and 5.04 degrees at 1/100, 1/160 and 1/320 cycle). The trapezoidal rule on a held
+step of 1/80 cycle reads 2.26 degrees at tt and 5.01 at ff_cold, within 0.05 degrees of its own
+run at 1/320 cycle (runs/budgets.md). AM-PM at ff_cold is therefore about 5.05 degrees, above
+the 5 degree limit, and the 4.79 of the CI run of 7bfdf52 came from the step. The model's
+agreement with the transistors at tt moves from 0.61 to 1.78 degrees at the top level (limit
+1.5), because the transistor phases the model was compared with carried the same error.
+
+## Idle current read inside the start-up ringing
+
+The operating point leaves the RF devices' non-quasi-static nodes far from their transient
+values, so each idle transient of the trim starts with a kick that rings for about 4 ns. The
+2 ns transient averaged its last ns inside that ringing and read 0.07 to 0.11 % low against a
+20 ns transient at every process. No code moved, but at ff_cold codes 4 and 5 lie 3.0 % under and
+3.3 % over the target. The transients now last 3 ns with a 50 ps step limit and trtol at 30, and
+take the time average of the last ns, which lies within 0.013 % of the 20 ns current
+(development runs at every bias and V_PP code, runs/budgets.md).
+
+## Truncation tolerance set after a transient
+
+Setting trtol with the option command on a circuit that had already run a transient, with no
+reload between, stopped the next idle transient at 0.13 ns with 'timestep too small'. Set after
+the reload that every code change makes, it runs at every code and corner. Both transients of
+the benches set their options after apply for that reason.

@@ -4,26 +4,133 @@
 
 The cpu_s figure that each command bench prints, from the CI run of commit 7bfdf52 (`bash
 .ci/run` on eight cores, every bench on the extracted pa_core with the other blocks as
-schematics, one ngspice thread each, several benches side by side). The balance and core_ratio
+schematics, one ngspice thread each, several benches side by side). The staircase row is from
+single `signoff sim` runs at commit 41b28eb (below), not from CI. The balance and core_ratio
 rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 171.8 s | 152.7 s | 189.8 s | 181.3 s | 180 s |
+| staircase | 99.9 s | 100.4 s | 108.1 s | 105.5 s | 180 s |
 | model | 47.1 s | 47.3 s | 47.8 s | 50.3 s | 60 s |
 | agreement | 177.7 s | | | | 240 s at tt |
 | attenuator | 64.9 s | 65.2 s | 66.5 s | 58.8 s | 120 s |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-The staircase includes the trim (four or five bias codes by bisection, eight sense codes, 2 ns
-transients) and the six-level transient in one ngspice run. It held its 3 CPU-minute budget at tt
-with 3 s to spare before the attenuator went into the RF path (177 s at commit 8529451); the
-attenuator's switches and junctions added about 17 s at tt, and the slow and fast corners run
-longer. In the CI run of commit 7bfdf52 it held the budget at tt and ss_hot and took 189.8 s at
-ss_cold and 181.3 s at ff_cold, so the budget is not held at every corner. The model held its
-minute at every corner there. The whole of .ci/run, with both configurations and the three
-planted faults, took 12 min 6 s of wall time in that run.
+The model, agreement and attenuator benches run the same trim, and the agreement bench the same
+six-level transient, so they will read lower in the next CI run (the agreement bench took 114.7 s
+at tt in a single run at 41b28eb). The whole of .ci/run, with both configurations and the three
+planted faults, took 12 min 6 s of wall time in the CI run of 7bfdf52.
+
+## Staircase
+
+The staircase bench trims the part at the tester condition and then runs the six levels, in one
+ngspice session. Its budget is 3 CPU-minutes per corner with the trim, on the extracted core. In
+the CI run of commit 7bfdf52 it took 171.8, 152.7, 189.8 and 181.3 s at tt, ss_hot, ss_cold and
+ff_cold, so it did not hold the budget at ss_cold and ff_cold. Every run below simulates pa_core
+from its extracted layout and the other blocks as schematics.
+
+### Where the time went
+
+Single runs at commit 77d5ed5, `signoff sim signoff/amiphase.toml staircase --corner CORNER --out
+build/st_CORNER`, with ngspice's rusage read after each analysis (a local build that only added
+the printing). The ss_hot and ff_cold runs went side by side with other work on the eight cores,
+so their CPU seconds are up to a fifth high (ss_hot 186.5 s here against 152.7 s in CI). The trim
+column includes loading the deck.
+
+| Corner | cpu_s | Trim | Six-level transient | Time points | Newton iterations |
+|---|---|---|---|---|---|
+| tt | 163.8 s | 31.5 s, 12 transients | 132.1 s | 23114 | 69396 |
+| ss_hot | 186.5 s | 31.4 s, 12 transients | 154.9 s | 22121 | 66624 |
+| ss_cold | 181.3 s | 29.1 s, 12 transients | 151.9 s | 28185 | 84177 |
+| ff_cold | 201.6 s | 44.2 s, 13 transients | 157.2 s | 25588 | 76896 |
+
+- The six-level transient took four fifths of the time. At ss_cold ngspice spent 90 s of its
+  152 s loading the devices and 10 s solving the matrix.
+- Truncation-error control set the step, 2.6 ps on average at ss_cold against the 5.1 ps limit.
+  It shrank as the drive rose, from 2513 points in the lowest level to 8345 in the top one.
+- Every node and device state was saved, 4062 vectors a point. Saving only the 13 that are read
+  cut a 12 ns piece of the staircase by about 10 %. In the 2 ns idle transients it made no
+  difference.
+- Each 2 ns idle transient of the trim took about 2.1 s. About 200 of its 350 to 450 points fall
+  in the first 0.5 ns, where the RF devices' non-quasi-static nodes, which the operating point
+  leaves unset, kick the circuit.
+
+### What was changed
+
+Commits 4b05020 and 41b28eb changed the bench, not the circuit, the levels or the measurement.
+
+- The six levels run on the trapezoidal rule with the step held at 1/80 of a carrier cycle
+  (trtol raised to 1000), and only the vectors that are read are saved.
+- The idle transients of the trim last 3 ns with a 50 ps step limit and trtol at 30, stay on Gear,
+  and the supply and sense currents are time averages over the last ns of the same transient.
+- The bias search holds V_PP code 4, as the testbench did before, and its transient at the chosen
+  bias code also gives the sense current at code 4, so the sense sweep simulates seven codes.
+  Every code is still read, and the bisection with its check of the neighbours is unchanged.
+
+With these the trim runs 11 or 12 transients of about 165 points, and the six-level transient
+about 14470 points. Single runs at commit 41b28eb, `signoff sim signoff/amiphase.toml staircase
+--corner CORNER --out build/trap_CORNER`, two side by side with other work on the machine, so the
+CPU seconds may be a few per cent high:
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cpu_s (budget 180 s) | 99.9 s | 100.4 s | 108.1 s | 105.5 s |
+| cpu_trim_s | 18.9 s | 18.1 s | 16.9 s | 18.4 s |
+| Bias code, V_PP code | 5, 3 | 6, 5 | 6, 6 | 4, 1 |
+| OP1dB (dBm) | 9.17 | 3.37 | 3.67 | 11.34 |
+| Small-signal gain (dB) | 18.31 | 18.03 | 19.36 | 18.39 |
+| PAE at OP1dB (%) | 35.8 | 15.7 | 17.2 | 44.2 |
+| AM-PM to OP1dB (deg) | 2.26 | 1.25 | 2.02 | **5.01** |
+| Psat (dBm) | 10.54 | 7.86 | 8.74 | 11.89 |
+| Peak thick-oxide voltage (V) | 1.71 | 1.46 | 1.58 | 1.88 |
+
+Against the CI run of 7bfdf52 every code is the same. Gain and OP1dB move by at most 0.05 dB,
+PAE at OP1dB by at most 0.1 point and Psat by 0.01 dB. AM-PM moves by -0.31, +0.19, +0.48 and
++0.22 deg (CI 2.58, 1.07, 1.54 and 4.79 deg), and at ff_cold it no longer meets its 5 deg limit.
+The earlier figures carried the error of the step control, as the next section shows. The trim bench, `signoff sim
+signoff/amiphase.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 1 --out build/trim4` at
+41b28eb, gives an idle current error of 2.50, 0.27, 0.50 and 2.41 % at the four corners (CI of
+7bfdf52 2.6, 0.2, 0.4 and 2.5 %).
+
+### Time step
+
+The design bench staircase_fine runs the same bench on a quarter of the step (`signoff sim
+signoff/amiphase.toml staircase_fine --corner CORNER --out build/tfine_CORNER`, commit 41b28eb).
+Step control as it was (commit 77d5ed5, Gear, truncation-error control with an 80-step limit)
+is in the first row.
+
+| Step | Gain, tt (dB) | OP1dB, tt (dBm) | AM-PM, tt (deg) | AM-PM, ss_cold (deg) | AM-PM, ff_cold (deg) |
+|---|---|---|---|---|---|
+| Gear, step from truncation error, at most 1/80 cycle | 18.2910 | 9.1817 | 2.5787 | 1.5448 | 4.7876 |
+| Trapezoidal, held at 1/80 cycle (the bench) | 18.3090 | 9.1661 | 2.2649 | 2.0209 | 5.0067 |
+| Trapezoidal, held at 1/320 cycle | 18.3089 | 9.1765 | 2.2587 | 2.0403 | 5.0505 |
+
+The bench moves from the finer step by 0.0001 dB of gain, 0.010 dB of OP1dB and 0.006 deg of
+AM-PM at tt. At ss_cold it moves by 0.008 dB, 0.018 dB and 0.019 deg, and at ff_cold by
+0.0000 dB, 0.008 dB and 0.044 deg. The old step control moved AM-PM by 0.32, 0.50 and 0.26 deg
+at tt, ss_cold and ff_cold, because the step shrank with the drive and each level carried its
+own phase error. At tt the top level's phase against the lowest read -4.26 deg against -5.81 deg
+on the finer step. Gear on a held step (the staircase and staircase_fine
+benches at commit 4b05020, and a development run at 1/160 cycle with the codes held) gave 4.92,
+5.00 and 5.04 deg at ff_cold at 1/100, 1/160 and 1/320 cycle. Its damping of the networks reads
+AM-PM low there, and both rules tend to about 5.05 deg at ff_cold.
+
+### Idle transient
+
+Development runs with the trim's own transient at every bias code (V_PP code 4) and every V_PP
+code at the trimmed bias code, at the tester condition, found no failed transient at any corner.
+Against a 20 ns transient averaged over its last 5 ns:
+
+| Corner (process at 27 C, 1.275 V) | Codes | 2 ns, mean of the last ns | 3 ns, time average of the last ns |
+|---|---|---|---|
+| tt | 4, 5, 6 | -0.10 to -0.11 % | -0.009 to -0.010 % |
+| ss | 5, 6, 7 | -0.07 % | -0.007 to -0.012 % |
+| ff | 3, 4, 5 | -0.08 % | -0.004 to -0.005 % |
+
+Between the two transients the sense current within a decade of the 1 uA threshold moved by
+less than 0.04 %. The smallest readings, two to four decades under it, moved by up to 15 % of
+themselves, which cannot move the crossing.
 
 ## Idle current and codes
 
