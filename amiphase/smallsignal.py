@@ -1,6 +1,7 @@
 """Small-signal benches at the codes the trim and V_PP table give at each corner."""
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,8 @@ from amiphase import fixture, trim
 
 HIGHEST_BIAS = 15
 SWEEP = "lin 991 0.1g 10g"
+# Below 0.5 GHz S21 falls past -45 dB and mu tends to 1 whatever the circuit does
+INBAND_GHZ = 0.5
 
 
 def mu(s11, s12, s21, s22):
@@ -18,12 +21,42 @@ def mu(s11, s12, s21, s22):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def least_in_band(frequency_ghz, values, lowest_ghz=INBAND_GHZ):
+    """Least value at or above lowest_ghz, and its frequency."""
+    frequency_ghz = np.asarray(frequency_ghz)
+    values = np.asarray(values)
+    if frequency_ghz.shape != values.shape:
+        raise ValueError(f"{frequency_ghz.size} frequencies against {values.size} values")
+    band = np.flatnonzero(frequency_ghz >= lowest_ghz)
+    if band.size == 0:
+        raise ValueError(f"no point of the sweep lies at or above {lowest_ghz} GHz")
+    index = band[int(np.argmin(values[band]))]
+    return float(values[index]), float(frequency_ghz[index])
+
+
 def db(value):
     return 20 * math.log10(abs(value))
 
 
 def two_port(simulator):
     return [simulator.complex_vector(f"s_{row}_{column}") for row, column in ((1, 1), (1, 2), (2, 1), (2, 2))]
+
+
+# DEVICE VIEWS
+
+def restore_prelayout(text):
+    """The netlist with the kit's pre-layout capacitance estimate switched back on."""
+    restored, count = re.subn(r"\bpre_layout\s*=\s*0\b", "pre_layout=1", text)
+    if count == 0:
+        raise ValueError("no device has pre_layout=0, so there is no extracted core to restore")
+    return restored
+
+
+def prelayout_view(corner):
+    """Simulate a copy of the corner's netlist, kept in the run folder, on the pre-layout view."""
+    path = corner.folder / "cells_prelayout.spice"
+    path.write_text(restore_prelayout(corner.netlist.read_text()))
+    corner.netlist = path
 
 
 # BENCHES
@@ -49,6 +82,9 @@ def least_mu(simulator, sweep_path=None):
     print(f"mu_min = {float(values[index]):.5f}")
     frequency = simulator.complex_vector("frequency").real
     print(f"mu_min_freq_ghz = {frequency[index] / 1e9:.3f}")
+    inband, inband_ghz = least_in_band(frequency / 1e9, values)
+    print(f"mu_inband_min = {inband:.5f}")
+    print(f"mu_inband_ghz = {inband_ghz:.3f}")
     if sweep_path is not None:
         # datasheet curves
         columns = [frequency / 1e9, 20 * np.log10(np.abs(s11)), 20 * np.log10(np.abs(s21)), values]
@@ -75,17 +111,20 @@ def stability_cm(simulator, corner, codes):
 
 
 BENCHES = {
-    "sparam": (sparam, fixture.PORTS),
-    "noise": (noise, fixture.NOISE),
-    "stability_cm": (stability_cm, fixture.COMMON_MODE),
+    "sparam": (sparam, fixture.PORTS, None),
+    "sparam_prelayout": (sparam, fixture.PORTS, prelayout_view),
+    "noise": (noise, fixture.NOISE, None),
+    "stability_cm": (stability_cm, fixture.COMMON_MODE, None),
 }
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m amiphase.smallsignal {{{'|'.join(BENCHES)}}}")
-    bench, terminations = BENCHES[argv[0]]
+    bench, terminations, view = BENCHES[argv[0]]
     corner = fixture.Corner()
+    if view is not None:
+        view(corner)
     simulator, codes = trim.trimmed(corner, terminations)
     bench(simulator, corner, codes)
     return 0
