@@ -1,24 +1,26 @@
 .subckt in_resonator RFIN INP INN VSS
 
 * CAPACITIVE TAP
-* 1.02 pF, also blocks DC from RFIN
-XCSERIES RFIN TAP cap_cmim w=26.04u l=26.04u
-* 91 fF, trims the match to 50 ohm at RFIN
-XCSHUNT TAP VSS cap_cmim w=7.72u l=7.72u
+* The tap is centred between the extracted core and the kit's pre-layout estimate of it,
+* whose gates differ by 0.24 pF and 1 mS a side (runs/centring/). A lower tap ratio than
+* either view alone would want brings both within -7.5 dB.
+XCSERIES RFIN TAP cap_cmim w=31.82u l=31.82u ; 1.52 pF, also blocks DC from RFIN
+XCSHUNT TAP VSS cap_cmim w=23.09u l=23.09u ; 0.80 pF, sets the real part at the gates
 
 * BALUN
 * Winding loss is a series resistor for Q 10 at 2.44 GHz. The gate winding resonates the
-* compensated gates of the extracted core and carries the bias between INP and INN. Its two
-* halves couple at 0.8 and together keep the 11.2 nH of a single winding.
+* compensated gates midway between the two views and carries the bias between INP and INN.
+* Its halves make 7.53 nH differential and keep the 0.62 nH common-mode leakage that the
+* termination below was set with, so their coupling is 0.716.
 LPRIMARY TAP PRIMARY_LOSS 1.329n
 RPRIMARY PRIMARY_LOSS VSS 2.037
-LGATEP INP GATEP_LOSS 3.118n
-RGATEP GATEP_LOSS CENTRE 8.605
-LGATEN CENTRE GATEN_LOSS 3.118n
-RGATEN GATEN_LOSS INN 8.605
-KGATE LGATEP LGATEN 0.8
-KBALUNP LPRIMARY LGATEP 0.759
-KBALUNN LPRIMARY LGATEN 0.759
+LGATEP INP GATEP_LOSS 2.193n
+RGATEP GATEP_LOSS CENTRE 5.769
+LGATEN CENTRE GATEN_LOSS 2.193n
+RGATEN GATEN_LOSS INN 5.769
+KGATE LGATEP LGATEN 0.7157
+KBALUNP LPRIMARY LGATEP 0.674 ; looser than 0.759 for the lower tap ratio
+KBALUNN LPRIMARY LGATEN 0.674
 
 * GATE COMMON-MODE TERMINATION
 * The common-mode second harmonic at the gates mixes with the fundamental in the
