@@ -19,7 +19,7 @@ RGATEP GATEP_LOSS CENTRE 5.769
 LGATEN CENTRE GATEN_LOSS 2.193n
 RGATEN GATEN_LOSS INN 5.769
 KGATE LGATEP LGATEN 0.7157
-KBALUNP LPRIMARY LGATEP 0.674 ; looser than 0.759 for the lower tap ratio
+KBALUNP LPRIMARY LGATEP 0.674 ; with the tap, sets the ratio from 50 ohm to the gates
 KBALUNN LPRIMARY LGATEN 0.674
 
 * GATE COMMON-MODE TERMINATION
