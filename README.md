@@ -81,12 +81,17 @@ The datasheet is doc/datasheet.md.
 ## Model
 
 amiphase/model.py solves one side of the stage by harmonic balance at DC and the first three
-harmonics, with the gate, the cascode node and the drain as unknowns. Its device tables come
-from rfmode = 1 AC and DC runs of the extracted core in the model bench's own run, and its
-networks from AC runs of the IP top at the same corner, so nothing is carried between benches.
-It gives the full power sweep, AM-PM at every V_PP code and attenuator state, untrimmed and
-uncompensated AM-PM, the quiescent-current error and the noise floor. The agreement bench runs
-the transistor staircase and the model in one run at tt.
+harmonics, with the gate, the cascode node and the drain as unknowns. Its device surfaces come
+from rfmode = 1 AC and DC runs of the extracted core without its compensation PMOS, and the
+compensated gate is simulated at each of the eight V_PP taps on a 0.04 V grid
+(runs/gate_grid.md), all in the model bench's own run, so no table depends on the V_PP code that
+the committed table applies. Its networks come from AC runs of the IP top at the same corner, so
+nothing is carried between benches. It gives the full power sweep, AM-PM at every V_PP code and
+attenuator state, untrimmed and uncompensated AM-PM, the quiescent-current error and the noise
+floor. The agreement bench runs the transistor staircase and the model in one run at tt and
+compares gain, AM-PM, supply current and PAE at OP1dB. amiphase/model_types.py holds the tables
+that the model reads and the block simulations write, so the model imports model_tables and
+neither imports the other back.
 
 ## Layout
 
@@ -162,6 +167,8 @@ figures not yet met and parts not yet built.
 | doc/ | datasheet with its plots, design review table, design failures and the layout picture |
 | runs/ | recorded runs outside CI, each with the command that made it |
 
-Other make targets, outside CI: `vpp-table` (regenerates amiphase/vpp_table.csv from the model
-over bench/vpp_grid.toml), `vpp-ampm` (AM-PM at every V_PP code, runs/vpp_ampm.md), `crossings`
-(runs/crossings.md), `datasheet` (doc/datasheet/*.png), `cascode-f1` and `layout-png`.
+Other make targets, outside CI: `vpp-table` (regenerates amiphase/vpp_table.csv and the runs
+it is made from, amiphase/vpp_table_runs.csv, from the model over bench/vpp_grid.toml),
+`vpp-ampm` (AM-PM at every V_PP code, runs/vpp_ampm.md), `crossings` (runs/crossings.md),
+`datasheet` (doc/datasheet/*.png and the datasheet's list of figures not met, from a sign-off
+run named by SIGNOFF_RUN and COMMIT), `cascode-f1` and `layout-png`.
