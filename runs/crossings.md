@@ -16,11 +16,11 @@ marked failed, with the reason that signoff gave.
 ## Rows
 
 ```
-row replica_ratio, met: 3.921747 % (at most 5) at ff_rc_slow; 6 values from 0.92025 to 3.9217
-row att_s11, met on the schematic: -12.6691 dB (at most -7) at ss_rc_fast; 6 values from -17.959 to -12.669
+row replica_ratio, met: 3.922176 % (at most 5) at ff_rc_slow; 6 values from 0.92053 to 3.9222
+row att_s11, missed on the schematic: -6.5942 dB (at most -7) at ss_rc_fast; 6 values from -8.749 to -6.5942, 2 outside
 row att_mu, met on the schematic: 1.00146 (at least 1) at ff_hot; 6 values from 1.0015 to 1.0022
-row trim_iq, met on the schematic: 3.091 % (at most 10) at sf; 2 values from 0.801 to 3.091
-row vpp_alignment, missed on the schematic: 4 taps (at most 0.5) at sf; 2 values from 3 to 4, 2 outside
+row trim_iq, met on the schematic: 3.132 % (at most 10) at sf; 2 values from 0.874 to 3.132
+row vpp_alignment, missed on the schematic: 5 taps (at most 0.5) at sf; 2 values from 4 to 5, 2 outside
 ```
 
 ## Runs failed
@@ -117,14 +117,14 @@ Drain impedances at f0 and 2f0 of out_xfmr, with in_resonator and the core in pl
 
 | Figure | sf | fs | ff_hot | ss_cold_high | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|
-| z1p_re | 77.328 | 77.132 | 72.865 | 80.268 | 73.165 | 80.491 |
-| z1p_im | 23.404 | 23.553 | 31.438 | 14.531 | 30.733 | 15.004 |
-| z1n_re | 77.528 | 77.323 | 73.086 | 80.323 | 73.375 | 80.519 |
-| z1n_im | 23.219 | 23.324 | 31.331 | 14.271 | 30.683 | 14.691 |
-| z2p_re | 0.85183 | 0.89563 | 1.0621 | 0.73392 | 0.99439 | 0.79535 |
-| z2p_im | -24.109 | -24.162 | -26.861 | -21.883 | -26.716 | -21.949 |
-| z2n_re | 0.84387 | 0.88748 | 1.0519 | 0.72747 | 0.98459 | 0.7886 |
-| z2n_im | -24.098 | -24.151 | -26.848 | -21.874 | -26.703 | -21.94 |
+| z1p_re | 84.04 | 83.937 | 82.218 | 82.134 | 82.615 | 82.156 |
+| z1p_im | 5.5507 | 5.8244 | 18.136 | -6.7583 | 17.433 | -6.1958 |
+| z1n_re | 83.902 | 83.811 | 82.472 | 81.831 | 82.841 | 81.856 |
+| z1n_im | 5.059 | 5.318 | 17.698 | -6.9948 | 16.995 | -6.4516 |
+| z2p_re | 0.47819 | 0.49475 | 0.64083 | 0.37747 | 0.59611 | 0.40598 |
+| z2p_im | -21.204 | -21.232 | -23.621 | -19.237 | -23.522 | -19.271 |
+| z2n_re | 0.46874 | 0.48509 | 0.62879 | 0.36974 | 0.58448 | 0.39796 |
+| z2n_im | -21.187 | -21.215 | -23.601 | -19.223 | -23.502 | -19.258 |
 
 ## core_ratio
 
@@ -132,9 +132,9 @@ The core (pa_core) alone, one half's idle current against the replica's.
 
 | Figure | sf | fs | ff_hot | ss_cold_high | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|
-| ihalf | 0.003886 | 0.003999 | 0.0040961 | 0.0038918 | 0.0038427 | 0.0041173 |
+| ihalf | 0.003886 | 0.0039991 | 0.0040961 | 0.0038918 | 0.0038427 | 0.0041173 |
 | irep | 0.00049477 | 0.00049532 | 0.0004959 | 0.00049419 | 0.00049477 | 0.00049524 |
-| ratio_error_pct | 1.8229 | 0.92025 | 3.2489 | 1.5628 | 2.9163 | 3.9217 |
+| ratio_error_pct | 1.8228 | 0.92053 | 3.2494 | 1.5627 | 2.9162 | 3.9222 |
 
 ## attenuator
 
@@ -142,37 +142,37 @@ The attenuator in the trimmed whole circuit, S11 and mu in each of its four stat
 
 | Figure | sf | fs | ff_hot | ss_cold_high | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|
-| idle_27c_code7_ma | 8.7676 | 8.9177 | 9.2611 | 8.6275 | 8.6407 | 9.2454 |
-| idle_27c_code3_ma | 6.749 | 6.9538 | 7.2665 | 6.6254 | 6.6381 | 7.2508 |
-| idle_27c_code5_ma | 7.758 | 7.9359 | 8.2658 | 7.627 | 7.6401 | 8.2502 |
-| idle_27c_code6_ma | 8.2636 | 8.4263 | 8.7637 | 8.1274 | 8.1402 | 8.748 |
-| isense_27c_code0_ua | 0.0368 | 0.0164 | 0.743 | 0.0004 | 0.0005 | 0.7218 |
-| isense_27c_code1_ua | 0.2557 | 0.1314 | 2.9713 | 0.0034 | 0.0036 | 2.7637 |
-| isense_27c_code2_ua | 1.4077 | 0.8882 | 7.421 | 0.0302 | 0.0304 | 6.6845 |
-| isense_27c_code3_ua | 4.7889 | 3.6806 | 14.089 | 0.2541 | 0.2568 | 12.485 |
-| isense_27c_code4_ua | 11.065 | 9.4299 | 23.684 | 1.6439 | 1.7184 | 20.828 |
-| isense_27c_code5_ua | 21.485 | 19.187 | 38.581 | 6.2936 | 6.842 | 33.858 |
+| idle_27c_code7_ma | 8.7661 | 8.916 | 9.2542 | 8.6274 | 8.6338 | 9.2464 |
+| idle_27c_code3_ma | 6.7491 | 6.9537 | 7.2618 | 6.6273 | 6.6334 | 7.2533 |
+| idle_27c_code5_ma | 7.7572 | 7.9348 | 8.2603 | 7.6281 | 7.6349 | 8.2517 |
+| idle_27c_code6_ma | 8.2619 | 8.4252 | 8.7573 | 8.1279 | 8.1344 | 8.7493 |
+| isense_27c_code0_ua | 0.0368 | 0.0164 | 0.7429 | 0.0004 | 0.0004 | 0.7219 |
+| isense_27c_code1_ua | 0.2556 | 0.1314 | 2.9712 | 0.0035 | 0.0035 | 2.7638 |
+| isense_27c_code2_ua | 1.4077 | 0.8882 | 7.421 | 0.0303 | 0.0303 | 6.6846 |
+| isense_27c_code3_ua | 4.7889 | 3.6806 | 14.089 | 0.2541 | 0.2567 | 12.485 |
+| isense_27c_code4_ua | 11.065 | 9.4298 | 23.684 | 1.644 | 1.7184 | 20.828 |
+| isense_27c_code5_ua | 21.485 | 19.187 | 38.581 | 6.2937 | 6.842 | 33.858 |
 | isense_27c_code6_ua | 40.892 | 37.268 | 66.115 | 16.936 | 18.685 | 58.241 |
 | isense_27c_code7_ua | 93.554 | 85.104 | 142.15 | 45.703 | 49.744 | 127.66 |
 | bias_code | 5 | 5 | 4 | 6 | 6 | 4 |
 | sensed_code | 2 | 3 | 1 | 4 | 4 | 1 |
-| vpp_code_tester | 3 | 4 | 2 | 5 | 5 | 2 |
-| vpp_code | 3 | 4 | 2 | 6 | 5 | 3 |
-| state0_s11_db | -17.959 | -17.068 | -13.466 | -16.302 | -12.669 | -13.075 |
-| state0_s21_db | 18.148 | 18.107 | 16.277 | 19.679 | 16.837 | 18.681 |
+| vpp_code_tester | 2 | 3 | 1 | 4 | 4 | 1 |
+| vpp_code | 2 | 3 | 0 | 4 | 4 | 0 |
+| state0_s11_db | -7.5941 | -7.8682 | -6.9908 | -8.1337 | -6.5942 | -8.749 |
+| state0_s21_db | 16.213 | 16.34 | 14.375 | 17.989 | 14.7 | 17.395 |
 | state0_mu_min | 1.0018 | 1.0018 | 1.0015 | 1.0022 | 1.0015 | 1.0022 |
-| state1_s11_db | -19.015 | -18.753 | -16.281 | -18.187 | -15.366 | -16.382 |
-| state1_s21_db | 15.158 | 15.114 | 13.462 | 16.552 | 14.07 | 15.582 |
+| state1_s11_db | -14.453 | -14.775 | -12.048 | -17.327 | -11.593 | -18.016 |
+| state1_s21_db | 13.159 | 13.291 | 11.658 | 14.666 | 12.003 | 14.103 |
 | state1_mu_min | 1.0018 | 1.0018 | 1.0015 | 1.0022 | 1.0015 | 1.0022 |
-| state2_s11_db | -24.448 | -24.307 | -21.199 | -23.265 | -20.111 | -21.494 |
-| state2_s21_db | 12.17 | 12.128 | 10.541 | 13.521 | 11.148 | 12.554 |
+| state2_s11_db | -19.821 | -20.148 | -16.428 | -24.326 | -16.069 | -25.058 |
+| state2_s21_db | 10.207 | 10.338 | 8.7574 | 11.692 | 9.1038 | 11.13 |
 | state2_mu_min | 1.0018 | 1.0018 | 1.0015 | 1.0022 | 1.0015 | 1.0022 |
-| state3_s11_db | -24.995 | -25.12 | -22.631 | -24.114 | -21.702 | -23.357 |
-| state3_s21_db | 9.1747 | 9.1315 | 7.7137 | 10.391 | 8.3541 | 9.4449 |
+| state3_s11_db | -25.117 | -25.54 | -19.878 | -41.624 | -19.523 | -56.832 |
+| state3_s21_db | 7.1618 | 7.2962 | 5.9712 | 8.4391 | 6.3353 | 7.8995 |
 | state3_mu_min | 1.0018 | 1.0018 | 1.0015 | 1.0022 | 1.0015 | 1.0022 |
-| att_state1_db | 2.9908 | 2.993 | 2.8152 and 6 more | 3.1265 | 2.7666 | 3.0983 and 6 more |
-| att_state2_db | 5.9785 and 5 more | 5.9791 and 5 more | not printed | 6.1578 and 5 more | 5.6893 and 5 more | not printed |
-| idle_27c_code4_ma | not printed | not printed | 7.7663 | not printed | not printed | 7.751 |
+| att_state1_db | 3.0538 | 3.05 | 2.7178 and 6 more | 3.3229 | 2.6969 | 3.2915 and 6 more |
+| att_state2_db | 6.0058 and 5 more | 6.0025 and 5 more | not printed | 6.2971 and 5 more | 5.5961 and 5 more | not printed |
+| idle_27c_code4_ma | not printed | not printed | 7.7615 | not printed | not printed | 7.7531 |
 
 ## trim
 
@@ -180,24 +180,24 @@ The whole circuit trimmed as on the tester, then its idle current at the corner.
 
 | Figure | sf | fs |
 |---|---|---|
-| idle_27c_code7_ma | 8.7676 | 8.9177 |
-| idle_27c_code3_ma | 6.749 | 6.9538 |
-| idle_27c_code5_ma | 7.758 | 7.9359 |
-| idle_27c_code6_ma | 8.2636 | 8.4263 |
+| idle_27c_code7_ma | 8.7661 | 8.916 |
+| idle_27c_code3_ma | 6.7491 | 6.9537 |
+| idle_27c_code5_ma | 7.7572 | 7.9348 |
+| idle_27c_code6_ma | 8.2619 | 8.4252 |
 | isense_27c_code0_ua | 0.0368 | 0.0164 |
-| isense_27c_code1_ua | 0.2557 | 0.1314 |
+| isense_27c_code1_ua | 0.2556 | 0.1314 |
 | isense_27c_code2_ua | 1.4077 | 0.8882 |
 | isense_27c_code3_ua | 4.7889 | 3.6806 |
-| isense_27c_code4_ua | 11.065 | 9.4299 |
+| isense_27c_code4_ua | 11.065 | 9.4298 |
 | isense_27c_code5_ua | 21.485 | 19.187 |
 | isense_27c_code6_ua | 40.892 | 37.268 |
 | isense_27c_code7_ua | 93.554 | 85.104 |
 | bias_code | 5 | 5 |
 | sensed_code | 2 | 3 |
-| vpp_code_tester | 3 | 4 |
-| vpp_code | 3 | 4 |
-| iq_ma | 7.7527 | 7.9359 |
-| iq_error_pct | 3.091 | 0.801 |
+| vpp_code_tester | 2 | 3 |
+| vpp_code | 2 | 3 |
+| iq_ma | 7.7495 | 7.9301 |
+| iq_error_pct | 3.132 | 0.874 |
 
 ## vpp_alignment
 
@@ -205,22 +205,22 @@ The whole circuit trimmed, then the applied V_PP tap against the tap of flattest
 
 | Figure | sf | fs |
 |---|---|---|
-| idle_27c_code7_ma | 8.7676 | 8.9177 |
-| idle_27c_code3_ma | 6.749 | 6.9538 |
-| idle_27c_code5_ma | 7.758 | 7.9359 |
-| idle_27c_code6_ma | 8.2636 | 8.4263 |
+| idle_27c_code7_ma | 8.7661 | 8.916 |
+| idle_27c_code3_ma | 6.7491 | 6.9537 |
+| idle_27c_code5_ma | 7.7572 | 7.9348 |
+| idle_27c_code6_ma | 8.2619 | 8.4252 |
 | isense_27c_code0_ua | 0.0368 | 0.0164 |
-| isense_27c_code1_ua | 0.2557 | 0.1314 |
+| isense_27c_code1_ua | 0.2556 | 0.1314 |
 | isense_27c_code2_ua | 1.4077 | 0.8882 |
 | isense_27c_code3_ua | 4.7889 | 3.6806 |
-| isense_27c_code4_ua | 11.065 | 9.4299 |
+| isense_27c_code4_ua | 11.065 | 9.4298 |
 | isense_27c_code5_ua | 21.485 | 19.187 |
 | isense_27c_code6_ua | 40.892 | 37.268 |
 | isense_27c_code7_ua | 93.554 | 85.104 |
 | bias_code | 5 | 5 |
 | sensed_code | 2 | 3 |
-| vpp_code_tester | 3 | 4 |
-| vpp_code | 3 | 4 |
-| vpp_applied_v | 0.8826 | 0.927 |
+| vpp_code_tester | 2 | 3 |
+| vpp_code | 2 | 3 |
+| vpp_applied_v | 0.836 | 0.8917 |
 | vpp_flattest_v | 1.0296 | 1.0378 |
-| alignment_taps | 4 | 3 |
+| alignment_taps | 5 | 4 |

@@ -8,6 +8,28 @@ degrees.
 
 ## Extracted core (signed-off view)
 
+From `make vpp-ampm` on commit bd02dc7: the redrawn core, the input network centred between the
+extracted view and the kit's pre-layout estimate (runs/centring/), the staircase on its held
+trapezoidal step (runs/budgets.md), and the table that `make vpp-table` made on that commit from
+gate curves simulated at every tap. The attenuator is in its 0 dB state.
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | Applied | Best | Applied less best |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.62 | 3.31 | 2.82 | **2.74** | 3.11 | 3.68 | 4.32 | 4.88 | 2 | 3 | 0.08 |
+| ss_cold | 0.54 | 0.54 | 0.54 | 0.53 | 0.46 | **0.21** | 0.66 | 0.38 | 7 | 5 | 0.17 |
+| ff_cold | 4.28 | 4.88 | 4.52 | **4.01** | 4.64 | 5.26 | 5.81 | 6.00 | 0 | 3 | 0.27 |
+
+The code that the table applies lies within 0.5 degrees of the transistors' least-AM-PM code at
+all three corners, so the table stays as generated. The model's own least codes, from the
+model bench in the sign-off run of the same tree, are those of the table at every corner
+(vpp_table_match). Over the codes the compensation moves AM-PM by 2.1 degrees at tt and 2.0
+degrees at ff_cold, and by 0.45 degrees at ss_cold.
+
+The earlier sweeps below are of the design before the gate centre tap, the 1 pF drain caps and
+the centred input network, on the old time step, and are kept as they were recorded.
+
+### Before the centred input network
+
 These sweeps are of the design before the gate centre tap and the 1 pF drain caps, and were
 not rerun on the present design. Its per-code figures at ff_cold are in runs/ampm/attempt_5.md.
 
