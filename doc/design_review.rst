@@ -356,3 +356,88 @@ that change.
      - 1.2 times the area, the most at which PAE at OP1dB holds 15 % at ss_hot in development
        runs.
      - staircase at ss_hot (pae)
+
+Review of the third landing
+---------------------------
+
+The netlists, the layout, the model and the records of the third landing were read as a design
+review reads them. The cases below are those of the table, the device view, the drawn core and
+the records. The margins of the circuit (T9 to T13) follow with the work on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The model simulated the gate at the applied V_PP code only and made the other codes by
+       shifting and resampling that curve; one tap up and back moved AM-PM at code 3 by 0.8
+       degrees at tt, and each table was built at the code of the last one.
+     - serious
+     - The surfaces come from the core without its compensation PMOS, and the gate is simulated
+       at every tap on a 0.04 V grid, where halving the step moves no code by more than 0.008
+       degrees. The table keeps the runs it is made from. The applied code lies within 0.27
+       degrees of the transistors' least-AM-PM code at tt, ss_cold and ff_cold, and the table
+       matches the model's own least code at every corner.
+     - runs/gate_grid.md; runs/vpp_ampm.md; tests/test_vpp_table.py (regeneration from the
+       committed runs); vpp_table_match at every corner
+   * - T2
+     - The extraction drops the kit's estimate of the capacitance next to each gate; with it,
+       S11 at tt was -2.4 dB and S21 8.1 dB on the extracted core.
+     - serious
+     - Per-finger record of both views. The input tap and gate winding are centred between
+       the extracted core and the extracted netlist with the estimate restored, which stands in
+       as three project rows. The neutralisation stays at 125 fF, bounded by the extracted
+       core's mu near 2.8 GHz. S11 keeps 0.56 dB of margin at the locked corners and misses at
+       two crossings.
+     - runs/device_capacitance.md; runs/centring/; s11_prelayout, gain_prelayout and
+       mu_prelayout at every corner; prelayout_view and crossing_s11 in signoff/pending
+   * - T3
+     - The bias replica was a lone finger in its own island, with both diffusion ends outer
+       and its gate contacted at one end.
+     - serious
+     - The replica and the sense device each sit between dummies at the main pitch with shared
+       diffusion and gates contacted at both ends, with the main fingers' junction areas.
+     - replica_ratio at every corner (signoff/pa_core.toml); the replica fault
+   * - T4
+     - One tie strip between the rows, 11 um of untied substrate beside the n-well, no ring
+       around the RF devices.
+     - serious
+     - P-tap rings around each half, the replica and the n-well, and a tie row under the
+       common-source row.
+     - drc and lvs (signoff/pa_core.toml); doc/pa_core_layout.png
+   * - T5
+     - OUTN crossed on a narrow TopMetal1 bridge, 3.46 against 2.24 ohm from port to drains;
+       no no-fill layers.
+     - minor
+     - Each output on its own TopMetal2 track, labelled at mirror-image ends, 2.22 against 2.25
+       ohm. Activ.nofill and GatPoly.nofill over the devices and NoMetFiller over the metal,
+       because Magic reads the metal no-fill layers as shields.
+     - runs/extracted_vs_schematic.md (extraction with resistance); metal_nofill in
+       signoff/pending
+   * - T6
+     - LVS compares total W and L only; a replica of 4 x 10 um against a drawn 1 x 40 um passed.
+     - minor
+     - The layout script reads w, l, ng and rfmode of every device and the size of every
+       capacitor from the netlist and stops on a difference.
+     - make layout; lvs_finger_geometry in signoff/pending
+   * - T7
+     - The V_PP sweep and the crossings predated the gate centre tap, and the datasheet's plots
+       and its list of figures not met were out of date.
+     - minor
+     - Both rerun on the present design. The datasheet plots come from a sign-off run named in
+       each footer, and its list of figures not met is generated from signoff/pending and that
+       run's report.
+     - runs/vpp_ampm.md; runs/crossings.md; make datasheet; tests/test_datasheet.py
+   * - T8
+     - The model's supply current was 10.6 % low at tt, and the staircase missed its 180 CPU-s
+       budget at ss_cold and ff_cold.
+     - minor
+     - A project row on the supply-current error, still open at 9.7 %, because the dynamic
+       admittance terms of the harmonic balance carry a DC part. The staircase runs on a held
+       trapezoidal step with only its read vectors saved, in 100 to 131 CPU-s.
+     - model_supply (open, signoff/pending); runs/budgets.md
