@@ -129,7 +129,7 @@ def test_every_pending_row_is_listed_with_the_run_text(tmp_path):
                        "pa_core:lvs   another configuration\n")
     report = write_report(tmp_path / "report.json", {
         ("spec", "op1db"): ("fail", "3.33 dBm (at least 7) at ss_hot"),
-        ("faults", "cap_decimal"): ("fail", "not caught"),
+        ("faults", "cap_decimal"): ("fail", "not caught; see /home/ci/clone/build/signoff/x/command.log"),
         ("spec", "gain"): ("pass", "18 dB"),
     })
     table = datasheet.not_met_table(datasheet.pending_rows(pending), datasheet.report_items(report))
@@ -137,7 +137,7 @@ def test_every_pending_row_is_listed_with_the_run_text(tmp_path):
     assert len(lines) == 2 + 3
     assert "fail: 3.33 dBm (at least 7) at ss_hot" in lines[2] and "out of reach: 3.3 dBm" in lines[2]
     assert lines[3].startswith("| psat_stretch | project row")
-    assert "cap_decimal" in lines[4]
+    assert "cap_decimal" in lines[4] and "see build/signoff/x/command.log" in lines[4] and "/home" not in table
     assert "gain" not in table
 
 

@@ -30,53 +30,59 @@ temperature, and every bench does the same at its corner.
 
 ## Results
 
-Every figure below is from the CI run of commit 7bfdf52 (`bash .ci/run`, which calls `signoff run`
-on each configuration in signoff/), with pa_core simulated from its extracted layout, the other
-blocks as schematics and the attenuator in its 0 dB state. Each column is one corner of the
-locked limits. Every corner trims its codes as the tester does at 27 C and 1.275 V and applies
-the V_PP table's code for its own supply and temperature. Model figures come from amiphase/model.py
-in the same run.
+Every figure below is from the CI run of commit 97d6b36 (`bash .ci/run` on a clean clone with an
+empty HOME, which calls `signoff run` on each configuration in signoff/; 12 min 21 s on eight
+cores), with pa_core simulated from its extracted layout, the other blocks as schematics and the
+attenuator in its 0 dB state. Each column is one corner of the locked limits. Every corner trims
+its codes as the tester does at 27 C and 1.275 V and applies the V_PP table's code for its own
+supply and temperature. Model figures come from amiphase/model.py in the same run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | 9.18 | **3.33** | **3.69** | 11.35 |
-| Small-signal gain (dB) | at least 10 | 18.29 | 18.00 | 19.31 | 18.37 |
-| PAE at OP1dB (%) | at least 15 | 35.9 | 15.6 | 17.2 | 44.3 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.58 | 1.07 | 1.54 | 4.79 |
+| OP1dB into 50 ohm (dBm) | at least 7 | 9.67 | **4.70** | **4.94** | 11.63 |
+| Small-signal gain (dB) | at least 10 | 16.16 | 15.67 | 17.76 | 16.72 |
+| PAE at OP1dB (%) | at least 15 | 37.4 | 19.2 | 20.9 | 45.1 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.82 | 0.55 | 0.38 | 4.28 |
 | mu, least from 0.1 to 10 GHz | above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| S11 at 2.44 GHz (dB) | at most -7 | -18.3 | -35.7 | -17.9 | -12.3 |
-| DC power at OP1dB (mW) | at most 35 at tt | 22.8 | | | |
-| Quiescent current error after trim (%) | at most 10 | 2.6 | 0.2 | 0.4 | 2.5 |
-| Psat, top level (dBm) | stretch, at least 10 | 10.54 | **7.87** | **8.75** | 11.89 |
-| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.96 | 0.44 | 1.31 | **3.84** |
-| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.95 / 4.48 | 0.63 / 0.90 | 0.76 / 0.75 | 4.70 / 6.11 |
-| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.35 / 0.66 | | | |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.88 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.88 |
-| Output noise floor (dBm/Hz) | reported | -150.9 | -150.6 | -151.3 | -151.6 |
-| Common-mode real part, least (ohm) | project row, above 0 | 0.37 | 0.33 | 0.33 | 0.41 |
-| Attenuator step error (dB) | project row, at most 0.5 at tt | 0.01 | | | |
-| Attenuator S11, worst state (dB) | project row, at most -7 | -18.3 | -23.5 | -17.9 | -12.3 |
+| mu, least from 0.5 to 10 GHz | reported | 1.035 | 1.039 | 1.039 | 1.030 |
+| S11 at 2.44 GHz (dB) | at most -7 | -7.59 | -7.87 | -9.19 | -7.56 |
+| DC power at OP1dB (mW) | at most 35 at tt | 24.2 | | | |
+| Quiescent current error after trim (%) | at most 10 | 2.5 | 0.2 | 0.6 | 2.4 |
+| Psat, top level (dBm) | stretch, at least 10 | 10.26 | **7.56** | **8.63** | 11.66 |
+| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.29 | 0.36 | 0.38 | **4.12** |
+| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.08 / 3.17 | 0.78 / 0.79 | 0.56 / 0.58 | 4.12 / 4.30 |
+| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.31 / 1.02 | | | |
+| Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.74** | | | |
+| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.85 |
+| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.84 |
+| Output noise floor (dBm/Hz) | reported | -153.7 | -153.6 | -153.6 | -154.1 |
+| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.45 | -8.39 | -7.14 | -9.11 |
+| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.54 | 10.35 | 11.62 | 12.57 |
+| mu with the kit's pre-layout estimate | project row, above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
+| Common-mode real part, least (ohm) | project row, above 0 | 0.37 | 0.34 | 0.33 | 0.42 |
+| Attenuator step error (dB) | project row, at most 0.5 at tt | 0.06 | | | |
+| Attenuator S11, worst state (dB) | project row, at most -7 | -7.59 | -7.87 | -9.19 | -7.56 |
 | Attenuator mu, least over the states | project row, above 1 | 1.0018 | 1.0022 | 1.0022 | 1.0015 |
-| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 3.05 | 0.49 | 1.31 | 3.88 |
-| V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | **0** | 1 |
-| Bias code, V_PP code applied | | 5, 3 | 6, 5 | 6, 6 | 4, 1 |
+| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.38 | 0.38 | 0.45 | 4.00 |
+| V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | 1 | 1 |
+| Bias code, V_PP code applied | | 5, 2 | 6, 4 | 6, 7 | 4, 0 |
 
-The idle current imbalance between the halves is at most 3.5 % over 30 mismatch samples at tt
-(limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS in the same run: DRC clean, LVS
-match, and one half's idle current against 8 times the replica's within 0.96 % to 3.93 % over the
-four corners on the extracted netlist (limit 5 %). Figures in bold miss their limit and stand in signoff/pending.
+The idle current imbalance between the halves is at most 4.1 % over 30 mismatch samples at tt
+(limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS in the same run: DRC clean, LVS match
+(87 devices), and one half's idle current against 8 times the replica's within 5 % at every
+corner on the extracted netlist. Figures in bold miss their limit and stand in signoff/pending.
 OP1dB is short of 7 dBm at the slow corners: with the cascode gate at VDD the common-source
 device leaves saturation at the current peak there, and six recorded attempts are in
-runs/op1db/. AM-PM at ff_cold met its limit in that run after the gate winding gained a centre tap to VSS
-for the common mode at 2f0 and the drain caps grew to 1 pF (runs/ampm/attempt_5.md). It was
-7.91 degrees before, and PAE at OP1dB at ss_hot was 14.9 %.
-The AM-PM figures of the table came from a staircase whose time step shrank with the drive. With
-the step held on the trapezoidal rule (single `signoff sim` runs at commit 41b28eb on the
-extracted core, not CI, runs/budgets.md) the staircase reads 2.26, 1.25, 2.02 and 5.01 degrees at tt, ss_hot, ss_cold and
-ff_cold, so AM-PM at ff_cold no longer meets its limit, and the model's AM-PM agreement at tt is
-1.78 degrees against 1.5.
-The datasheet is doc/datasheet.md.
+runs/op1db/. The model's supply current is about 10 % low under drive, while its gain, AM-PM and
+PAE at OP1dB agree (doc/failures.md).
+
+The input network is centred between the extracted core, whose devices drop the kit's estimate
+of the capacitance next to each gate, and the same netlist with that estimate restored
+(runs/device_capacitance.md, runs/centring/). Both views meet S11, gain and mu at every corner,
+and the rows on the restored view stand in for the capacitance that the extraction leaves out.
+The price is S11 margin: about 0.6 dB at the locked corners, and two crossings miss -7 dB
+(runs/crossings.md). The staircase runs on a held trapezoidal step, which reads AM-PM within
+0.05 degrees of a step four times finer (runs/budgets.md). The datasheet is doc/datasheet.md.
 
 ## Model
 
