@@ -2,25 +2,25 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the CI run of commit 7bfdf52 (`bash
-.ci/run` on eight cores, every bench on the extracted pa_core with the other blocks as
-schematics, one ngspice thread each, several benches side by side). The staircase row is from
-single `signoff sim` runs at commit 41b28eb (below), not from CI. The balance and core_ratio
-rows are the earlier single runs under /usr/bin/time at commit 440ecac.
+The cpu_s figure that each command bench prints, from the CI run of commit 97d6b36 (`bash
+.ci/run` on a clean clone, eight cores, every bench on the extracted pa_core with the other
+blocks as schematics, one ngspice thread each, several benches side by side). The balance and
+core_ratio rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 99.9 s | 100.4 s | 108.1 s | 105.5 s | 180 s |
-| model | 47.1 s | 47.3 s | 47.8 s | 50.3 s | 60 s |
-| agreement | 177.7 s | | | | 240 s at tt |
-| attenuator | 64.9 s | 65.2 s | 66.5 s | 58.8 s | 120 s |
+| staircase | 135.9 s | 135.5 s | 132.6 s | 143.4 s | 180 s |
+| model | 56.9 s | 55.5 s | 56.4 s | 64.3 s | 60 s |
+| agreement | 154.6 s | | | | 240 s at tt |
+| attenuator | 64.7 s | 69.3 s | 65.6 s | 72.0 s | 120 s |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-The model, agreement and attenuator benches run the same trim, and the agreement bench the same
-six-level transient, so they will read lower in the next CI run (the agreement bench took 114.7 s
-at tt in a single run at 41b28eb). The whole of .ci/run, with both configurations and the three
-planted faults, took 12 min 6 s of wall time in the CI run of 7bfdf52.
+The staircase holds its budget at every corner. In single runs at commit 41b28eb it took 99.9 to
+108.1 s (below), so side by side in CI it reads about a quarter higher. The model now simulates
+the compensated gate at all eight taps (runs/gate_grid.md): 48.1 s in a single run at tt, and
+64.3 s at ff_cold in CI, over its 60 s budget there. The whole of .ci/run, with both
+configurations and the three planted faults, took 12 min 21 s of wall time.
 
 ## Staircase
 
