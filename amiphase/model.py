@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from amiphase import fixture, measure, model_tables
+from amiphase import fixture, measure, model_tables, trim
 from amiphase.model_types import (
     ATTENUATOR_STATES, CASCODE, DRAIN, GATE, HARMONICS, OMEGA, Curve, ModelError, Networks, Surface, Tables,
 )
@@ -511,8 +511,6 @@ def write_sweep(result, path):
 # BENCH
 
 def main(argv=None):
-    from amiphase import trim
-
     parser = argparse.ArgumentParser(prog="python3 -m amiphase.model")
     parser.add_argument("--gate-step", type=float, default=model_tables.GATE_CURVE_STEP,
                         help="grid step of the gate curves at every tap, V")

@@ -25,7 +25,7 @@ configurations and the three planted faults, took 12 min 21 s of wall time.
 ## Staircase
 
 The staircase bench trims the part at the tester condition and then runs the six levels, in one
-ngspice session. Its budget is 3 CPU-minutes per corner with the trim, on the extracted core. In
+ngspice run. Its budget is 3 CPU-minutes per corner with the trim, on the extracted core. In
 the CI run of commit 7bfdf52 it took 171.8, 152.7, 189.8 and 181.3 s at tt, ss_hot, ss_cold and
 ff_cold, so it did not hold the budget at ss_cold and ff_cold. Every run below simulates pa_core
 from its extracted layout and the other blocks as schematics.
