@@ -220,6 +220,6 @@ def deck(corner, terminations, bias_code=7, vpp_code=4):
 .include "{PINS}"
 
 {terminations}
-XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 isense amiphase
+XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 en isense amiphase
 .end
 """

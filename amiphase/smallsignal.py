@@ -109,6 +109,18 @@ def sparam(simulator, corner, codes):
     least_mu(simulator)
 
 
+def sparam_off(simulator, corner, codes):
+    """S21 at 2.44 GHz with EN high and with EN low, at the same codes."""
+    s21 = {}
+    for en in (1, 0):
+        trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code, en=en)
+        simulator.command("sp lin 1 2.44g 2.44g")
+        s21[en] = db(two_port(simulator)[2][-1])
+    print(f"s21_on_db = {s21[1]:.4f}")
+    print(f"s21_off_db = {s21[0]:.4f}")
+    print(f"isolation_off_db = {s21[1] - s21[0]:.4f}")
+
+
 def least_mu(simulator, sweep_path=None):
     simulator.command(f"sp {SWEEP}")
     s11, s12, s21, s22 = two_port(simulator)
@@ -149,6 +161,7 @@ def stability_cm(simulator, corner, codes):
 BENCHES = {
     "sparam": (sparam, fixture.PORTS, None),
     "sparam_prelayout": (sparam, fixture.PORTS, prelayout_view),
+    "sparam_off": (sparam_off, fixture.PORTS, None),
     "sparam_neutral_high": (sparam, fixture.PORTS, neutralisation_view(1.15)),
     "sparam_neutral_low": (sparam, fixture.PORTS, neutralisation_view(0.85)),
     "noise": (noise, fixture.NOISE, None),

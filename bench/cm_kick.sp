@@ -7,7 +7,7 @@ amiphase common-mode kick
 
 RSOURCE rfin 0 50
 RLOAD rfout 0 50
-XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 isense amiphase
+XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 en isense amiphase
 
 * KICKS
 * 5 mA for 50 ps into both drains in phase at 1 ns, then into both gates at 11 ns. The 10 ns

@@ -26,7 +26,7 @@ rcode2 code2 bias2 1k
 rcode3 code3 bias3 1k
 
 * DEVICE UNDER TEST
-xdac iref bias3 bias2 bias1 bias0 grep inp inn vdd 0 bias_dac
+xdac iref bias3 bias2 bias1 bias0 grep inp inn vdd vdd 0 bias_dac
 vsense grep grep_replica 0
 xreplica grep_replica vcas 0 replica_standin
 cinp inp 0 250f

@@ -18,7 +18,9 @@ CREGULATOR regulator_out 0 40p
 RROUTE regulator_out route 0.1
 LROUTE route vdd 1n
 
-IIREF iref 0 10u
+* The radio's reference sink: 10 uA with 1 Mohm of output resistance, which, like the NMOS
+* mirror output it stands for, runs out of current below about 0.1 V when EN opens the pin
+BIREF iref 0 I=10u*tanh(v(iref)/25m)
 RIREF iref 0 1meg
 VISENSE isense 0 0
 
@@ -46,3 +48,10 @@ VATT0 att0_drive 0 PULSE({vdd*(floor(acode/1)-2*floor(acode/2))} {vdd*(floor(aco
 VATT1 att1_drive 0 PULSE({vdd*(floor(acode/2)-2*floor(acode/4))} {vdd*(floor(acode/2)-2*floor(acode/4))} 0 50p 50p 1 2)
 RATT0 att0_drive att0 1k
 RATT1 att1_drive att1 1k
+
+* ENABLE PIN
+* High (transmit) unless a bench sets en=0. A bench that steps EN sets en_fall and en_rise, the
+* starts of its 10 ns edges; the defaults lie past every run.
+.param en=1 en_fall=1 en_rise=2
+VEN en_drive 0 PWL(0 {vdd*en} {en_fall} {vdd*en} {en_fall+10n} 0 {en_rise} 0 {en_rise+10n} {vdd*en})
+REN en_drive en 1k

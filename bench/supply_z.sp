@@ -7,7 +7,7 @@ amiphase supply impedance at the VDD pin
 
 RSOURCE rfin 0 50
 RLOAD rfout 0 50
-XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 isense amiphase
+XDUT rfin rfout vdd 0 iref bias3 bias2 bias1 bias0 vppsel2 vppsel1 vppsel0 att1 att0 en isense amiphase
 
 * PROBE
 * 1 A into the pin, so v(vdd) is the pin impedance with the regulator, the route and the IP on it

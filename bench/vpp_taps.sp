@@ -23,7 +23,7 @@ RC1 drive1 sel1 1k
 RC0 drive0 sel0 1k
 
 * DEVICE UNDER TEST
-XDUT sel2 sel1 sel0 vpp vdd 0 vpp_gen
+XDUT sel2 sel1 sel0 vdd vpp vdd 0 vpp_gen
 XLOAD vpp gate vpp_load_standin
 
 .option method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 * amiphase-driver IP top
 
-.subckt amiphase RFIN RFOUT VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VPPSEL2 VPPSEL1 VPPSEL0 ATT1 ATT0 ISENSE
+.subckt amiphase RFIN RFOUT VDD VSS IREF BIAS3 BIAS2 BIAS1 BIAS0 VPPSEL2 VPPSEL1 VPPSEL0 ATT1 ATT0 EN ISENSE
 
 * RF PATH
 Xattenuator RFIN RFIN_ATT ATT1 ATT0 VDD VSS attenuator
@@ -9,9 +9,9 @@ Xcore INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS pa_core
 Xoutput OUTP OUTN RFOUT VDD VSS out_xfmr
 
 * BIAS
-Xbias IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN VDD VSS bias_dac
+Xbias IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN EN VDD VSS bias_dac
 Xcascode VCASP VCASN VDD VSS casc_bias
-Xvpp VPPSEL2 VPPSEL1 VPPSEL0 VPP VDD VSS vpp_gen
+Xvpp VPPSEL2 VPPSEL1 VPPSEL0 EN VPP VDD VSS vpp_gen
 
 * WIRE LOADS
 * Estimates for the routes outside the drawn core, between it and the schematic blocks.

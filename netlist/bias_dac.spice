@@ -1,41 +1,54 @@
-.subckt bias_dac IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN VDD VSS
+.subckt bias_dac IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN EN VDD VSS
 
-* Every current source is built from one unit finger, 2 um / 4 um at about 1.5 uA. The long
-* channel gives matching and output resistance and keeps the unit in saturation down to 0.25 V
-* across it at ss_cold. One LSB is 20 units, and the pedestal is 170 units (8.5 LSB), which puts
-* code 7 near 0.47 mA, the replica's share of 8 mA, and spans 0.55 to 1.52 times it. Unused
-* currents are steered to VSS, so every source keeps its drain voltage whatever the code.
+* Every current source is built from one unit finger, 0.5 um / 1 um at about 1.5 uA. The
+* length keeps the mirror line near 3.5 pF, so the 10 uA reference slews it from VDD within
+* 0.3 us after EN rises, while the units still match to better than 1 % of an LSB and stay in
+* saturation with the drain near GREP. One LSB is 20 units, and the pedestal is 170 units
+* (8.5 LSB), which puts code 7 near 0.5 mA. Unused currents are steered to VSS, so every source
+* keeps its drain voltage whatever the code.
+
+* ENABLE
+* EN high applies the codes. EN low opens the reference from the IREF pin, pulls the mirror line
+* to VDD so that no unit conducts, and pulls GREP, and through the feeds the RF gates, to VSS.
+xeninvp en_n EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
+xeninvn en_n EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
+xenbufp en_i en_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
+xenbufn en_i en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
+xrefsn IREF en_i mirror VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.62p ad=0.62p ps=4.62u pd=4.62u ; reference switch, a few mV at 10 uA
+xrefsp IREF en_n mirror VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.24p ad=0.76p ps=9.24u pd=4.76u ; its PMOS half, for the low supply
+xmiroff mirror EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; pulls 3.5 pF to VDD within 10 ns
+xgrepoff GREP en_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.62p ad=0.62p ps=4.62u pd=4.62u ; about 0.3 kohm, well under the 10 kohm feeds
 
 * REFERENCE MIRROR
-xref IREF IREF VDD VDD sg13_lv_pmos w=13.2u l=4u ng=6 as=3.04p ad=2.508p ps=20.28u pd=15.48u ; 6.6 units of 2.2 um
+xref mirror mirror VDD VDD sg13_lv_pmos w=3.3u l=1u ng=6 as=0.759p ad=0.627p ps=7.16u pd=5.58u ; 6.6 units of 0.55 um
 
 * PEDESTAL
-xped ped IREF VDD VDD sg13_lv_pmos w=340u l=4u ng=170 as=65.2p ad=64.6p ps=409.2u pd=404.6u ; 170 units
+xped ped mirror VDD VDD sg13_lv_pmos w=85u l=1u ng=170 as=16.27p ad=16.15p ps=151.1u pd=149.6u ; 170 units
 xped_sw GREP VSS ped VDD sg13_lv_pmos w=85u l=0.13u ng=42 as=16.76p ad=16.15p ps=105.6u pd=101u ; always on, 0.5 um per unit like the code switches
 
 * BIT 0
-xsrc0 cell0 IREF VDD VDD sg13_lv_pmos w=40u l=4u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 20 units
+xsrc0 cell0 mirror VDD VDD sg13_lv_pmos w=10u l=1u ng=20 as=2.02p ad=1.9p ps=19.08u pd=17.6u ; 20 units
 xon0 GREP code0_n cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; 0.5 um per unit
 xoff0 VSS BIAS0 cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; matches xon0
 xinvp0 code0_n BIAS0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn0 code0_n BIAS0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 1
-xsrc1 cell1 IREF VDD VDD sg13_lv_pmos w=80u l=4u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; 40 units
+xsrc1 cell1 mirror VDD VDD sg13_lv_pmos w=20u l=1u ng=40 as=3.92p ad=3.8p ps=36.68u pd=35.2u ; 40 units
 xon1 GREP code1_n cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; 0.5 um per unit
 xoff1 VSS BIAS1 cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; matches xon1
 xinvp1 code1_n BIAS1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn1 code1_n BIAS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 2
-xsrc2 cell2 IREF VDD VDD sg13_lv_pmos w=160u l=4u ng=80 as=31p ad=30.4p ps=195u pd=190.4u ; 80 units
+xsrc2 cell2 mirror VDD VDD sg13_lv_pmos w=40u l=1u ng=80 as=7.72p ad=7.6p ps=71.88u pd=70.4u ; 80 units
 xon2 GREP code2_n cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 0.5 um per unit
 xoff2 VSS BIAS2 cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; matches xon2
 xinvp2 code2_n BIAS2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn2 code2_n BIAS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 3
-xsrc3 cell3 IREF VDD VDD sg13_lv_pmos w=320u l=4u ng=160 as=61.4p ad=60.8p ps=385.4u pd=380.8u ; 160 units
+xsrc3 cell3 mirror VDD VDD sg13_lv_pmos w=80u l=1u ng=160 as=15.32p ad=15.2p ps=142.3u pd=140.8u ; 160 units
 xon3 GREP code3_n cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; 0.5 um per unit
 xoff3 VSS BIAS3 cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; matches xon3
 xinvp3 code3_n BIAS3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size

@@ -22,7 +22,14 @@ XNHIGH OUT SEL HIGH VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * V_PP GENERATOR
 
-.subckt vpp_gen VPPSEL2 VPPSEL1 VPPSEL0 VPP VDD VSS
+.subckt vpp_gen VPPSEL2 VPPSEL1 VPPSEL0 EN VPP VDD VSS
+
+* ENABLE
+* EN low opens the string at its top, so it draws no current and every tap, and V_PP, falls to
+* VSS through it. The switch is 4 x 5 um: about 0.1 kohm at ss_cold, 0.25 % of the 40 kohm
+* string, which scales every tap alike and so leaves the steps in proportion.
+XENN EN en_n VDD VSS vpp_gen_inv
+XSTRING_ON top en_n VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5p ad=3.8p ps=32u pd=21.52u
 
 * CODE BUFFERS
 * two inverters per bit, so each pin sees one gate
@@ -98,7 +105,7 @@ XR47 tap6 s47 VSS rppd w=1u l=2.8u
 XR48 s47 s48 VSS rppd w=1u l=2.8u
 XR49 s48 tap7 VSS rppd w=1u l=2.8u
 XR50 tap7 s50 VSS rppd w=1u l=2.8u
-XR51 s50 VDD VSS rppd w=1u l=2.8u
+XR51 s50 top VSS rppd w=1u l=2.8u
 
 * BYPASS
 * Two 64 um squares give 12.3 pF at tt and 11.1 pF at cap_bcs, above the 10 pF floor.
