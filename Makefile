@@ -24,14 +24,15 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# pa_core drawn by its klayout.db script; the GDS stays in build/
+# Each drawn cell by its own klayout.db script, layout/CELL.py; the GDS stays in build/
+DRAWN := pa_core
 layout:
 	mkdir -p build/gds
-	klayout -zz -r layout/pa_core.py
+	for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
 
-# doc/pa_core_layout.png is generated here and committed
+# doc/CELL_layout.png for each drawn cell is generated here and committed
 layout-png: layout
-	klayout -zz -r layout/plot.py
+	for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd cell=$$cell || exit 1; done
 
 # F1 cascode decision run, outside CI
 cascode-f1:

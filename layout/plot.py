@@ -1,13 +1,14 @@
-"""Picture of the drawn pa_core, written to doc/pa_core_layout.png."""
+"""Picture of a drawn cell, written to doc/CELL_layout.png (klayout -zz -r layout/plot.py -rd cell=CELL)."""
 
 import os
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/gds/pa_core.gds"
-PNG = "doc/pa_core_layout.png"
-HEIGHT = 1000           # pixels; the cell is about as high as wide
+CELL = globals().get("cell", "pa_core")     # klayout's -rd sets it
+GDS = f"build/gds/{CELL}.gds"
+PNG = f"doc/{CELL}_layout.png"
+HEIGHT = 1000           # pixels
 
 # LAYERS SHOWN
 # In drawing order: (layer, datatype, name, colour, stipple)
