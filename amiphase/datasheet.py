@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from amiphase import fixture, measure, staircase
+from amiphase import enable, fixture, measure, staircase
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "datasheet"
@@ -29,6 +29,9 @@ SPARAM_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SPARAM_COLUMNS = ["freq_ghz", "s11_db", "s21_db", "mu"]
 SPARAM_ROWS = 991
 SPARAM_SPAN_GHZ = (0.1, 10.0)
+
+ENABLE_COLUMNS = ["time_us", "idd_ma"]
+ENABLE_FLOOR_UA = 1e-3  # the log axis's floor; currents under it are drawn on it
 
 MODEL_COLUMNS = [
     "pavs_dbm", "pout_dbm", "gain_db", "phase_deg", "pae_pct", "pdc_mw",
@@ -53,8 +56,8 @@ class DatasheetError(RuntimeError):
 
 # FILES
 
-def read_table(path, columns, rows):
-    """Named columns of a CSV file with a header line, every field a finite number."""
+def read_table(path, columns, rows=None):
+    """Named columns of a CSV file with a header line, every field a finite number (rows None: any count)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: missing")
@@ -75,8 +78,10 @@ def read_table(path, columns, rows):
             values.append([float(field) for field in fields])
         except ValueError:
             raise DatasheetError(f"{path}, line {number}: unreadable number in {line!r}") from None
-    if len(values) != rows:
+    if rows is not None and len(values) != rows:
         raise DatasheetError(f"{path}: {len(values)} rows, not {rows} (truncated?)")
+    if len(values) < 2:
+        raise DatasheetError(f"{path}: {len(values)} rows")
 
     table = np.array(values)
     if not np.all(np.isfinite(table)):
@@ -92,6 +97,16 @@ def read_sparam(path):
     if not np.allclose([frequency[0], frequency[-1]], SPARAM_SPAN_GHZ, rtol=1e-4):
         raise DatasheetError(f"{path}: sweep runs {frequency[0]:g} to {frequency[-1]:g} GHz, not 0.1 to 10 GHz")
     return sweep
+
+
+def read_enable(path):
+    record = read_table(path, ENABLE_COLUMNS)
+    time = record["time_us"]
+    if np.any(np.diff(time) <= 0):
+        raise DatasheetError(f"{path}: time does not rise")
+    if not np.allclose([time[0], time[-1]], [0, enable.STOP * 1e6], atol=1e-3):
+        raise DatasheetError(f"{path}: record runs {time[0]:g} to {time[-1]:g} us, not 0 to {enable.STOP * 1e6:g} us")
+    return record
 
 
 def read_model(path):
@@ -156,6 +171,7 @@ class Data:
     levels: list
     sparams: dict
     op1db: dict  # temperature to {supply: OP1dB}
+    enable: dict  # corner to its record of the supply current through EN low
 
 
 def collect(runs):
@@ -171,6 +187,10 @@ def collect(runs):
         corner: read_sparam(bench_folder(runs, "sparam", corner, extracted=True) / "sparam_sweep.csv")
         for corner in SPARAM_CORNERS
     }
+    records = {
+        corner: read_enable(bench_folder(runs, "enable", corner, extracted=True) / "enable_current.csv")
+        for corner in SPARAM_CORNERS
+    }
 
     grid = {}
     for name, corner in corners(GRID).items():
@@ -178,7 +198,7 @@ def collect(runs):
             raise DatasheetError(f"{GRID}: corner {name} is not at the tt process")
         value = read_op1db(bench_folder(runs, "model", name) / "command.log")
         grid.setdefault(corner["temp"], {})[corner["vdd"]] = value
-    return Data(model, levels, sparams, dict(sorted(grid.items())))
+    return Data(model, levels, sparams, dict(sorted(grid.items())), records)
 
 
 # PLOTS
@@ -290,6 +310,24 @@ def plot_s11_mu(sparams, path, run):
     return save(figure, path, "sparam bench on the extracted core", run)
 
 
+def plot_enable(records, path, run):
+    figure, axis = new_figure()
+    for corner, record in records.items():
+        current = np.maximum(record["idd_ma"] * 1e3, ENABLE_FLOOR_UA)
+        axis.plot(record["time_us"], current, color=COLOURS.get(corner), linewidth=1, label=corner)
+    for edge, name in ((enable.EN_FALL, "EN falls"), (enable.EN_RISE, "EN rises")):
+        axis.axvline(edge * 1e6, color="0.5", linewidth=0.8, linestyle=":")
+        axis.annotate(name, (edge * 1e6, 2e4), xytext=(4, 0), textcoords="offset points", fontsize=8)
+    axis.axhline(1.0, color="black", linewidth=0.8, linestyle="--")
+    axis.set_yscale("log")
+    axis.set_ylim(ENABLE_FLOOR_UA, 1e5)
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("Supply current at VDD (uA)")
+    axis.set_title("Idle supply current through power-down, trimmed at each corner", fontsize=10)
+    axis.legend(fontsize=8, ncol=4, loc="center right")
+    return save(figure, path, "enable bench, RF drive off", run)
+
+
 def plot_all(data, into, commit):
     into = Path(into)
     into.mkdir(parents=True, exist_ok=True)
@@ -301,6 +339,7 @@ def plot_all(data, into, commit):
         plot_ampm(data.model, data.levels, into / "ampm.png", signoff_run),
         plot_op1db(data.op1db, into / "op1db_supply_temp.png", grid_run),
         plot_s11_mu(data.sparams, into / "s11_mu.png", signoff_run),
+        plot_enable(data.enable, into / "enable.png", signoff_run),
     ]
 
 

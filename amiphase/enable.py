@@ -63,7 +63,7 @@ def main():
     if result["t_off_us"] >= (EN_RISE - EN_FALL) * 1e6 * 0.99:
         print(f"note: the supply current never stayed under {OFF_THRESHOLD * 1e6:g} uA while EN was low")
     np.savetxt(corner.folder / "enable_current.csv", np.column_stack([time * 1e6, current * 1e3]),
-               fmt="%.6g", delimiter=",", header="time_us,idd_ma", comments="")
+               fmt="%.10g", delimiter=",", header="time_us,idd_ma", comments="")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -5,7 +5,7 @@ import matplotlib
 import numpy as np
 import pytest
 
-from amiphase import datasheet, measure
+from amiphase import datasheet, enable, measure
 
 matplotlib.use("Agg")
 
@@ -34,6 +34,15 @@ def write_model(path, columns=datasheet.MODEL_COLUMNS):
     table = np.column_stack([values[name] for name in columns])
     # CRLF row ends, as csv.writer leaves them
     np.savetxt(path, table, fmt="%.6g", delimiter=",", header=",".join(columns), comments="", newline="\r\n")
+    return path
+
+
+def write_enable(path, stop_us=enable.STOP * 1e6):
+    time = np.linspace(0, stop_us, 2201)
+    low = (time > enable.EN_FALL * 1e6) & (time < enable.EN_RISE * 1e6)
+    current = np.where(low, 1e-4, 8.0)
+    np.savetxt(path, np.column_stack([time, current]), fmt="%.10g", delimiter=",",
+               header=",".join(datasheet.ENABLE_COLUMNS), comments="")
     return path
 
 
@@ -93,6 +102,21 @@ def test_missing_op1db_raises(tmp_path):
         datasheet.read_op1db(path)
 
 
+def test_short_enable_record_raises(tmp_path):
+    path = write_enable(tmp_path / "enable_current.csv", stop_us=enable.EN_RISE * 1e6)
+    with pytest.raises(datasheet.DatasheetError, match="record runs"):
+        datasheet.read_enable(path)
+
+
+def test_enable_record_with_a_repeated_time_raises(tmp_path):
+    path = write_enable(tmp_path / "enable_current.csv")
+    lines = path.read_text().splitlines()
+    lines[101] = lines[100]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not rise"):
+        datasheet.read_enable(path)
+
+
 # GOOD FILES
 
 def test_good_pair_makes_plots(tmp_path):
@@ -104,6 +128,8 @@ def test_good_pair_makes_plots(tmp_path):
     paths = [
         datasheet.plot_ampm(model, levels(), into / "ampm.png", "sign-off run of commit 0000000"),
         datasheet.plot_s11_mu({"tt": sweep}, into / "s11_mu.png", "sign-off run of commit 0000000"),
+        datasheet.plot_enable({"tt": datasheet.read_enable(write_enable(tmp_path / "enable_current.csv"))},
+                              into / "enable.png", "sign-off run of commit 0000000"),
     ]
     for path in paths:
         assert png_size(path) == (640, 420)

@@ -444,3 +444,21 @@ The output-cap fault patch carried three lines of context after its hunk. The bl
 under the series cap, and a reworded comment above it, changed that context, so patch refused the
 hunk and the fault check errored in the sign-off run of commit 8015448. The patch was rewritten
 against the present out_xfmr.
+
+## Bias DAC mirror too slow to wake
+
+With the power-down switches added to the bias DAC as first drawn up, the mirror units at 2 by
+4 um put about 50 pF of gate on the mirror line. EN low pulls that line to VDD, and on EN rising
+only the 10 uA reference pulls it back down, so the idle current took 2.07 us to come within 5 %
+at tt against 2 us (enable bench at tt, the DAC at L = 4 um on a copy of commit cd2f829, 10 us
+low). The units were cut to 0.5 by 1 um, the same W/L at a sixteenth of the gate area, and t_on
+fell to 0.43 us at tt and 0.54 us at ss_cold. Code 7 moved by +0.4 % at tt, -1.0 % at ss_cold and
++1.6 % at ff_cold (dac_codes bench), a quarter of an LSB at most, and the trim picks the same
+codes at every corner.
+
+## Enable transient stopped inside the EN edge
+
+The first enable transient, with a 5 ns step limit, stopped on a too-small step 3.5 ns into the
+10 ns EN fall (ngspice blamed the regulator's output node), while a 100 ns edge or a 1 ns step
+limit ran through. The bench keeps the 10 ns edge and limits the step to 1 ns, and it sets the
+truncation-error tolerance back to the default that the trim's idle transients loosen.
