@@ -66,6 +66,7 @@ def main():
                fmt="%.10g", delimiter=",", header="time_us,idd_ma", comments="")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
     return 0
 
 
