@@ -29,7 +29,7 @@ XLOAD vpp gate vpp_load_standin
 .option method=gear reltol=1e-4
 
 .control
-save v(vpp) vsup#branch
+save v(vpp) v(vdd) vsup#branch
 tran 2n 18u 0 10n
 
 * TAP VOLTAGES
@@ -54,6 +54,12 @@ let steps[5] = vpp_code6_v - vpp_code5_v
 let steps[6] = vpp_code7_v - vpp_code6_v
 let step_min_mv = 1000*vecmin(steps)
 let step_max_mv = 1000*vecmax(steps)
+
+* STEP ERROR
+* Against the ideal step of 3 units in 51 of the supply, in percent of that step
+meas tran supply_v find v(vdd) at=17.99u
+let ideal_step = 3*supply_v/51
+let step_error_pct = 100*vecmax(abs(steps - ideal_step))/ideal_step
 
 * STRING CURRENT
 let supply_current = -vsup#branch
@@ -89,7 +95,7 @@ let settle[6] = last6 - 14u
 let settle[7] = last7 - 16u
 let vpp_settle_ns = 1e9*vecmax(settle)
 
-print step_min_mv step_max_mv string_ua vpp_settle_ns
+print step_min_mv step_max_mv step_error_pct string_ua vpp_settle_ns
 .endc
 
 .end
