@@ -25,7 +25,7 @@ signoff: layout
 	done
 
 # Each drawn cell by its own klayout.db script, layout/CELL.py; the GDS stays in build/
-DRAWN := pa_core
+DRAWN := pa_core bias_dac
 layout:
 	mkdir -p build/gds
 	for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done

@@ -14,15 +14,15 @@ Xcascode VCASP VCASN VDD VSS casc_bias
 Xvpp VPPSEL2 VPPSEL1 VPPSEL0 EN VPP VDD VSS vpp_gen
 
 * WIRE LOADS
-* Estimates for the routes outside the drawn core, between it and the schematic blocks.
-* The core's own wiring comes from its extraction.
+* Estimates for the routes outside the drawn cells, between them and the schematic blocks.
+* Each drawn cell's own wiring comes from its extraction, and GREP, which joins pa_core to
+* bias_dac, has no estimate of its own.
 Xwire_inp INP VSS cparasitic c=25f
 Xwire_inn INN VSS cparasitic c=25f
 Xwire_outp OUTP VSS cparasitic c=40f
 Xwire_outn OUTN VSS cparasitic c=40f
 Xwire_vcasp VCASP VSS cparasitic c=15f
 Xwire_vcasn VCASN VSS cparasitic c=15f
-Xwire_grep GREP VSS cparasitic c=20f
 Xwire_vpp VPP VSS cparasitic c=30f
 Xwire_isense ISENSE VSS cparasitic c=30f
 Xwire_rfin RFIN VSS cparasitic c=20f

@@ -1,0 +1,364 @@
+import os
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+NETLIST = "netlist/bias_dac.spice"
+OUT = "build/gds/bias_dac.gds"
+
+# NETLIST
+NET = {}                            # instance: (model, nodes, parameters)
+for fields in (line.split(";")[0].split() for line in open(NETLIST)):
+    if fields and fields[0][0] in "Xx":
+        nodes = [f for f in fields[1:] if "=" not in f]
+        NET[fields[0]] = (nodes[-1], nodes[:-1], dict(f.split("=") for f in fields[1:] if "=" in f))
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+# LAYERS (GDS layer, datatype)
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
+PCELL = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
+
+# GEOMETRY (um)
+GRID = 0.005
+WIDE = {"VDD", "VSS", "GREP"}       # supply and output currents up to 0.8 mA
+TRACK_GAP, RISER_GAP, UNIT_GAP, DEVICE_GAP, TIE_W = 0.3, 0.4, 0.8, 1.0, 0.8
+CHANNEL = ["GREP", "VSS", "code0_n", "code1_n", "code2_n", "code3_n", "BIAS0", "BIAS1", "BIAS2", "BIAS3",
+           "EN", "en_n", "en_i", "IREF", "mirror", "VDD", "ped", "cell0", "cell1", "cell2", "cell3"]
+
+def track_w(net):
+    return 0.6 if net in WIDE else 0.24
+def riser_w(net):
+    return 1.0 if net in WIDE else 0.3
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bias_dac")
+drawn = defaultdict(list)           # instance: [(model, gate, finger w, l, fingers) or (model, w, l)]
+tracks = []                         # [net, y0, y1, x0, x1]
+ties = []                           # (net, Metal1 box) of the tap rings and bars
+
+# SHAPES
+def snap(value):
+    return round(value / GRID) * GRID
+def rect(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
+    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, snap(x), snap(y)))
+def vias(layer, x0, y0, x1, y1, space=0.22, size=0.19):     # as many as fit, centred
+    pitch = size + space
+    nx, ny = (max(1, int((d - size) / pitch + 1e-6) + 1) for d in (x1 - x0, y1 - y0))
+    sx, sy = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2), snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+
+def place(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", {k: f"{v:g}u" if isinstance(v, float) else v for k, v in params.items()})
+    assert cell is not None, f"the kit's PCell {name} was not found; set KLAYOUT_PATH"
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+    return cell
+
+def ring(x0, y0, x1, y1, net):      # tap ring just outside the box, n-tap on VDD or p-tap on VSS
+    sides = [(x0 - TIE_W, y0 - TIE_W, x0, y1 + TIE_W), (x1, y0 - TIE_W, x1 + TIE_W, y1 + TIE_W),
+             (x0, y0 - TIE_W, x1, y0), (x0, y1, x1, y1 + TIE_W)]
+    for box in sides:
+        tap(net, *box)
+    if net == "VDD":
+        rect(NWELL, x0 - TIE_W - 0.5, y0 - TIE_W - 0.5, x1 + TIE_W + 0.5, y1 + TIE_W + 0.5)
+
+def tap(net, x0, y0, x1, y1):
+    for layer in (ACTIV, M1):
+        rect(layer, x0, y0, x1, y1)
+    if net == "VSS":
+        rect(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    vias(CONT, x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, space=0.18, size=0.16)
+    ties.append((net, (x0, y0, x1, y1)))
+
+# DEVICES AND ROWS
+# A row of kit PCells: each device's gate pad lies below it and its strips rise on Metal1 to one
+# Metal2 track a net above the row; a gate on one of the device's own strip nets is tied there.
+class Device:                       # sizes from the netlist, or the unit's for a mirror dummy
+    def __init__(self, name, strips, gate, fingers=None, finger_w=None):
+        model, _, p = NET.get(name, ("sg13_lv_pmos", None, {"l": "1u"}))
+        self.name, self.model, self.gate = name, model, gate
+        self.ng = fingers or int(p["ng"])
+        self.w = finger_w or snap(microns(p["w"]) / int(p["ng"]))
+        self.l = microns(p["l"])
+        self.pitch = self.l + 0.38
+        self.width = 0.30 + self.ng * self.pitch
+        self.strips = strips if isinstance(strips, list) else [strips[k % 2] for k in range(self.ng + 1)]
+
+def row(devices, base, above=()):  # above: tracks held even where no strip uses them
+    below = list(dict.fromkeys(d.gate for d in devices if d.gate not in d.strips))
+    above = list(dict.fromkeys(list(above) + [n for d in devices for n in d.strips]))
+    level, at, gate_at = base, {}, {}
+    for net in reversed(below):
+        gate_at[net], level = (level, level + track_w(net)), level + track_w(net) + TRACK_GAP
+    y0 = level - TRACK_GAP + 0.75 if below else base + 0.6
+    level = y0 + max(d.w for d in devices) + 0.5
+    for net in above:
+        at[net], level = (level, level + track_w(net)), level + track_w(net) + TRACK_GAP
+    span, gate_span = defaultdict(list), defaultdict(list)
+    for d in devices:
+        place(PCELL[d.model], d.x, y0, w=d.w * d.ng, l=d.l, ng=str(d.ng))
+        drawn[d.name].append((d.model, d.gate, d.w, d.l, d.ng))
+        strip_x = [d.x + 0.15 + k * d.pitch for k in range(d.ng + 1)]
+        gate_x = [d.x + 0.34 + k * d.pitch + d.l / 2 for k in range(d.ng)]
+        ym, ext = y0 - 0.4, max(0.0, (0.30 - d.l) / 2)
+        rect(GATPOLY, gate_x[0] - d.l / 2 - ext, y0 - 0.55, gate_x[-1] + d.l / 2 + ext, y0 - 0.25)
+        bar = [gate_x[0] - 0.13, gate_x[-1] + 0.13]
+        for x in gate_x:
+            rect(GATPOLY, x - d.l / 2, y0 - 0.25, x + d.l / 2, y0)
+            rect(CONT, x - 0.08, ym - 0.08, x + 0.08, ym + 0.08)
+        for net, x in zip(d.strips, strip_x):
+            t0, t1 = at[net]
+            rect(M1, x - 0.105, y0, x + 0.105, t1 + 0.05)
+            vias(V1, x - 0.095, t0 + 0.05, x + 0.095, t1 - 0.05)
+            span[net].append(x)
+            if net == d.gate:       # tied on its own strip
+                rect(M1, x - 0.105, ym - 0.08, x + 0.105, y0)
+                bar = [min(bar[0], x - 0.105), max(bar[1], x + 0.105)]
+        rect(M1, bar[0], ym - 0.08, bar[1], ym + 0.08)
+        if d.gate not in d.strips:
+            cx, (t0, t1) = snap((gate_x[0] + gate_x[-1]) / 2), gate_at[d.gate]
+            rect(M1, cx - 0.105, t0 - 0.05, cx + 0.105, ym)
+            vias(V1, cx - 0.095, t0 + 0.025, cx + 0.095, t1 - 0.025)
+            gate_span[d.gate].append(cx)
+    for where, spans in ((gate_at, gate_span), (at, span)):
+        for net, (t0, t1) in where.items():
+            if spans[net]:
+                tracks.append([net, t0, t1, min(spans[net]) - 0.3, max(spans[net]) + 0.3])
+    return level
+
+def pack(devices, x):
+    for d in devices:
+        d.x, x = snap(x), x + d.width + DEVICE_GAP
+    return devices
+# FLOORPLAN
+# Left column from the bottom: decoupling plate, NMOS logic, feeds. Right of the channel: the
+# switches, then the mirror array. Tracks from the left column enter the channel from the left,
+# so the NMOS logic lies level with the array, whose nets have their risers right of the others.
+CAP_X, CAP_SIZE = 2.0, 72.0
+CHANNEL_X = CAP_X + CAP_SIZE + 8.0
+riser_x, x = {}, CHANNEL_X
+for net in CHANNEL:
+    riser_x[net], x = x, x + riser_w(net) + RISER_GAP
+ROWS_X = x + 3.0                    # rows start beyond their n-tap rings
+
+# MIRROR ARRAY
+# Five-finger units about a common centroid: each slot's partner is its point image, strips
+# mirrored, so every bit and the pedestal centre on the reference. The four slots beside the
+# reference are spare and hold dummies. A dummy column and row ring the array.
+R, C, PAIRS = 11, 9, {"xped": 17, "xsrc3": 16, "xsrc2": 8, "xsrc1": 4, "xsrc0": 2}
+UNIT_W, REF_W, ROW_PITCH = 7.2, 8.58, 6.0
+centre = (R // 2, C // 2)
+spare = [(centre[0], centre[1] - 1), (centre[0] - 1, centre[1])]
+slots = sorted({min((r, c), (R - 1 - r, C - 1 - c)) for r in range(R) for c in range(C)} - {centre} - set(spare),
+               key=lambda s: (((s[0] - centre[0]) * ROW_PITCH) ** 2 + ((s[1] - centre[1]) * (UNIT_W + UNIT_GAP)) ** 2, s))
+assert len(slots) == sum(PAIRS.values())
+owner, done = {centre: "xref"}, dict.fromkeys(PAIRS, 0)
+for s in spare:
+    owner[s] = owner[(R - 1 - s[0], C - 1 - s[1])] = "xmirdum"
+for i, s in enumerate(slots):       # each next pair to the bit furthest behind its share
+    name = max(PAIRS, key=lambda n: ((i + 1) * PAIRS[n] / len(slots) - done[n], PAIRS[n]))
+    owner[s] = owner[(R - 1 - s[0], C - 1 - s[1])] = name
+    done[name] += 1
+
+column_x, x = [], ROWS_X + 2.0
+for c in range(C + 2):
+    width = (REF_W if c == centre[1] + 1 else UNIT_W) + UNIT_GAP
+    column_x.append(x + width / 2)
+    x += width
+# Tracks from the row upward. The mirror line runs only beside quiet nets (VDD, ped, IREF):
+# a code edge coupled onto it settles with about 30 ns (3.5 pF on the reference diode) and
+# shows in the DNL, which the bench reads 70 ns after each edge.
+ARRAY_TRACKS = ["ped", "cell0", "cell1", "cell2", "cell3", "VDD"]
+array_rows, held = [], {}           # held: id of a row, the tracks it keeps
+for r in range(-1, R + 1):
+    units = []
+    for c in range(-1, C + 1):
+        name = owner.get((r, c), "xmirdum")
+        drain = {"xref": "mirror", "xmirdum": "VDD"}.get(name, "ped" if name == "xped" else "cell" + name[-1])
+        gate = "VDD" if name == "xmirdum" else "mirror"
+        mirrored = (r, c) != min((r, c), (R - 1 - r, C - 1 - c))
+        unit = Device(name, ("VDD", drain)[::-1 if mirrored else 1], gate, *((None, None) if name == "xref" else (5, 0.5)))
+        unit.x = snap(column_x[c + 1] - unit.width / 2)
+        units.append(unit)
+    array_rows.append(units)
+    if 0 <= r < R:                  # equal rows, so the array keeps its point symmetry
+        held[id(units)] = ["mirror"] * (r == centre[0]) + ARRAY_TRACKS
+
+for name in PAIRS:                  # centroid on the reference
+    centres = [(r, c) for (r, c), n in owner.items() if n == name]
+    assert abs(sum(r for r, c in centres) / len(centres) - centre[0]) < 1e-9
+    assert abs(sum(c for r, c in centres) / len(centres) - centre[1]) < 1e-9
+
+# LOWER ROWS (code switches and logic)
+def switches(bits):
+    return [Device(f"x{kind}{k}", (drain, f"cell{k}"), gate) for k in bits
+            for kind, drain, gate in (("on", "GREP", f"code{k}_n"), ("off", "VSS", f"BIAS{k}"))]
+
+upper_switch = pack([Device("xped_sw", ("GREP", "ped"), "VSS")] + switches([0, 1]) +
+                    [Device("xeninvp", ["en_n", "VDD"], "EN"), Device("xenbufp", ["en_i", "VDD"], "en_n"),
+                     Device("xrefsp", ["IREF", "mirror", "IREF"], "en_n"), Device("xmiroff", ["mirror", "VDD"], "EN")] +
+                    [Device(f"xinvp{k}", [f"code{k}_n", "VDD"], f"BIAS{k}") for k in range(4)], ROWS_X + 2.0)
+lower_switch = pack(switches([2, 3]), ROWS_X + 2.0)
+held[id(upper_switch)] = ["GREP", "ped", "cell0", "cell1", "VSS", "en_n", "en_i", "code0_n", "code1_n", "code2_n",
+                          "code3_n", "VDD", "IREF", "mirror"]
+logic_n = pack([Device("xeninvn", ["en_n", "VSS"], "EN"), Device("xenbufn", ["en_i", "VSS"], "en_n"),
+                Device("xrefsn", ["IREF", "mirror"], "en_i"), Device("xgrepoff", ["GREP", "VSS"], "en_n")] +
+               [Device(f"xinvn{k}", [f"code{k}_n", "VSS"], f"BIAS{k}") for k in range(4)], CAP_X + 2.0)
+held[id(logic_n)] = ["en_n", "en_i", "code0_n", "code1_n", "code2_n", "code3_n", "GREP", "VSS", "IREF", "mirror"]
+
+def group(rows, base, net, bars=False):     # rows stacked from base inside one tap ring
+    first, level, between = len(tracks), base + 1.5, []
+    for k, devices in enumerate(rows):
+        if bars and k:
+            between.append(level)
+            level += 1.0
+        level = row(devices, level, held.get(id(devices), ()))
+    x0 = min(d.x for devices in rows for d in devices) - 1.5
+    x1 = max(d.x + d.width for devices in rows for d in devices) + 1.5
+    ring(x0, base, x1, level + 0.5, net)
+    for y in between:
+        tap(net, x0, y, x1, y + 0.6)
+    for t in tracks[first:]:        # the group's supply tracks reach both sides of its ring
+        if t[0] == net:
+            t[3], t[4] = min(t[3], x0 - TIE_W), max(t[4], x1 + TIE_W)
+    return x0, x1, level + 0.5 + TIE_W
+
+RING_Y0 = 0.0                       # bottom side of the outer p-tap ring
+_, switch_x1, level = group([lower_switch, upper_switch], RING_Y0 + TIE_W + 3.0, "VDD")
+bar_y = level + 1.5
+# A tap bar between every two rows of the array keeps each unit within the 20 um of LU.a and
+# gives every row the same surroundings.
+array_y0 = bar_y + TIE_W + 2.5
+_, array_x1, level = group(array_rows, array_y0, "VDD", bars=True)
+TOP = level + 1.5
+RIGHT = max(array_x1, switch_x1) + 2.5
+cap_y = RING_Y0 + TIE_W + 2.0
+logic_y0 = cap_y + CAP_SIZE + 3.0
+_, _, logic_y1 = group([logic_n], logic_y0, "VSS")
+assert array_y0 < logic_y0 and logic_y1 < TOP, "NMOS logic must lie level with the array"
+
+# SUBSTRATE TIES
+# The outer ring, and a bar between the switches and the array from the channel to the right side
+ring(0.0 + TIE_W, RING_Y0 + TIE_W, RIGHT, TOP, "VSS")
+tap("VSS", CHANNEL_X - 1.0, bar_y, RIGHT, bar_y + TIE_W)
+
+# GATE FEEDS
+# Segments from left to right: dummy, INP, INN, GREP to INN, GREP to INP, dummy. Each feed is
+# two 19.2 um segments in series, so it centres on the middle like the other, and the dummies
+# are shorted onto the ring above.
+SEG_L, SEG_PITCH, FEED_Y = 19.2, 2.0, logic_y1 + 3.0
+assert FEED_Y + SEG_L + 1.5 < TOP
+feed_w = microns(NET["xfeedp"][2]["w"])
+seg_x = [CAP_X + 6.0 + k * SEG_PITCH for k in range(6)]
+for k, (x, name) in enumerate(zip(seg_x, ["xfeeddum", "xfeedp", "xfeedn", "xfeedn", "xfeedp", "xfeeddum"])):
+    place("rppd", x, FEED_Y, w=feed_w, l=SEG_L, b="0")
+    drawn[name].append(("rppd", feed_w, SEG_L))
+    low, high = (x + 0.02, FEED_Y - 0.43, x + 0.98, FEED_Y - 0.13), (x + 0.02, FEED_Y + SEG_L + 0.13, x + 0.98, FEED_Y + SEG_L + 0.43)
+    if name == "xfeeddum":
+        outer = x - 0.6 if k == 0 else x + 1.6
+        rect(M1, min(outer, x + 0.02), high[1], max(outer, x + 0.98), high[3])
+        rect(M1, outer - 0.2, low[1], outer + 0.2, TOP)
+        rect(M1, min(outer, x + 0.02), low[1], max(outer, x + 0.98), low[3])
+    elif k in (1, 2):
+        rect(M2, low[0], low[1], low[2], low[3])
+        vias(V1, *low)
+        label(M2, "INP" if k == 1 else "INN", x + 0.5, FEED_Y - 0.28)
+rect(M1, seg_x[2] + 0.5, FEED_Y + SEG_L + 0.13, seg_x[3] + 0.5, FEED_Y + SEG_L + 0.43)     # INN segments
+rect(M1, seg_x[3] + 0.5, FEED_Y - 0.43, seg_x[4] + 0.5, FEED_Y - 0.13)                    # GREP ends
+for x in (seg_x[1], seg_x[4]):      # INP segments over the INN link
+    vias(V1, x + 0.02, FEED_Y + SEG_L + 0.13, x + 0.98, FEED_Y + SEG_L + 0.43)
+rect(M2, seg_x[1] + 0.02, FEED_Y + SEG_L + 0.13, seg_x[4] + 0.98, FEED_Y + SEG_L + 0.43)
+grep_y = FEED_Y - 1.6
+rect(M1, seg_x[4] + 0.3, grep_y, seg_x[4] + 0.7, FEED_Y - 0.13)
+tracks.append(["GREP", grep_y, grep_y + track_w("GREP"), seg_x[4] + 0.3, seg_x[4] + 0.7])
+vias(V1, seg_x[4] + 0.3, grep_y + 0.05, seg_x[4] + 0.7, grep_y + track_w("GREP") - 0.05)
+
+# SUPPLY DECOUPLING
+# Bottom plate (VSS) by a Metal5 tab and the top plate (VDD) by a TopMetal1 tab, each onto a
+# Metal4 bar over the channel
+place("cmim", CAP_X + 0.6, cap_y, w=CAP_SIZE, l=CAP_SIZE)
+drawn["XDECAP"].append(("cap_cmim", CAP_SIZE, CAP_SIZE))
+plate_x1 = CAP_X + 0.6 + CAP_SIZE + 0.6
+bars = {"VSS": cap_y + 4.0, "VDD": cap_y + CAP_SIZE - 8.0}
+rect(M5, plate_x1 - 0.6, bars["VSS"], plate_x1 + 2.0, bars["VSS"] + 4.0)
+rect(TM1, CAP_X + 0.6 + CAP_SIZE - 2.0, bars["VDD"], plate_x1 + 5.0, bars["VDD"] + 4.0)
+rect(M5, plate_x1 + 2.5, bars["VDD"], plate_x1 + 4.5, bars["VDD"] + 4.0)
+vias(TV1, plate_x1 + 3.0, bars["VDD"] + 0.5, plate_x1 + 4.0, bars["VDD"] + 3.5, space=0.42, size=0.42)
+for net, y in bars.items():
+    x0 = plate_x1 + (0.2 if net == "VSS" else 2.7)
+    rect(M4, x0 - 0.2, y, riser_x[net] + riser_w(net), y + 4.0)
+    vias(V4, x0, y + 0.1, x0 + 1.6, y + 3.9, space=0.29)
+    vias(V3, riser_x[net] + 0.05, y + 0.1, riser_x[net] + riser_w(net) - 0.05, y + 3.9)
+
+# TRACKS AND RISERS
+# Metal2 tracks run to their net's Metal3 riser in the channel; a supply track drops Via1 onto
+# every tap ring side of its own net that it crosses.
+reach = defaultdict(list)
+for net, y0, y1, x0, x1 in tracks:
+    rx, rw = riser_x[net], riser_w(net)
+    rect(M2, min(x0, rx), y0, max(x1, rx + rw), y1)
+    vias(V2, rx + 0.05, y0 + 0.025, rx + rw - 0.05, y1 - 0.025)
+    reach[net] += [y0, y1]
+    for tie_net, (a0, b0, a1, b1) in ties:
+        if tie_net == net and min(x0, rx) <= a0 and a1 <= max(x1, rx + rw) and b0 <= y0 and y1 <= b1:
+            vias(V1, a0 + 0.1, y0 + 0.05, a1 - 0.1, y1 - 0.05)
+for net, y in bars.items():
+    reach[net] += [y, y + 4.0]
+for tie_net, (a0, b0, a1, b1) in ties:      # the VSS riser onto the bars and the ring's bottom side
+    if tie_net == "VSS" and a0 <= riser_x["VSS"] and riser_x["VSS"] + 1.0 <= a1 and b1 - b0 < 1.0:
+        for metal, via in ((M1, V1), (M2, V2)):
+            rect(metal, riser_x["VSS"], b0, riser_x["VSS"] + 1.0, b1)
+            vias(via, riser_x["VSS"] + 0.05, b0 + 0.1, riser_x["VSS"] + 0.95, b1 - 0.1)
+        reach["VSS"] += [b0, b1]
+for net in CHANNEL:
+    rx, rw = riser_x[net], riser_w(net)
+    rect(M3, rx, min(reach[net]) - 0.1, rx + rw, max(reach[net]) + 0.1)
+    if net in ("GREP", "VSS", "VDD", "EN", "IREF") or net.startswith("BIAS"):
+        label(M3, net, rx + rw / 2, max(reach[net]))
+
+# NETLIST CHECK
+# LVS compares only each device's total W and L, so every drawn PCell is summed here by
+# instance and compared with the netlist: model, gate, finger width, length and fingers of a
+# MOS, width and summed segment length of a feed, plate size of the capacitor.
+DROPPED = {"xmirdum", "xfeeddum"}  # dummies that LVS drops, so not in the netlist
+def netlist_view(model, nodes, p):
+    if model in ("rppd", "cap_cmim"):
+        return model, microns(p["w"]), microns(p["l"])
+    return model, nodes[1], snap(microns(p["w"]) / int(p["ng"])), microns(p["l"]), int(p["ng"])
+def layout_view(parts):             # the last field adds up over the parts
+    kinds = {part[:-1] for part in parts}
+    return kinds.pop() + (round(sum(part[-1] for part in parts), 6),) if len(kinds) == 1 else kinds
+schematic = {name: netlist_view(*NET[name]) for name in NET}
+drawn_view = {name: layout_view(parts) for name, parts in drawn.items() if name not in DROPPED}
+problems = [f"{name}: netlist {schematic.get(name)}, layout {drawn_view.get(name)}"
+            for name in sorted(set(schematic) | set(drawn_view)) if schematic.get(name) != drawn_view.get(name)]
+if problems:
+    print("".join(f"bias_dac: {text}\n" for text in problems), end="", file=sys.stderr)
+    print("bias_dac: layout and netlist differ; no GDS written", file=sys.stderr)
+    if os.path.exists(OUT):
+        os.remove(OUT)
+    sys.exit(1)
+
+# OUTPUT
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+bbox = top.dbbox()
+print(f"bias_dac: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(NET)} netlist devices, written to {OUT}")
+for name, (model, nodes, p) in NET.items():
+    if model.startswith("sg13") and abs(snap(microns(p["w"]) / int(p["ng"])) - microns(p["w"]) / int(p["ng"])) > 1e-9:
+        print(f"bias_dac: {name} drawn as {p['ng']} fingers of {snap(microns(p['w']) / int(p['ng'])):g} um "
+              f"for w = {p['w']}, on the {GRID:g} um grid")
+for r in reversed(range(R)):      # top row first, as drawn
+    print("  " + " ".join({"xped": "P", "xref": "R", "xmirdum": "d"}.get(owner[(r, c)], owner[(r, c)][-1]) for c in range(C)))
