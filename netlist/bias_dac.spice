@@ -1,9 +1,10 @@
 .subckt bias_dac IREF BIAS3 BIAS2 BIAS1 BIAS0 GREP INP INN EN VDD VSS
 
-* Every current source is built from one unit finger, 0.5 um / 1 um at about 1.5 uA. The
-* length keeps the mirror line near 3.5 pF, so the 10 uA reference slews it from VDD within
-* 0.3 us after EN rises, while the units still match to better than 1 % of an LSB and stay in
-* saturation with the drain near GREP. One LSB is 20 units, and the pedestal is 170 units
+* Every current source is built from 0.5 um / 1 um units, ten to a 5 um finger, at about
+* 1.5 uA a unit. The length keeps the mirror line near 3.5 pF, so the 10 uA reference slews it
+* from VDD within 0.3 us after EN rises, while the units match to better than 1 % of an LSB.
+* Wide fingers keep the extracted cell near a hundred devices, because every finger is simulated
+* on its own in the staircase. One LSB is 20 units (two fingers), and the pedestal is 170 units
 * (8.5 LSB), which puts code 7 near 0.5 mA. Unused currents are steered to VSS, so every source
 * keeps its drain voltage whatever the code.
 
@@ -20,37 +21,37 @@ xmiroff mirror EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.31p ad=0.31p ps=2.
 xgrepoff GREP en_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.62p ad=0.62p ps=4.62u pd=4.62u ; about 0.3 kohm, well under the 10 kohm feeds
 
 * REFERENCE MIRROR
-xref mirror mirror VDD VDD sg13_lv_pmos w=3.3u l=1u ng=6 as=0.759p ad=0.627p ps=7.16u pd=5.58u ; 6.6 units of 0.55 um
+xref mirror mirror VDD VDD sg13_lv_pmos w=3.05u l=1u ng=2 as=0.9455p ad=0.5795p ps=7.34u pd=3.81u ; two fingers, a pair about the array centre, sized for 6.6 units of the 5 um fingers
 
 * PEDESTAL
-xped ped mirror VDD VDD sg13_lv_pmos w=85u l=1u ng=170 as=16.27p ad=16.15p ps=151.1u pd=149.6u ; 170 units
-xped_sw GREP VSS ped VDD sg13_lv_pmos w=85u l=0.13u ng=42 as=16.76p ad=16.15p ps=105.6u pd=101u ; always on, 0.5 um per unit like the code switches
+xped ped mirror VDD VDD sg13_lv_pmos w=85u l=1u ng=17 as=16.75p ad=16.75p ps=96.7u pd=96.7u ; 170 units
+xped_sw GREP VSS ped VDD sg13_lv_pmos w=85u l=0.13u ng=8 as=18.7p ad=16.15p ps=109.8u pd=88.04u ; always on, 0.5 um per unit like the code switches
 
 * BIT 0
-xsrc0 cell0 mirror VDD VDD sg13_lv_pmos w=10u l=1u ng=20 as=2.02p ad=1.9p ps=19.08u pd=17.6u ; 20 units
-xon0 GREP code0_n cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; 0.5 um per unit
-xoff0 VSS BIAS0 cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u ; matches xon0
+xsrc0 cell0 mirror VDD VDD sg13_lv_pmos w=10u l=1u ng=2 as=3.1p ad=1.9p ps=21.24u pd=10.76u ; 20 units
+xon0 GREP code0_n cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u ; 0.5 um per unit
+xoff0 VSS BIAS0 cell0 VDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.1p ad=3.1p ps=20.62u pd=20.62u ; matches xon0
 xinvp0 code0_n BIAS0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn0 code0_n BIAS0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 1
-xsrc1 cell1 mirror VDD VDD sg13_lv_pmos w=20u l=1u ng=40 as=3.92p ad=3.8p ps=36.68u pd=35.2u ; 40 units
-xon1 GREP code1_n cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; 0.5 um per unit
-xoff1 VSS BIAS1 cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u ; matches xon1
+xsrc1 cell1 mirror VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5p ad=3.8p ps=32u pd=21.52u ; 40 units
+xon1 GREP code1_n cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.2p ad=3.8p ps=41.24u pd=20.76u ; 0.5 um per unit
+xoff1 VSS BIAS1 cell1 VDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.2p ad=3.8p ps=41.24u pd=20.76u ; matches xon1
 xinvp1 code1_n BIAS1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn1 code1_n BIAS1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 2
-xsrc2 cell2 mirror VDD VDD sg13_lv_pmos w=40u l=1u ng=80 as=7.72p ad=7.6p ps=71.88u pd=70.4u ; 80 units
-xon2 GREP code2_n cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; 0.5 um per unit
-xoff2 VSS BIAS2 cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u ; matches xon2
+xsrc2 cell2 mirror VDD VDD sg13_lv_pmos w=40u l=1u ng=8 as=8.8p ad=7.6p ps=53.52u pd=43.04u ; 80 units
+xon2 GREP code2_n cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10p ad=7.6p ps=62u pd=41.52u ; 0.5 um per unit
+xoff2 VSS BIAS2 cell2 VDD sg13_lv_pmos w=40u l=0.13u ng=4 as=10p ad=7.6p ps=62u pd=41.52u ; matches xon2
 xinvp2 code2_n BIAS2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn2 code2_n BIAS2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
 * BIT 3
-xsrc3 cell3 mirror VDD VDD sg13_lv_pmos w=80u l=1u ng=160 as=15.32p ad=15.2p ps=142.3u pd=140.8u ; 160 units
-xon3 GREP code3_n cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; 0.5 um per unit
-xoff3 VSS BIAS3 cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u ; matches xon3
+xsrc3 cell3 mirror VDD VDD sg13_lv_pmos w=80u l=1u ng=16 as=16.4p ad=15.2p ps=96.56u pd=86.08u ; 160 units
+xon3 GREP code3_n cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=8 as=17.6p ad=15.2p ps=103.5u pd=83.04u ; 0.5 um per unit
+xoff3 VSS BIAS3 cell3 VDD sg13_lv_pmos w=80u l=0.13u ng=8 as=17.6p ad=15.2p ps=103.5u pd=83.04u ; matches xon3
 xinvp3 code3_n BIAS3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; static, minimum size
 xinvn3 code3_n BIAS3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum size
 
