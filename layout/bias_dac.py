@@ -86,11 +86,11 @@ def tap(net, x0, y0, x1, y1):
 # A row of kit PCells: each device's gate pad lies below it and its strips rise on Metal1 to one
 # Metal2 track a net above the row; a gate on one of the device's own strip nets is tied there.
 class Device:                       # sizes from the netlist, or the unit's for a mirror dummy
-    def __init__(self, name, strips, gate, fingers=None, finger_w=None):
-        model, _, p = NET.get(name, ("sg13_lv_pmos", None, {"l": "1u"}))
+    def __init__(self, name, strips, gate, fingers=None):
+        model, _, p = NET.get(name, ("sg13_lv_pmos", None, {"w": "5u", "l": "1u", "ng": "1"}))
         self.name, self.model, self.gate = name, model, gate
         self.ng = fingers or int(p["ng"])
-        self.w = finger_w or snap(microns(p["w"]) / int(p["ng"]))
+        self.w = snap(microns(p["w"]) / int(p["ng"]))
         self.l = microns(p["l"])
         self.pitch = self.l + 0.38
         self.width = 0.30 + self.ng * self.pitch
@@ -109,7 +109,7 @@ def row(devices, base, above=()):  # above: tracks held even where no strip uses
     span, gate_span = defaultdict(list), defaultdict(list)
     for d in devices:
         place(PCELL[d.model], d.x, y0, w=d.w * d.ng, l=d.l, ng=str(d.ng))
-        drawn[d.name].append((d.model, d.gate, d.w, d.l, d.ng))
+        drawn[d.name].append((d.model, d.gate, round(d.w, 6), d.l, d.ng))
         strip_x = [d.x + 0.15 + k * d.pitch for k in range(d.ng + 1)]
         gate_x = [d.x + 0.34 + k * d.pitch + d.l / 2 for k in range(d.ng)]
         ym, ext = y0 - 0.4, max(0.0, (0.30 - d.l) / 2)
@@ -154,52 +154,47 @@ for net in CHANNEL:
 ROWS_X = x + 3.0                    # rows start beyond their n-tap rings
 
 # MIRROR ARRAY
-# Five-finger units about a common centroid: each slot's partner is its point image, strips
-# mirrored, so every bit and the pedestal centre on the reference. The four slots beside the
-# reference are spare and hold dummies. A dummy column and row ring the array.
-R, C, PAIRS = 11, 9, {"xped": 17, "xsrc3": 16, "xsrc2": 8, "xsrc1": 4, "xsrc0": 2}
-UNIT_W, REF_W, ROW_PITCH = 7.2, 8.58, 6.0
-centre = (R // 2, C // 2)
-spare = [(centre[0], centre[1] - 1), (centre[0] - 1, centre[1])]
-slots = sorted({min((r, c), (R - 1 - r, C - 1 - c)) for r in range(R) for c in range(C)} - {centre} - set(spare),
-               key=lambda s: (((s[0] - centre[0]) * ROW_PITCH) ** 2 + ((s[1] - centre[1]) * (UNIT_W + UNIT_GAP)) ** 2, s))
+# Single fingers on a 7 x 7 grid. The centre holds a pedestal finger and the reference pair
+# sits either side of it; every other finger's partner is its point image, strips mirrored, so
+# every group centres on the middle. A ring of dummy fingers surrounds the grid.
+N = 7
+PAIRS = {"xped": 8, "xsrc3": 8, "xsrc2": 4, "xsrc1": 2, "xsrc0": 1}
+ROW_PITCH, COLUMN_PITCH = 11.1, 2.48    # as drawn, for the order of the slots only
+centre = (N // 2, N // 2)
+def image(slot):
+    return (N - 1 - slot[0], N - 1 - slot[1])
+owner = {centre: "xped", (centre[0], centre[1] - 1): "xref", (centre[0], centre[1] + 1): "xref"}
+slots = sorted({min(s, image(s)) for s in ((r, c) for r in range(N) for c in range(N))} - set(owner),
+               key=lambda s: (((s[0] - centre[0]) * ROW_PITCH) ** 2 + ((s[1] - centre[1]) * COLUMN_PITCH) ** 2, s))
 assert len(slots) == sum(PAIRS.values())
-owner, done = {centre: "xref"}, dict.fromkeys(PAIRS, 0)
-for s in spare:
-    owner[s] = owner[(R - 1 - s[0], C - 1 - s[1])] = "xmirdum"
-for i, s in enumerate(slots):       # each next pair to the bit furthest behind its share
+done = dict.fromkeys(PAIRS, 0)
+for i, s in enumerate(slots):       # each next pair to the group furthest behind its share
     name = max(PAIRS, key=lambda n: ((i + 1) * PAIRS[n] / len(slots) - done[n], PAIRS[n]))
-    owner[s] = owner[(R - 1 - s[0], C - 1 - s[1])] = name
+    owner[s] = owner[image(s)] = name
     done[name] += 1
 
-column_x, x = [], ROWS_X + 2.0
-for c in range(C + 2):
-    width = (REF_W if c == centre[1] + 1 else UNIT_W) + UNIT_GAP
-    column_x.append(x + width / 2)
-    x += width
+for name in set(owner.values()):    # centroid on the middle
+    cells = [s for s, n in owner.items() if n == name]
+    assert sum(r for r, c in cells) == centre[0] * len(cells) and sum(c for r, c in cells) == centre[1] * len(cells)
+    assert len(cells) == int(NET[name][2]["ng"])
+
 # Tracks from the row upward. The mirror line runs only beside quiet nets (VDD, ped, IREF):
 # a code edge coupled onto it settles with about 30 ns (3.5 pF on the reference diode) and
 # shows in the DNL, which the bench reads 70 ns after each edge.
 ARRAY_TRACKS = ["ped", "cell0", "cell1", "cell2", "cell3", "VDD"]
 array_rows, held = [], {}           # held: id of a row, the tracks it keeps
-for r in range(-1, R + 1):
+for r in range(-1, N + 1):
     units = []
-    for c in range(-1, C + 1):
+    for c in range(-1, N + 1):
         name = owner.get((r, c), "xmirdum")
-        drain = {"xref": "mirror", "xmirdum": "VDD"}.get(name, "ped" if name == "xped" else "cell" + name[-1])
-        gate = "VDD" if name == "xmirdum" else "mirror"
-        mirrored = (r, c) != min((r, c), (R - 1 - r, C - 1 - c))
-        unit = Device(name, ("VDD", drain)[::-1 if mirrored else 1], gate, *((None, None) if name == "xref" else (5, 0.5)))
-        unit.x = snap(column_x[c + 1] - unit.width / 2)
+        drain = {"xref": "mirror", "xmirdum": "VDD", "xped": "ped"}.get(name, "cell" + name[-1])
+        unit = Device(name, ("VDD", drain)[::-1 if (r, c) != min((r, c), image((r, c))) else 1],
+                      "VDD" if name == "xmirdum" else "mirror", fingers=1)
+        unit.x = snap(ROWS_X + 2.0 + (c + 1) * (unit.width + UNIT_GAP))
         units.append(unit)
     array_rows.append(units)
-    if 0 <= r < R:                  # equal rows, so the array keeps its point symmetry
+    if 0 <= r < N:                  # equal rows, so the array keeps its point symmetry
         held[id(units)] = ["mirror"] * (r == centre[0]) + ARRAY_TRACKS
-
-for name in PAIRS:                  # centroid on the reference
-    centres = [(r, c) for (r, c), n in owner.items() if n == name]
-    assert abs(sum(r for r, c in centres) / len(centres) - centre[0]) < 1e-9
-    assert abs(sum(c for r, c in centres) / len(centres) - centre[1]) < 1e-9
 
 # LOWER ROWS (code switches and logic)
 def switches(bits):
@@ -331,12 +326,13 @@ for net in CHANNEL:
 # NETLIST CHECK
 # LVS compares only each device's total W and L, so every drawn PCell is summed here by
 # instance and compared with the netlist: model, gate, finger width, length and fingers of a
-# MOS, width and summed segment length of a feed, plate size of the capacitor.
+# MOS, width and summed segment length of a feed, plate size of the capacitor. A finger off the
+# 5 nm grid fails here too.
 DROPPED = {"xmirdum", "xfeeddum"}  # dummies that LVS drops, so not in the netlist
 def netlist_view(model, nodes, p):
     if model in ("rppd", "cap_cmim"):
         return model, microns(p["w"]), microns(p["l"])
-    return model, nodes[1], snap(microns(p["w"]) / int(p["ng"])), microns(p["l"]), int(p["ng"])
+    return model, nodes[1], round(microns(p["w"]) / int(p["ng"]), 6), microns(p["l"]), int(p["ng"])
 def layout_view(parts):             # the last field adds up over the parts
     kinds = {part[:-1] for part in parts}
     return kinds.pop() + (round(sum(part[-1] for part in parts), 6),) if len(kinds) == 1 else kinds
@@ -356,9 +352,6 @@ os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 bbox = top.dbbox()
 print(f"bias_dac: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(NET)} netlist devices, written to {OUT}")
-for name, (model, nodes, p) in NET.items():
-    if model.startswith("sg13") and abs(snap(microns(p["w"]) / int(p["ng"])) - microns(p["w"]) / int(p["ng"])) > 1e-9:
-        print(f"bias_dac: {name} drawn as {p['ng']} fingers of {snap(microns(p['w']) / int(p['ng'])):g} um "
-              f"for w = {p['w']}, on the {GRID:g} um grid")
-for r in reversed(range(R)):      # top row first, as drawn
-    print("  " + " ".join({"xped": "P", "xref": "R", "xmirdum": "d"}.get(owner[(r, c)], owner[(r, c)][-1]) for c in range(C)))
+print(f"bias_dac: {len(drawn['xmirdum'])} dummy fingers around the mirror grid")
+for r in reversed(range(N)):        # top row first, as drawn
+    print("  " + " ".join({"xped": "P", "xref": "R"}.get(owner[(r, c)], owner[(r, c)][-1]) for c in range(N)))
