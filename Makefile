@@ -24,15 +24,19 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# Each drawn cell by its own klayout.db script, layout/CELL.py; the GDS stays in build/
+# Each drawn cell by its own klayout.db script, layout/CELL.py; the GDS stays in build/. The
+# kit's PCell library writes a fixed file name in the temporary folder at every KLayout start and
+# removes it, so two builds side by side (fault builds) can break each other; every KLayout run
+# gets a temporary folder of its own.
 DRAWN := pa_core bias_dac vpp_gen
+KLAYOUT := scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r
 layout:
 	mkdir -p build/gds
-	for cell in $(DRAWN); do klayout -zz -r layout/$$cell.py || exit 1; done
+	for cell in $(DRAWN); do ( $(KLAYOUT) layout/$$cell.py; status=$$?; rm -rf $$scratch; exit $$status ) || exit 1; done
 
 # doc/CELL_layout.png for each drawn cell is generated here and committed
 layout-png: layout
-	for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd cell=$$cell || exit 1; done
+	for cell in $(DRAWN); do ( $(KLAYOUT) layout/plot.py -rd cell=$$cell; status=$$?; rm -rf $$scratch; exit $$status ) || exit 1; done
 
 # F1 cascode decision run, outside CI
 cascode-f1:

@@ -14,9 +14,10 @@ the stage sets the drive in 3 dB steps. doc/datasheet.md is its datasheet.
  ATT[1:0] ──┘                                  │  cascoded bias replica   │             centre tap ◄─ 2f0 trap ◄─ VDD
                                                │  V_PP sense PMOS ──► ISENSE
                                   GREP ◄───────┘                casc_bias (rppd, cmim per gate)
-                                   ▲                            vpp_gen (rppd string, 3-bit taps) ──► VPP
-                 IREF ──► bias_dac (4-bit, rppd feed to INP/INN)          ▲
-                 BIAS[3:0] ──┘                                  VPPSEL[2:0]
+                                   ▲                            vpp_gen (drawn; rppd string, 3-bit taps) ──► VPP
+                 IREF ──► bias_dac (drawn; 4-bit, rppd feed to INP/INN)   ▲    ▲
+                 BIAS[3:0] ──┘   ▲                              VPPSEL[2:0]    EN
+                                 EN (power-down: mirror off, gates to VSS, string open)
 ```
 
 ## Trim
@@ -37,43 +38,47 @@ decoupling, the impedance at the pin and the figures it moved.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 8015448 (`signoff run
-signoff/amiphase.toml -j 4`, 9 min 34 s of its spec group on eight cores shared with other
-runs), with pa_core simulated from its extracted layout, the other blocks as schematics, the
-attenuator in its 0 dB state and VDD fed through the regulator model of bench/pins.inc. Each
-column is one corner of the locked limits. Every corner trims its codes as the tester does at
-27 C and 1.275 V and applies the V_PP table's code for its own supply and temperature. Model
-figures come from amiphase/model.py in the same run.
+Every figure below is from the sign-off run of commit b062525 (`signoff run
+signoff/amiphase.toml -j 6`, 8 min 55 s of its spec group on eight cores), with pa_core, bias_dac
+and vpp_gen simulated from their extracted layouts, the other blocks as schematics, the
+attenuator in its 0 dB state, EN high except in the power-down rows, and VDD fed through the
+regulator model of bench/pins.inc. Each column is one corner of the locked limits. Every corner
+trims its codes as the tester does at 27 C and 1.275 V and applies the V_PP table's code for its
+own supply and temperature. Model figures come from amiphase/model.py in the same run.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | 9.53 | **4.61** | **4.87** | 11.44 |
-| Small-signal gain (dB) | at least 10 | 16.03 | 15.49 | 17.55 | 16.61 |
-| PAE at OP1dB (%) | at least 15 | 36.7 | 18.9 | 20.7 | 44.0 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.91 | 0.84 | 0.19 | 4.16 |
-| mu, least from 0.1 to 10 GHz | above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
-| mu, least from 0.5 to 10 GHz | project row, at least 1.05 | 1.094 | 1.086 | 1.087 | 1.101 |
-| S11 at 2.44 GHz (dB) | at most -7 | -7.85 | -8.28 | -9.25 | -7.72 |
-| DC power at OP1dB (mW) | at most 35 at tt | 23.8 | | | |
-| Quiescent current error after trim (%) | at most 10 | 2.5 | 0.2 | 0.5 | 2.5 |
-| Psat, top level (dBm) | stretch, at least 10 | 10.12 | **7.44** | **8.49** | 11.51 |
-| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.39 | 0.44 | 0.46 | **4.07** |
-| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.16 / 3.24 | 1.04 / 1.06 | 0.79 / 0.79 | 4.07 / 4.24 |
-| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.27 / 0.95 | | | |
-| Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.29** | | | |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.83 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.83 |
-| Output noise floor (dBm/Hz) | reported | -153.8 | -153.7 | -153.8 | -154.1 |
-| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.74 | -8.83 | -7.82 | -9.19 |
-| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.38 | 10.18 | 11.70 | 12.42 |
+| OP1dB into 50 ohm (dBm) | at least 7 | 9.54 | **4.60** | **4.91** | 11.28 |
+| Small-signal gain (dB) | at least 10 | 15.99 | 15.48 | 17.48 | 17.09 |
+| PAE at OP1dB (%) | at least 15 | 36.8 | 18.9 | 20.9 | 43.4 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.98 | 0.85 | 0.07 | 4.79 |
+| mu, least from 0.1 to 10 GHz | above 1 | 1.097 | 1.092 | 1.094 | 1.103 |
+| mu, least from 0.5 to 10 GHz | project row, at least 1.05 | 1.097 | 1.095 | 1.097 | 1.103 |
+| S11 at 2.44 GHz (dB) | at most -7 | -7.84 | -8.28 | -9.23 | -8.21 |
+| DC power at OP1dB (mW) | at most 35 at tt | 23.9 | | | |
+| Quiescent current error after trim (%) | at most 10 | 3.0 | 0.2 | 0.4 | 2.3 |
+| Supply current with EN low (uA) | project row, at most 1 | 0.092 | 0.094 | 0.013 | 0.122 |
+| EN rising to idle current within 5 % (us) | project row, at most 2 | 0.45 | 0.53 | 0.56 | 0.37 |
+| EN falling to supply current under 10 uA (us) | project row, at most 2 | 0.089 | 0.112 | 0.064 | 0.064 |
+| Isolation with EN low, S21 on less S21 off (dB) | project row, at least 20 | 62.7 | 59.1 | 61.1 | 68.8 |
+| Psat, top level (dBm) | stretch, at least 10 | 10.12 | **7.43** | **8.48** | 11.58 |
+| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.44 | 0.44 | 0.37 | **3.50** |
+| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.21 / 3.29 | 1.05 / 1.07 | 0.88 / 0.88 | 4.19 / 3.81 |
+| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.27 / 0.96 | | | |
+| Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.27** | | | |
+| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.84 |
+| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.84 |
+| Output noise floor (dBm/Hz) | reported | -153.9 | -153.7 | -153.8 | -153.7 |
+| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.77 | -8.85 | -7.84 | -8.49 |
+| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.34 | 10.18 | 11.64 | 12.61 |
 | mu with the kit's pre-layout estimate | project row, above 1 | 1.102 | 1.092 | 1.094 | 1.114 |
-| Common-mode real part, least (ohm) | project row, above 0 | 0.38 | 0.34 | 0.32 | 0.42 |
+| Common-mode real part, least (ohm) | project row, above 0 | 0.38 | 0.34 | 0.33 | 0.41 |
 | Attenuator step error (dB) | project row, at most 0.5 at tt | 0.05 | | | |
-| Attenuator S11, worst state (dB) | project row, at most -7 | -7.85 | -8.28 | -9.25 | -7.72 |
+| Attenuator S11, worst state (dB) | project row, at most -7 | -7.84 | -8.28 | -9.23 | -8.21 |
 | Attenuator mu, least over the states | project row, above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
-| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.45 | 0.54 | 0.46 | 3.98 |
+| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.51 | 0.54 | 0.25 | 3.44 |
 | V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | 1 | 1 |
-| Bias code, V_PP code applied | | 5, 2 | 6, 4 | 6, 6 | 4, 0 |
+| Bias code, V_PP code applied | | 5, 2 | 6, 4 | 6, 6 | 5, 2 |
 
 The idle current imbalance between the halves is at most 3.3 % over 30 mismatch samples at tt
 (limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS on the same core: DRC clean, LVS match
@@ -84,19 +89,27 @@ device leaves saturation at the current peak there, and seven recorded attempts 
 runs/op1db/. The model's supply current is about 9 % low under drive, while its gain and AM-PM
 agree (doc/failures.md).
 
-The thinnest rows hold under mismatch and the trim's steps: ten fixed-seed samples keep AM-PM at
-ff_cold within 4.42 deg and PAE at OP1dB at ss_hot over 18.6 %, and only the bias code forced a
-step low at ff_cold misses, at 5.18 deg (runs/mismatch.md, ampm_bias_step in signoff/pending).
-The gate termination's tolerance and the attenuator states are in runs/ampm/. In-band mu stays
-over 1.05 with the neutralising caps 15 % either way (runs/stability.md), and the common-mode kick
-rings down at ff_cold and ss_cold (runs/cm_kick.md).
+The thinnest row is AM-PM at ff_cold, 4.79 deg against 5. With the three cells drawn, the
+DAC's shorter units and the regenerated V_PP table, the trim there picks bias code 5 for 4 and the
+table applies V_PP code 2 for 0, which took 0.63 deg of its margin (runs/ampm/drawn_cells.md).
+Ten fixed-seed mismatch samples at ff_cold trim to codes 4 or 5 and stay within 4.87 deg, but a
+part one bias code above its trim reads 5.31 deg and one V_PP code below the table's 5.01 deg
+(ampm_bias_step in signoff/pending). The ss_hot margins, the gate termination's tolerance and the
+attenuator states were last run by `make margins` on commit 8015448, before these changes
+(runs/mismatch.md, runs/ampm/). In-band mu stays over 1.05 with the neutralising caps 15 % either
+way (runs/stability.md), and the common-mode kick rings down at ff_cold and ss_cold
+(runs/cm_kick.md), both on the earlier design as well.
+
+The power-down rows are met with wide margins at every corner: under 0.13 uA with EN low, on within
+0.56 us and off within 0.12 us, and 59 dB of isolation at the least (runs/enable.md). A planted
+fault that leaves out the GREP pull-down is caught by idd_off.
 
 The input network is centred between the extracted core, whose devices drop the kit's estimate
 of the capacitance next to each gate, and the same netlist with that estimate restored
 (runs/device_capacitance.md, runs/centring/). Both views meet S11, gain and mu at every corner,
 and the rows on the restored view stand in for the capacitance that the extraction leaves out.
-The price is S11 margin: 0.72 dB at the locked corners, and one crossing misses -7 dB
-(runs/crossings.md). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
+The price is S11 margin: 0.84 dB at the locked corners, and one crossing misses -7 dB
+(runs/crossings.md, on commit 8015448). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
 four times finer (runs/budgets.md). The datasheet is doc/datasheet.md.
 
 ## Model
@@ -116,6 +129,8 @@ neither imports the other back.
 
 ## Layout
 
+Three blocks are drawn and extracted: pa_core, bias_dac and vpp_gen. The others stay schematics,
+and the wire loads of the routes between drawn and schematic blocks stay in netlist/amiphase.spice.
 pa_core, the power stage with its compensation PMOS, the bias replica and the V_PP sense device,
 is drawn by layout/pa_core.py (`make layout`) from the kit's PCells. The two halves are
 interleaved column by column about one centroid, with the replica and the sense device in the
@@ -141,6 +156,29 @@ error between 0.96 % (tt) and 3.93 % (ff_cold) on the extracted netlist.
 
 ![pa_core layout, generated by layout/plot.py](doc/pa_core_layout.png)
 
+bias_dac is drawn by layout/bias_dac.py, 136 um by 151 um. Its 49 mirror fingers (5 um by 1 um,
+ten units each) sit in a 7 x 7 grid about one centroid: a pedestal finger in the centre, the two
+reference fingers beside it, and every other finger paired with its point image, so each bit's
+centroid is the centre. A ring of 32 dummy fingers surrounds the grid in one n-well, with n-tap
+bars between the rows. The mirror line runs only beside VDD, the pedestal and IREF, because a
+code line beside it kicked the line at each code edge and read as DNL. The two 10 kohm feeds are
+interleaved segments with a dummy at each end. vpp_gen is drawn by layout/vpp_gen.py, 209 um by
+106 um: the 51 string units in one row with a dummy at each end, each tap's selector beside its
+taps, and the bypass plates beside the V_PP line.
+
+Each script reads the sizes of netlist/CELL.spice and stops on a drawn device that differs from
+it. At commit b062525 `signoff run signoff/bias_dac.toml` and `signoff run signoff/vpp_gen.toml`
+end in SIGNOFF PASS: DRC clean, LVS match (34 and 97 devices), and each block's own row at every
+corner on its extracted netlist. The DAC's worst DNL over the 16 codes is at most 0.0099 LSB
+(ss_hot, limit 0.5), and the worst V_PP tap step is at most 0.33 % off the string's ideal step
+(ss_cold, limit 10 % of a step). The extraction writes every finger as its own device, so the
+DAC's fingers are wide: the extracted cell holds 143 devices, and the staircase takes 139 to
+143 CPU-s per corner against its 180 s budget (runs/enable.md, runs/budgets.md).
+
+![bias_dac layout, generated by layout/plot.py](doc/bias_dac_layout.png)
+
+![vpp_gen layout, generated by layout/plot.py](doc/vpp_gen_layout.png)
+
 ## Running it
 
 Two commands do all the set-up on a machine of the project's kind (ngspice 45 with its shared
@@ -148,8 +186,8 @@ library, KLayout, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, and signo
 
 | Command | What it does |
 |---|---|
-| `make typical` | installs the Python packages, draws pa_core, then trims and runs the six-level staircase of the whole circuit at tt on the extracted core, and prints its figures |
-| `make test` | installs the Python packages, runs pytest, draws pa_core, then `signoff run` on every configuration in signoff/ |
+| `make typical` | installs the Python packages, draws pa_core, bias_dac and vpp_gen, then trims and runs the six-level staircase of the whole circuit at tt on the extracted cells, and prints its figures |
+| `make test` | installs the Python packages, runs pytest, draws the three cells, then `signoff run` on every configuration in signoff/ |
 
 `make typical` prints every figure and then ends with a make error while any printed row is
 unmet at tt, because `signoff sim` exits non-zero then. The rows are judged by `signoff run`.
@@ -174,18 +212,19 @@ figures not yet met and parts not yet built.
 | VPPSEL[2:0] | input | CMOS, VDD referred | V_PP tap code, from the V_PP table for the radio's own supply and temperature |
 | ATT[1:0] | input | CMOS, VDD referred | attenuator code, 0 to 9 dB in 3 dB steps (ATT0 3 dB, ATT1 6 dB), 0 for full power |
 | ISENSE | output | current, pin held near 0 V | V_PP sense current for the trim, open in normal use |
+| EN | input | CMOS, VDD referred | high for transmit; low powers the IP down (idle current under 1 uA) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| netlist/ | one block a file, and the IP top amiphase.spice with the estimated loads of the routes outside the drawn core |
-| layout/ | the klayout.db script of pa_core, the script of its picture and the port-resistance script |
+| netlist/ | one block a file, and the IP top amiphase.spice with the estimated loads of the routes outside the drawn cells |
+| layout/ | the klayout.db script of each drawn cell (pa_core, bias_dac, vpp_gen), the script of their pictures and the port-resistance script |
 | bench/ | ngspice decks (balance, core_ratio and design benches) and the configurations of the crossings, the V_PP table grid and the datasheet grid |
 | amiphase/ | measurement, contour script, trim, model, V_PP table generator, datasheet plots and the command benches |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | tests/ | pytest, the synthetic cases the tests write in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet with its plots, design review table, design failures and the layout picture |
+| doc/ | datasheet with its plots, design review table, design failures and the layout pictures |
 | runs/ | recorded runs outside CI, each with the command that made it |
 
 Other make targets, outside CI: `vpp-table` (regenerates amiphase/vpp_table.csv and the runs

@@ -17,9 +17,10 @@ and attenuator codes are static pins.
  ATT[1:0] ──┘                                  │  cascoded bias replica   │             centre tap ◄─ 2f0 trap ◄─ VDD
                                                │  V_PP sense PMOS ──► ISENSE
                                   GREP ◄───────┘                casc_bias (rppd, cmim per gate)
-                                   ▲                            vpp_gen (rppd string, 3-bit taps) ──► VPP
-                 IREF ──► bias_dac (4-bit, rppd feed to INP/INN)          ▲
-                 BIAS[3:0] ──┘                                  VPPSEL[2:0]
+                                   ▲                            vpp_gen (drawn; rppd string, 3-bit taps) ──► VPP
+                 IREF ──► bias_dac (drawn; 4-bit, rppd feed to INP/INN)   ▲    ▲
+                 BIAS[3:0] ──┘   ▲                              VPPSEL[2:0]    EN
+                                 EN (power-down: mirror off, gates to VSS, string open)
 ```
 
 ## Pins
@@ -35,8 +36,9 @@ and attenuator codes are static pins.
 | VPPSEL[2:0] | input | CMOS, VDD referred | V_PP tap code, from the V_PP table for the present supply and temperature |
 | ATT[1:0] | input | CMOS, VDD referred | attenuator code (ATT0 is the 3 dB bit, ATT1 the 6 dB bit), 0 for full power |
 | ISENSE | output | current into a pin held near 0 V | V_PP sense current, read by the trim and left open in use |
+| EN | input | CMOS, VDD referred | high for transmit, low for power-down |
 
-Every code pin is static. The complements of the code bits come from inverters inside the IP,
+Every code pin is static, and EN switches only between transmit slots. The complements of the code bits come from inverters inside the IP,
 so it has no clock and no logic that acts during transmission.
 
 ## Operation
@@ -53,6 +55,15 @@ pF of damped cap_cmim at the centre-tap feed and 7.8 pF at each bias block. Ever
 simulated with VDD fed through a model of the PA regulator, 1.34 ohm above a 3 MHz loop with 40
 pF at its output and 1 nH of routing to the pin (runs/supply.md). The regulator's droop under
 drive costs about 0.15 dB of OP1dB against an ideal supply.
+
+EN low powers the IP down between transmit slots. The bias DAC's reference is opened at the IREF
+pin and its mirror line pulled to VDD, GREP is pulled to VSS, so the RF gates discharge through
+their 10 kohm feeds, and the V_PP string is opened at its top. No other path from VDD carries
+current once the core is off. The supply current falls under 10 uA within 0.12 us of EN falling,
+and after EN rises the idle current comes within 5 % of its settled value in at most 0.56 us
+(ss_cold). The trimmed codes stay applied through the off period.
+
+![Supply current through power-down at the four corners](datasheet/enable.png)
 
 The attenuator is a 50 ohm pi section per bit, each with a bypass switch across its series arm.
 In its 0 dB state it costs 0.45 dB of gain at tt, and every row of the electrical
@@ -75,43 +86,48 @@ process, supply (1.2, 1.275, 1.35 V) and temperature (-40, 27, 85 C) of its grid
 
 | Corner | Bias code | Idle current at the corner (mA) | Sensed code | V_PP code applied |
 |---|---|---|---|---|
-| tt | 5 | 7.80 | 2 | 2 |
+| tt | 5 | 7.76 | 2 | 2 |
 | ss_hot | 6 | 8.02 | 4 | 4 |
-| ss_cold | 6 | 8.04 | 4 | 6 |
-| ff_cold | 4 | 7.80 | 1 | 0 |
+| ss_cold | 6 | 7.97 | 4 | 6 |
+| ff_cold | 5 | 8.18 | 1 | 2 |
 
 ## Electrical characteristics
 
-Every figure below is from the sign-off run of commit bd3d7e5 (`signoff run
-signoff/amiphase.toml`), with VDD fed through the regulator model of bench/pins.inc. Transistor figures are simulated on the extracted layout of
-pa_core with the other blocks as schematics. Model figures come from amiphase/model.py, whose
+Every figure below is from the sign-off run of commit b062525 (`signoff run
+signoff/amiphase.toml`), with VDD fed through the regulator model of bench/pins.inc. Transistor
+figures are simulated on the extracted layouts of pa_core, bias_dac and vpp_gen with the other
+blocks as schematics. Model figures come from amiphase/model.py, whose
 tables are simulated on the same view in the same run. The corners are tt (1.275 V, 27 C), ss_hot
 (1.2 V, 85 C), ss_cold (1.2 V, -40 C) and ff_cold (1.35 V, -40 C), with the passives moved with
 the process. Figures in bold miss the specification.
 
 | Parameter | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | transistors | 9.53 | **4.61** | **4.87** | 11.44 |
-| Small-signal gain (dB) | at least 10 | transistors | 16.03 | 15.49 | 17.55 | 16.61 |
-| PAE at OP1dB (%) | at least 15 | transistors | 36.7 | 18.9 | 20.7 | 44.0 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | transistors | 2.91 | 0.84 | 0.19 | 4.16 |
-| mu, least from 0.1 to 10 GHz | above 1 | transistors | 1.094 | 1.086 | 1.087 | 1.101 |
-| mu, least from 0.5 to 10 GHz | at least 1.05 | transistors | 1.094 | 1.086 | 1.087 | 1.101 |
-| S11 at 2.44 GHz (dB) | at most -7 | transistors | -7.85 | -8.28 | -9.25 | -7.72 |
-| S11 at 2.44 GHz, kit's pre-layout estimate restored (dB) | at most -7 | transistors | -9.74 | -8.83 | -7.82 | -9.19 |
-| S21 at 2.44 GHz, kit's pre-layout estimate restored (dB) | at least 10 | transistors | 11.38 | 10.18 | 11.70 | 12.42 |
-| DC power at OP1dB (mW) | at most 35 at tt | transistors | 23.8 | 14.8 | 14.8 | 30.9 |
-| Quiescent current error after trim (%) | at most 10 | transistors | 2.5 | 0.2 | 0.5 | 2.5 |
-| Psat, top staircase level (dBm) | stretch, at least 10 | transistors | 10.12 | **7.44** | **8.49** | 11.51 |
-| AM-PM after trim (deg) | stretch, at most 3 | model | 2.39 | 0.44 | 0.46 | **4.07** |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | transistors | 1.66 | 1.42 | 1.55 | 1.83 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | transistors | 0.87 | 0.92 | 1.00 | 0.83 |
-| Output noise floor (dBm/Hz) | reported | transistors, .noise | -153.8 | -153.7 | -153.8 | -154.1 |
-| Output noise floor (dBm/Hz) | reported | model | -154.3 | -154.2 | -154.2 | -154.7 |
+| OP1dB into 50 ohm (dBm) | at least 7 | transistors | 9.54 | **4.60** | **4.91** | 11.28 |
+| Small-signal gain (dB) | at least 10 | transistors | 15.99 | 15.48 | 17.48 | 17.09 |
+| PAE at OP1dB (%) | at least 15 | transistors | 36.8 | 18.9 | 20.9 | 43.4 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | transistors | 2.98 | 0.85 | 0.07 | 4.79 |
+| mu, least from 0.1 to 10 GHz | above 1 | transistors | 1.097 | 1.092 | 1.094 | 1.103 |
+| mu, least from 0.5 to 10 GHz | at least 1.05 | transistors | 1.097 | 1.095 | 1.097 | 1.103 |
+| S11 at 2.44 GHz (dB) | at most -7 | transistors | -7.84 | -8.28 | -9.23 | -8.21 |
+| S11 at 2.44 GHz, kit's pre-layout estimate restored (dB) | at most -7 | transistors | -9.77 | -8.85 | -7.84 | -8.49 |
+| S21 at 2.44 GHz, kit's pre-layout estimate restored (dB) | at least 10 | transistors | 11.34 | 10.18 | 11.64 | 12.61 |
+| DC power at OP1dB (mW) | at most 35 at tt | transistors | 23.9 | 14.8 | 14.8 | 30.4 |
+| Quiescent current error after trim (%) | at most 10 | transistors | 3.0 | 0.2 | 0.4 | 2.3 |
+| Supply current with EN low (uA) | at most 1 | transistors | 0.092 | 0.094 | 0.013 | 0.122 |
+| EN rising to idle current within 5 % (us) | at most 2 | transistors | 0.45 | 0.53 | 0.56 | 0.37 |
+| EN falling to supply current under 10 uA (us) | at most 2 | transistors | 0.089 | 0.112 | 0.064 | 0.064 |
+| Isolation with EN low, S21 on less S21 off (dB) | at least 20 | transistors | 62.7 | 59.1 | 61.1 | 68.8 |
+| Psat, top staircase level (dBm) | stretch, at least 10 | transistors | 10.12 | **7.43** | **8.48** | 11.58 |
+| AM-PM after trim (deg) | stretch, at most 3 | model | 2.44 | 0.44 | 0.37 | **3.50** |
+| Peak thick-oxide voltage (V) | stretch, at most 3.3 | transistors | 1.66 | 1.42 | 1.55 | 1.84 |
+| Peak thin-oxide voltage (V) | stretch, at most 1.65 | transistors | 0.87 | 0.92 | 1.00 | 0.84 |
+| Output noise floor (dBm/Hz) | reported | transistors, .noise | -153.9 | -153.7 | -153.8 | -153.7 |
+| Output noise floor (dBm/Hz) | reported | model | -154.4 | -154.2 | -154.3 | -154.2 |
 
 The idle current imbalance between the halves is at most 3.3 % over 30 fixed-seed mismatch
 samples at tt (limit 10 %). The least real part of the common-mode impedance at the gates,
-cascode nodes and drains is 0.32 ohm (ss_cold), so no common-mode resonance is undamped. One half's
+cascode nodes and drains is 0.33 ohm (ss_cold), so no common-mode resonance is undamped. One half's
 idle current matches 8 times the replica's within 3.93 % at every corner on the extracted core
 (limit 5 %, signoff/pa_core.toml in the same run).
 
@@ -123,20 +139,22 @@ small-signal value at the bias point (uncompensated, so that the tuning is uncha
 
 | AM-PM to OP1dB, model (deg) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Trimmed | 2.39 | 0.44 | 0.46 | 4.07 |
-| Untrimmed (V_PP code 0) | 3.16 | 1.04 | 0.79 | 4.07 |
-| Uncompensated | 3.24 | 1.06 | 0.79 | 4.24 |
+| Trimmed | 2.44 | 0.44 | 0.37 | 3.50 |
+| Untrimmed (V_PP code 0) | 3.21 | 1.05 | 0.88 | 4.19 |
+| Uncompensated | 3.29 | 1.07 | 0.88 | 3.81 |
 
-In the model the compensation with its trim takes 0.85 degrees off at tt and 0.17 degrees at
-ff_cold, where the table applies code 0. On the transistors AM-PM over the eight V_PP codes
-spans 2.83 to 4.94 degrees at tt and 3.87 to 5.82 degrees at ff_cold, and the applied code lies
-within 0.29 degrees of the least (runs/vpp_ampm.md). The gates' common mode at 2f0 is returned
+In the model the compensation with its trim takes 0.85 degrees off at tt and 0.31 degrees at
+ff_cold, where the table applies code 2. On the transistors at ff_cold, with the trimmed bias
+code 5, V_PP codes 1, 2 and 3 read 5.01, 4.79 and 3.97 degrees (the staircase with the applied
+code stepped, commit b062525), so the table's code lies 0.82 degrees above the best of those on
+the transistors. runs/vpp_ampm.md holds the sweep over all eight codes on commit 8015448, before
+the DAC and the table changed. The gates' common mode at 2f0 is returned
 to VSS through the centre tap of the gate winding, and without that path AM-PM at ff_cold was
 7.91 degrees (runs/ampm/attempt_5.md).
 
-At tt the model agrees with the transistor staircase within 0.27 dB of gain and 0.95 degrees of
+At tt the model agrees with the transistor staircase within 0.27 dB of gain and 0.96 degrees of
 AM-PM over the six staircase levels (limits 0.5 dB and 1.5 degrees, agreement bench). Its supply
-current is up to 9.3 % low, and its PAE at OP1dB agrees within 0.53 points.
+current is up to 9.3 % low, and its PAE at OP1dB agrees within 0.54 points.
 
 ## Power control
 
@@ -147,12 +165,13 @@ current is up to 9.3 % low, and its PAE at OP1dB agrees within 0.53 points.
 | 2 | 6 | 6.01 | 0.19 |
 | 3 | 9 | 9.05 | 0.37 |
 
-S11 is at most -7.72 dB (ff_cold, 0 dB state) and mu at least 1.086 in every state at every
-corner (the mu sweep of the attenuator bench takes every third frequency of the sparam bench).
-From the model on its 1 dB sweep, the attenuator states change AM-PM by less than 0.1 degrees at
-every corner, so it is 2.39 to 2.45 degrees at tt and 3.94 to 3.98 degrees at ff_cold. On the
+S11 is at most -7.84 dB (tt, 0 dB state) and mu at least 1.086 in every state at every corner
+(the mu sweep of the attenuator bench takes every third frequency of the sparam bench). From the
+model on its 1 dB sweep, the attenuator states change AM-PM by less than 0.1 degrees at every
+corner, so it is 2.44 to 2.51 degrees at tt and 3.43 to 3.46 degrees at ff_cold. On the
 transistors at ff_cold the 3, 6 and 9 dB states read 4.03 to 4.06 degrees against 4.16 in the 0 dB
-state (runs/ampm/attenuator.md).
+state in `make margins` on commit 8015448 (runs/ampm/attenuator.md), before the DAC units and the
+V_PP table changed; those cases were not rerun on this design.
 
 ## Figures not met
 

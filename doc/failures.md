@@ -462,3 +462,21 @@ The first enable transient, with a 5 ns step limit, stopped on a too-small step 
 10 ns EN fall (ngspice blamed the regulator's output node), while a 100 ns edge or a 1 ns step
 limit ran through. The bench keeps the 10 ns edge and limits the step to 1 ns, and it sets the
 truncation-error tolerance back to the default that the trim's idle transients loosen.
+
+## Planted EN fault stalled the enable bench
+
+With the GREP pull-down left out (tests/faults/en_feed_switch.patch), the gates stay near 0.33 V
+through the off period at ss_cold, and from about 1.5 us after EN fell the transient crept on in
+steps of a few picoseconds at the deck's reltol of 1e-4. The bench had not finished after 30
+minutes, so the fault check had no value at ss_cold and counted the fault as not caught (sign-off
+run of commit b062525). The enable transient now runs at reltol 1e-3 and saves only the pin
+current. Under the fault it then finishes in about 100 CPU-s, and idd_off reads 2.61 uA at ss_cold
+and 4.34 uA at ff_cold. On the design itself the figures moved in the fourth digit at most.
+
+## Two fault builds broke each other in the kit's PCell library
+
+The sign-off run of commit b062525 built the layouts of two planted faults side by side. The
+kit's PCell library writes via_stack_code_pre.py into the temporary folder at every KLayout start
+and removes it again, so one build found the file gone and drew nothing, and the replica fault
+counted as a failed build. Every KLayout run of the Makefile now gets a temporary folder of its
+own.

@@ -2,25 +2,31 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the sign-off run of commit 8015448
-(`signoff run signoff/amiphase.toml -j 4`, side by side with `make margins` at -j 3 on the eight
-cores, every bench on the extracted pa_core with the other blocks as schematics, one ngspice
-thread each). The balance and core_ratio rows are the earlier single runs under /usr/bin/time at
-commit 440ecac.
+The cpu_s figure that each command bench prints, from the sign-off run of commit b062525
+(`signoff run signoff/amiphase.toml -j 6` on the eight cores, side by side with other runs at up
+to five more cores), every bench on the extracted pa_core, bias_dac and vpp_gen with the other
+blocks as schematics, one ngspice thread each. The balance and core_ratio rows are the earlier
+single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 103.6 s | 105.0 s | 111.7 s | 109.1 s | 180 s |
-| model | 39.6 s | 45.7 s | 41.9 s | 41.7 s | 60 s |
-| agreement | 116.5 s | | | | 240 s at tt |
-| attenuator | 62.5 s | 59.3 s | 56.5 s | 63.9 s | 120 s |
+| staircase | 140.1 s | 138.6 s | 142.3 s | 143.2 s | 180 s |
+| model | 54.7 s | 49.8 s | 45.7 s | 56.4 s | 60 s |
+| agreement | 179.3 s | | | | 240 s at tt |
+| attenuator | 62.5 s | 62.9 s | 63.8 s | 71.7 s | 120 s |
+| enable | 113.6 s | 111.8 s | 118.6 s | 116.7 s | |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-Every command bench holds its budget at every corner. In the CI run of commit 97d6b36, with more
-benches side by side, the staircase took 132.6 to 143.4 s and the model 55.5 to 64.3 s, over its
-60 s at ff_cold. The model simulates the compensated gate at all eight taps (runs/gate_grid.md),
-48.1 s in a single run at tt on commit 97d6b36.
+Every command bench holds its budget at every corner. Drawing bias_dac and vpp_gen put the
+staircase up from 104 to 112 s (sign-off run of commit 8015448, both as schematics) to 139 to 143
+s. The extraction writes every finger as its own device, and each device costs about 0.4 CPU-s
+of a staircase: bias_dac drawn with 0.5 um mirror fingers extracted to 932 devices and took 460
+to 510 s at tt, so its units were put ten to a 5 um finger (143 devices, runs/enable.md). vpp_gen
+has as many devices extracted as in its schematic, and moved the staircase at tt from 116.9 to
+123.6 s in single runs on commit 487ad22. In the CI run of commit 97d6b36, with more benches side
+by side, the staircase took 132.6 to 143.4 s and the model 55.5 to 64.3 s, over its 60 s at
+ff_cold, so CI load can add a fifth to these figures.
 
 ## Staircase
 
