@@ -121,9 +121,7 @@ def main():
         "supply_error_pct": max(abs(value) for value in supply),
         "pae_op1db_error_pct": abs(pae_model - pae_transistors),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
+    fixture.print_figures(figures)
     return 0
 
 

@@ -69,9 +69,7 @@ def main():
         print(f"note: the supply current never stayed under {OFF_THRESHOLD * 1e6:g} uA while EN was low")
     np.savetxt(corner.folder / "enable_current.csv", np.column_stack([time * 1e6, current * 1e3]),
                fmt="%.10g", delimiter=",", header="time_us,idd_ma", comments="")
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
+    fixture.print_figures(result)
     return 0
 
 

@@ -31,6 +31,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_figures(figures):
+    """Each figure as signoff reads it, then the CPU time of the whole command."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def run_command(name, main):
     """Run a command bench's main and turn every failure into a non-zero exit, never a figure."""
     try:

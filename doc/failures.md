@@ -480,3 +480,13 @@ kit's PCell library writes via_stack_code_pre.py into the temporary folder at ev
 and removes it again, so one build found the file gone and drew nothing, and the replica fault
 counted as a failed build. Every KLayout run of the Makefile now gets a temporary folder of its
 own.
+
+## AM-PM margin at ff_cold lost to the trim's code steps
+
+After the DAC units were shortened and widened and the V_PP table regenerated on the three drawn
+cells, code 7 of the DAC came out 1.7 % lower at ff_cold, the tester trim at the fast process
+picked bias code 5 for 4, and the table, which follows the model's least AM-PM, applied V_PP code
+2 for 0. AM-PM at ff_cold rose from 4.16 to 4.79 deg (sign-off runs of commits 8015448 and
+35554a0), and on the transistors code 3 would read 3.97 deg. The row still holds, and ten
+mismatch samples stay within 4.87 deg, but one bias code up or one V_PP code down misses
+(runs/ampm/drawn_cells.md). This is not fixed, and stands in signoff/pending as ampm_bias_step.

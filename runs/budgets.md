@@ -2,31 +2,32 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the sign-off run of commit b062525
-(`signoff run signoff/amiphase.toml -j 6` on the eight cores, side by side with other runs at up
-to five more cores), every bench on the extracted pa_core, bias_dac and vpp_gen with the other
-blocks as schematics, one ngspice thread each. The balance and core_ratio rows are the earlier
-single runs under /usr/bin/time at commit 440ecac.
+The cpu_s figure that each command bench prints, from the sign-off run of commit 35554a0
+(`signoff run signoff/amiphase.toml -j 6` on the eight cores), every bench on the extracted
+pa_core, bias_dac and vpp_gen with the other blocks as schematics, one ngspice thread each. The
+balance and core_ratio rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 140.1 s | 138.6 s | 142.3 s | 143.2 s | 180 s |
-| model | 54.7 s | 49.8 s | 45.7 s | 56.4 s | 60 s |
-| agreement | 179.3 s | | | | 240 s at tt |
-| attenuator | 62.5 s | 62.9 s | 63.8 s | 71.7 s | 120 s |
-| enable | 113.6 s | 111.8 s | 118.6 s | 116.7 s | |
+| staircase | 179.1 s | 180.9 s | 183.8 s | 181.5 s | 180 s |
+| model | 61.2 s | 56.0 s | 54.3 s | 61.4 s | 60 s |
+| agreement | 190.4 s | | | | 240 s at tt |
+| attenuator | 65.3 s | 67.4 s | 68.4 s | 75.4 s | 120 s |
+| enable | 109.8 s | 115.2 s | 107.0 s | 124.7 s | |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-Every command bench holds its budget at every corner. Drawing bias_dac and vpp_gen put the
-staircase up from 104 to 112 s (sign-off run of commit 8015448, both as schematics) to 139 to 143
-s. The extraction writes every finger as its own device, and each device costs about 0.4 CPU-s
-of a staircase: bias_dac drawn with 0.5 um mirror fingers extracted to 932 devices and took 460
-to 510 s at tt, so its units were put ten to a 5 um finger (143 devices, runs/enable.md). vpp_gen
-has as many devices extracted as in its schematic, and moved the staircase at tt from 116.9 to
-123.6 s in single runs on commit 487ad22. In the CI run of commit 97d6b36, with more benches side
-by side, the staircase took 132.6 to 143.4 s and the model 55.5 to 64.3 s, over its 60 s at
-ff_cold, so CI load can add a fifth to these figures.
+The staircase misses its 3 CPU-minute budget at ss_hot, ss_cold and ff_cold in this run, and the
+model its minute at tt and ff_cold (staircase_cpu in signoff/pending). The same circuit took 138.6
+to 143.2 s (staircase) and 45.7 to 56.4 s (model) in the sign-off run of commit b062525, an hour
+earlier on the same machine, and a single staircase at tt took 172.7 s on commit 35554a0
+beside the run's fault checks. The figure moves by a quarter with the machine's load. Against
+104 to 112 s in the sign-off run of commit 8015448, with bias_dac and vpp_gen as schematics,
+drawing the two blocks added about 35 s. The extraction writes every finger as its own device,
+and each costs about 0.4 CPU-s of a staircase: bias_dac drawn with 0.5 um mirror fingers
+extracted to 932 devices and took 460 to 510 s at tt, so its units were put ten to a 5 um finger
+(143 devices, runs/enable.md). vpp_gen extracts to as many devices as its schematic holds, and
+moved the staircase at tt from 116.9 to 123.6 s in single runs on commit 487ad22.
 
 ## Staircase
 

@@ -18,19 +18,19 @@ floating gates stalled it at ss_cold (doc/failures.md).
 
 ## Figures
 
-Sign-off run of commit b062525 (`signoff run signoff/amiphase.toml -j 6`), with pa_core, bias_dac
+Sign-off run of commit 35554a0 (`signoff run signoff/amiphase.toml -j 6`), with pa_core, bias_dac
 and vpp_gen simulated from their extracted layouts and the other blocks as schematics.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Idle current with EN high (mA) | | 7.76 | 8.01 | 7.97 | 8.18 |
 | Supply current with EN low, last 1 us of 5 us (uA) | at most 1 | 0.092 | 0.094 | 0.013 | 0.122 |
-| t_on, to within 5 % of the settled current (us) | at most 2 | 0.445 | 0.534 | 0.557 | 0.371 |
-| t_off, to under 10 uA (us) | at most 2 | 0.089 | 0.112 | 0.064 | 0.064 |
+| t_on, to within 5 % of the settled current (us) | at most 2 | 0.446 | 0.534 | 0.557 | 0.372 |
+| t_off, to under 10 uA (us) | at most 2 | 0.089 | 0.111 | 0.065 | 0.064 |
 | S21 with EN high (dB) | | 15.97 | 15.47 | 17.47 | 17.07 |
 | S21 with EN low (dB) | | -46.76 | -43.65 | -43.62 | -51.71 |
 | Isolation, EN high less EN low (dB) | at least 20 | 62.73 | 59.13 | 61.09 | 68.79 |
-| Enable bench CPU (s) | | 113.6 | 111.8 | 118.6 | 116.7 |
+| Enable bench CPU (s) | | 109.8 | 115.2 | 107.0 | 124.7 |
 
 The current settles back to the value it had before EN fell within 0.1 uA at every corner, so the
 off period leaves no trace on the bias. t_on is set by the RF gates charging through their feeds
@@ -47,7 +47,8 @@ feeds.
   the extracted DAC had 932 devices, because the extraction writes every finger as its own
   device, and the staircase at tt took 460 to 510 CPU-s against its budget of 180.
 - The units now sit ten to a 5 um finger, with 10 um switch fingers. The extracted cell has 143
-  devices, the staircase takes 139 to 143 CPU-s, and t_on is as above. The reference diode was
+  devices, the staircase takes 139 to 184 CPU-s with the machine's load (runs/budgets.md), and t_on is
+  as above. The reference diode was
   narrowed to 3.05 um in two fingers, because at 3.3 um the wider output fingers put code 7
   7.6 % low at tt. Code 7 is now 502.0 uA at tt against 504.5 uA with the 2 by 4 um units, and
   the trim picks the same bias code at tt, ss_hot and ss_cold and one code higher at ff_cold
