@@ -59,5 +59,6 @@ feeds.
 tests/faults/en_feed_switch.patch leaves out the GREP pull-down in the layout script and the
 schematic alike. With EN low the gates then discharge only through the replica's diode, and the
 supply current at tt is still 5.12 uA after 5 us low, with t_off 2.30 us (enable bench at tt on a
-patched copy of commit d1cf038, all three cells extracted). The sign-off run's fault check runs
-idd_off on the patched tree.
+patched copy of commit d1cf038, all three cells extracted). In the sign-off run of commit 35554a0
+the fault check read idd_off at 5.12, 5.44, 2.61 and 4.31 uA at tt, ss_hot, ss_cold and ff_cold
+on the patched tree, so the fault is caught at every corner.
