@@ -31,10 +31,12 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def print_figures(figures):
-    """Each figure as signoff reads it, then the CPU time of the whole command."""
+def print_figures(figures, times=None):
+    """Each figure as signoff reads it, then CPU times (the parts, and the whole command)."""
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    for name, value in (times or {}).items():
+        print(f"{name} = {value:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

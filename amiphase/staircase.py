@@ -113,10 +113,7 @@ def main(argv=None):
         "peak_hv_v": measure.peak_difference(wave, HV_PAIRS),
         "peak_lv_v": measure.peak_difference(wave, LV_PAIRS),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"cpu_trim_s = {cpu_trim:.1f}")
-    print(f"cpu_s = {fixture.cpu_seconds():.1f}")
+    fixture.print_figures(figures, {"cpu_trim_s": cpu_trim})
     return 0
 
 

@@ -4,6 +4,9 @@ from collections import defaultdict
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import Canvas, snap  # noqa: E402
+
 NETLIST = "netlist/bias_dac.spice"
 OUT = "build/gds/bias_dac.gds"
 
@@ -24,7 +27,6 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 PCELL = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 
 # GEOMETRY (um)
-GRID = 0.005
 WIDE = {"VDD", "VSS", "GREP"}       # supply and output currents up to 0.8 mA
 TRACK_GAP, RISER_GAP, UNIT_GAP, DEVICE_GAP, TIE_W = 0.3, 0.4, 0.8, 1.0, 0.8
 CHANNEL = ["GREP", "VSS", "code0_n", "code1_n", "code2_n", "code3_n", "BIAS0", "BIAS1", "BIAS2", "BIAS3",
@@ -35,36 +37,16 @@ def track_w(net):
 def riser_w(net):
     return 1.0 if net in WIDE else 0.3
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias_dac")
+canvas = Canvas("bias_dac")
+layout, top = canvas.layout, canvas.top
 drawn = defaultdict(list)           # instance: [(model, gate, finger w, l, fingers) or (model, w, l)]
 tracks = []                         # [net, y0, y1, x0, x1]
 ties = []                           # (net, Metal1 box) of the tap rings and bars
 
 # SHAPES
-def snap(value):
-    return round(value / GRID) * GRID
-def rect(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-def label(layer, text, x, y):
-    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, snap(x), snap(y)))
-def vias(layer, x0, y0, x1, y1, space=0.22, size=0.19):     # as many as fit, centred
-    pitch = size + space
-    nx, ny = (max(1, int((d - size) / pitch + 1e-6) + 1) for d in (x1 - x0, y1 - y0))
-    sx, sy = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2), snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
-
-def place(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: f"{v:g}u" if isinstance(v, float) else v for k, v in params.items()})
-    assert cell is not None, f"the kit's PCell {name} was not found; set KLAYOUT_PATH"
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
+rect, label, place = canvas.rect, canvas.label, canvas.place
+def vias(*args, space=0.22, **kwargs):
+    canvas.vias(*args, space=space, **kwargs)
 
 def ring(x0, y0, x1, y1, net):      # tap ring just outside the box, n-tap on VDD or p-tap on VSS
     sides = [(x0 - TIE_W, y0 - TIE_W, x0, y1 + TIE_W), (x1, y0 - TIE_W, x1 + TIE_W, y1 + TIE_W),
@@ -342,14 +324,10 @@ problems = [f"{name}: netlist {schematic.get(name)}, layout {drawn_view.get(name
             for name in sorted(set(schematic) | set(drawn_view)) if schematic.get(name) != drawn_view.get(name)]
 if problems:
     print("".join(f"bias_dac: {text}\n" for text in problems), end="", file=sys.stderr)
-    print("bias_dac: layout and netlist differ; no GDS written", file=sys.stderr)
-    if os.path.exists(OUT):
-        os.remove(OUT)
-    sys.exit(1)
+    canvas.refuse(OUT, "bias_dac: layout and netlist differ; no GDS written")
 
 # OUTPUT
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+canvas.write(OUT)
 bbox = top.dbbox()
 print(f"bias_dac: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(NET)} netlist devices, written to {OUT}")
 print(f"bias_dac: {len(drawn['xmirdum'])} dummy fingers around the mirror grid")

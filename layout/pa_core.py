@@ -5,6 +5,9 @@ from itertools import groupby
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import GRID, Canvas, snap, via_count  # noqa: E402
+
 NETLIST = "netlist/pa_core.spice"
 OUT = "build/gds/pa_core.gds"
 
@@ -42,7 +45,6 @@ MODELS = {"nmos": "sg13_lv_nmos", "nmosHV": "sg13_hv_nmos", "pmos": "sg13_lv_pmo
 # GEOMETRY (um; kit PCells as first strip centre, strip pitch, first poly edge, end strip)
 LV = dict(strip0=0.15, pitch=0.51, poly0=0.34, edge=0.30)
 HV = dict(strip0=0.15, pitch=0.83, poly0=0.34, edge=0.30)
-GRID = 0.005
 UNIT_GAP = 0.5                      # Activ between neighbouring PMOS units
 PAD_NEAR, PAD_FAR = 0.25, 0.55      # gate pad poly, from the Activ edge
 TIE_W = 0.8
@@ -50,44 +52,14 @@ COLUMN_CS, COLUMN_CG = 2, 5         # fingers of one column
 SPINE_GAP, COLUMN_GAP = 1.0, 3.0    # Activ to spine, and between neighbouring columns
 OTHER = {"P": "N", "N": "P"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("pa_core")
+canvas = Canvas("pa_core")
+layout, top = canvas.layout, canvas.top
 drawn = []                          # (model, gate or top plate, w, l) of every finger and capacitor
 
 # SHAPES
-def snap(value):
-    return round(value / GRID) * GRID
-def rect(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-def label(layer, text, x, y):
-    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, snap(x), snap(y)))
-def via_count(length, space, size=0.19):
-    return max(1, int((length - size) / (size + space) + 1e-6) + 1)
-
-def vias(layer, x0, y0, x1, y1, space=0.29, size=0.19):     # as many as fit, centred
-    pitch = size + space
-    nx, ny = via_count(x1 - x0, space, size), via_count(y1 - y0, space, size)
-    sx = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2)
-    sy = snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
-
-def stack(lower, upper, x, y, half=0.25):      # metal indices, 0 for Metal1
-    x, y = snap(x), snap(y)
-    for level in range(lower, upper + 1):
-        rect(METAL[level], x - half, y - half, x + half, y + half)
-        if level < upper:
-            vias(VIA[level], x - half + 0.1, y - half + 0.1, x + half - 0.1, y + half - 0.1, space=0.22)
-
-def place(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: f"{v:g}u" if isinstance(v, float) else v for k, v in params.items()})
-    assert cell is not None, f"the kit's PCell {name} was not found; set KLAYOUT_PATH"
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-    return cell
+rect, label, place = canvas.rect, canvas.label, canvas.place
+vias = canvas.vias
+stack = canvas.stack
 
 def tie(x0, y0, x1, y1):            # substrate tie on VSS
     x0, x1 = sorted((x0, x1))
@@ -491,14 +463,10 @@ layout_side = Counter(d if d[0] == "cap_cmim" else d + (1, int(d[1] in rf_gates)
 if schematic != layout_side:
     for text, items in (("not drawn", schematic - layout_side), ("not in the netlist", layout_side - schematic)):
         print("".join(f"pa_core: {text}: {item}\n" for item in sorted(items)), end="", file=sys.stderr)
-    print("pa_core: (model, gate, w, l, ng, rfmode) differ between layout and netlist; no GDS written", file=sys.stderr)
-    if os.path.exists(OUT):
-        os.remove(OUT)
-    sys.exit(1)
+    canvas.refuse(OUT, "pa_core: (model, gate, w, l, ng, rfmode) differ between layout and netlist; no GDS written")
 
 # OUTPUT
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+canvas.write(OUT)
 print(f"pa_core: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(drawn)} devices as in {NETLIST}, written to {OUT}")
 print(f"straps at {PEAK_MA:g} mA a side: strips {cs_line:.2f} (CS) and {cg_line:.2f} mA (cascode), crossing "
       f"{max(cs_through, cg_through):.2f} mA, ground band end {ground_end:.2f} mA, spine {spine_ma:.2f} mA/um, "

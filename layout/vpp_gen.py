@@ -4,6 +4,9 @@ from collections import Counter
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import Canvas, snap  # noqa: E402
+
 NETLIST = "netlist/vpp_gen.spice"
 OUT = "build/gds/vpp_gen.gds"
 
@@ -47,7 +50,7 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 METAL, VIA = [M1, M2, M3, M4, M5], [V1, V2, V3, V4]
 
 # GEOMETRY (um; kit PCells as first strip centre, strip pitch and first poly edge)
-GRID, STRIP0, PITCH, POLY0 = 0.005, 0.15, 0.51, 0.34
+STRIP0, PITCH, POLY0 = 0.15, 0.51, 0.34
 UNIT_PITCH = 2.0                    # string, so that a Metal3 tap line runs between two bodies
 PB, NT = 0.0, -6.4                  # PMOS Activ bottoms, NMOS Activ tops
 PT, NB = PB + P_SWITCH[0] / P_SWITCH[2], NT - N_SWITCH[0]
@@ -63,41 +66,17 @@ RING_LEFT, RING_RIGHT = -1.6, (UNITS + 1) * UNIT_PITCH + 2.2
 CAP_TOP, ISLAND = RING_LOW - 3.0, RING_LOW - 1.4
 TIE_W = 0.8
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("vpp_gen")
+canvas = Canvas("vpp_gen")
+layout, top = canvas.layout, canvas.top
 drawn = []                          # (model, gate or nets, w, l ...) as the netlist check keys them
 
 # SHAPES
-def snap(value):
-    return round(value / GRID) * GRID
-def rect(layer, x0, y0, x1, y1):
-    x0, y0, x1, y1 = map(snap, (x0, y0, x1, y1))
-    top.shapes(layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-def label(layer, text, x, y):
-    top.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, snap(x), snap(y)))
+rect, label, place = canvas.rect, canvas.label, canvas.place
+vias = canvas.vias
+stack = canvas.stack
+
 def via(layer, x, y, size=0.19):
     rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-def vias(layer, x0, y0, x1, y1, space=0.29, size=0.19):     # as many as fit, centred
-    pitch = size + space
-    nx, ny = (max(1, int((length - size) / pitch + 1e-6) + 1) for length in (x1 - x0, y1 - y0))
-    sx, sy = snap(x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2), snap(y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            rect(layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
-
-def stack(lower, upper, x, y, half=0.25):      # metal indices, 0 for Metal1
-    for level in range(lower, upper + 1):
-        rect(METAL[level], x - half, y - half, x + half, y + half)
-        if level < upper:
-            vias(VIA[level], x - half + 0.1, y - half + 0.1, x + half - 0.1, y + half - 0.1, space=0.22)
-
-def place(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {k: f"{v:g}u" if isinstance(v, float) else v for k, v in params.items()})
-    assert cell is not None, f"the kit's PCell {name} was not found; set KLAYOUT_PATH"
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
 
 def tie(x0, y0, x1, y1):            # substrate tie on VSS
     for layer in (ACTIV, M1):
@@ -316,14 +295,10 @@ layout_side = Counter(drawn)
 if schematic != layout_side:
     for text, items in (("not drawn", schematic - layout_side), ("not in the netlist", layout_side - schematic)):
         print("".join(f"vpp_gen: {text}: {item}\n" for item in sorted(items, key=str)), end="", file=sys.stderr)
-    print("vpp_gen: devices differ between layout and netlist; no GDS written", file=sys.stderr)
-    if os.path.exists(OUT):
-        os.remove(OUT)
-    sys.exit(1)
+    canvas.refuse(OUT, "vpp_gen: devices differ between layout and netlist; no GDS written")
 
 # OUTPUT
 bbox = top.dbbox()
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-layout.write(OUT)
+canvas.write(OUT)
 print(f"vpp_gen: {bbox.width():.2f} um x {bbox.height():.2f} um, {len(drawn)} devices as in {NETLIST} "
       f"and 2 dummy units, written to {OUT}")

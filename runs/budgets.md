@@ -21,7 +21,9 @@ The staircase misses its 3 CPU-minute budget at ss_hot, ss_cold and ff_cold in t
 model its minute at tt and ff_cold (staircase_cpu in signoff/pending). The same circuit took 138.6
 to 143.2 s (staircase) and 45.7 to 56.4 s (model) in the sign-off run of commit b062525, an hour
 earlier on the same machine, and a single staircase at tt took 172.7 s on commit 35554a0
-beside the run's fault checks. The figure moves by a quarter with the machine's load. Against
+beside the run's fault checks. In the CI run of commit 8b8b1ff (`bash .ci/run` on a clean clone, every
+configuration in turn) the staircase took 196.3, 197.2, 198.3 and 204.9 s and the model 60.6 to
+61.2 s at tt, ss_hot, ss_cold and ff_cold. The figure moves by a third with the machine's load. Against
 104 to 112 s in the sign-off run of commit 8015448, with bias_dac and vpp_gen as schematics,
 drawing the two blocks added about 35 s. The extraction writes every finger as its own device,
 and each costs about 0.4 CPU-s of a staircase: bias_dac drawn with 0.5 um mirror fingers
