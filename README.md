@@ -223,7 +223,7 @@ figures not yet met and parts not yet built.
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file, and the IP top amiphase.spice with the estimated loads of the routes outside the drawn cells |
-| layout/ | the klayout.db script of each drawn cell (pa_core, bias_dac, vpp_gen), the script of their pictures and the port-resistance script |
+| layout/ | the klayout.db script of each drawn cell (pa_core, bias_dac, vpp_gen), the boxes, vias and PCell placement they share (canvas.py), the script of their pictures and the port-resistance script |
 | bench/ | ngspice decks (balance, core_ratio and design benches) and the configurations of the crossings, the V_PP table grid and the datasheet grid |
 | amiphase/ | measurement, contour script, trim, model, V_PP table generator, datasheet plots and the command benches |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
