@@ -490,3 +490,37 @@ picked bias code 5 for 4, and the table, which follows the model's least AM-PM, 
 35554a0), and on the transistors code 3 would read 3.97 deg. The row still holds, and ten
 mismatch samples stay within 4.87 deg, but one bias code up or one V_PP code down misses
 (runs/ampm/drawn_cells.md). This is not fixed, and stands in signoff/pending as ampm_bias_step.
+
+## Extracted DAC too large to simulate
+
+bias_dac drawn first with its units as 0.5 um fingers extracted to 932 devices (476 mirror
+fingers, 2 um switch fingers and 240 dummy fingers), because the extraction writes every finger
+as its own device, and the staircase at tt took 460 to 510 CPU-s against its 180 s budget, about
+0.4 CPU-s for each device. The units were put ten to a 5 um finger and the switches at 10 um
+fingers, which leaves 143 devices with the dummy ring. The reference diode at 3.3 um in two
+fingers then put code 7 7.6 % low at tt, as its narrow fingers no longer matched the output
+fingers, so it was narrowed to 3.05 um.
+
+## DNL from a code line beside the mirror line
+
+The first extraction of the drawn bias_dac gave 0.106 LSB of DNL at tt against 0.002 LSB on the
+schematic, every code-0 step low and every code-1 step high. The row tracks put a code line beside
+the mirror line of the next row, code0_n coupled 9.8 fF onto it, and each code edge kicked the
+3.5 pF line, which settles in about 30 ns through the reference diode while the bench reads 70 ns
+after the edge. The tracks were reordered so that the mirror line runs only beside VDD, the
+pedestal and IREF, and DNL fell to 0.005 LSB at tt and at most 0.010 LSB over the corners.
+
+## Latch-up spacing in the DAC's n-well
+
+With only a tap ring around it, the centre of the 90 by 80 um mirror n-well lay more than 20 um
+from any n-tap, and DRC flagged LU.a in 35 places. An n-tap bar between every two rows of the
+array fixed it, and it also gives every row the same surroundings.
+
+## Gate and strip of one net on a single track
+
+In the first drawing of bias_dac, a net that is the gate of one device in a row and a strip of
+another (en_n, for example) got a single track, so gate stubs climbed to the strip track. DRC
+found Metal1 spacing errors, and Magic's extraction found only 40 nodes and ran for over 20
+minutes. Gate tracks below a row and strip tracks above it now have separate maps. Two smaller DRC
+fixes came with it: a Via4 array larger than 3 by 3 needs 0.29 um spacing (V4.b1), and the row
+tap bar sits 0.3 um above the last track (M1.b).
