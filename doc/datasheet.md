@@ -61,7 +61,8 @@ pin and its mirror line pulled to VDD, GREP is pulled to VSS, so the RF gates di
 their 10 kohm feeds, and the V_PP string is opened at its top. No other path from VDD carries
 current once the core is off. The supply current falls under 10 uA within 0.12 us of EN falling,
 and after EN rises the idle current comes within 5 % of its settled value in at most 0.56 us
-(ss_cold). The trimmed codes stay applied through the off period.
+(ss_cold), in the enable bench of the sign-off run of commit 35554a0 on the extracted pa_core,
+bias_dac and vpp_gen. The trimmed codes stay applied through the off period.
 
 ![Supply current through power-down at the four corners](datasheet/enable.png)
 
@@ -69,7 +70,8 @@ Currents under 1 nA are drawn on the plot's floor, among them the short reversal
 decoupling gives back its charge after EN falls.
 
 The attenuator is a 50 ohm pi section per bit, each with a bypass switch across its series arm.
-In its 0 dB state it costs 0.45 dB of gain at tt, and every row of the electrical
+In its 0 dB state it cost 0.45 dB of gain at tt in the CI run of commit 5ce694b, on the design of
+that time, and every row of the electrical
 characteristics is measured in that state.
 
 ## Trim
@@ -86,6 +88,9 @@ In use the radio applies the stored bias code. For VPPSEL it applies the entry o
 (amiphase/vpp_table.csv) for the sensed code at its present supply and temperature. The table is
 generated from the model by `make vpp-table`, and holds the code of least model AM-PM for every
 process, supply (1.2, 1.275, 1.35 V) and temperature (-40, 27, 85 C) of its grid.
+
+The codes and idle currents below are from the trim bench of the sign-off run of commit 35554a0,
+on the extracted pa_core, bias_dac and vpp_gen.
 
 | Corner | Bias code | Idle current at the corner (mA) | Sensed code | V_PP code applied |
 |---|---|---|---|---|
