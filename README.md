@@ -6,7 +6,7 @@ cancels the step in the NMOS gate capacitance, so the output phase holds while t
 compresses. It runs from the radio's 1.2 to 1.35 V PA regulator over -40 to 85 C, and a
 tester-style trim sets its bias and V_PP codes, which are pins. A two-bit attenuator ahead of
 the stage sets the drive in 3 dB steps, and EN powers the IP down between transmit slots, to
-under 1 uA and back within 2 us. doc/datasheet.md is its datasheet.
+under 1 uA at the four sign-off corners and back within 2 us. doc/datasheet.md is its datasheet.
 
 ```
           attenuator       in_resonator             pa_core (drawn)                      out_xfmr
@@ -67,8 +67,8 @@ own supply and temperature. Model figures come from amiphase/model.py in the sam
 | AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.21 / 3.29 | 1.05 / 1.07 | 0.88 / 0.88 | 4.19 / 3.81 |
 | Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.27 / 0.96 | | | |
 | Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.27** | | | |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | | | | 1.84 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | | | | 0.84 |
+| Peak thick-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 3.3 | | | | 1.84 |
+| Peak thin-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 1.65 | | | | 0.84 |
 | Output noise floor (dBm/Hz) | reported | -153.9 | -153.7 | -153.8 | -153.7 |
 | S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.77 | -8.85 | -7.84 | -8.49 |
 | S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.34 | 10.18 | 11.64 | 12.61 |
@@ -101,8 +101,10 @@ attenuator states were last run by `make margins` on commit 8015448, before thes
 way (runs/stability.md), and the common-mode kick rings down at ff_cold and ss_cold
 (runs/cm_kick.md), both on the earlier design as well.
 
-The power-down rows are met with wide margins at every corner: under 0.13 uA with EN low, on within
-0.56 us and off within 0.12 us, and 59 dB of isolation at the least (runs/enable.md). A planted
+The power-down rows are met with wide margins at every sign-off corner: under 0.13 uA with EN low,
+on within 0.56 us and off within 0.12 us, and 59 dB of isolation at the least (runs/enable.md).
+With fast transistors at 85 C and 1.35 V the supply current with EN low exceeds 1 uA, because
+the cascode gates stay at VDD and the common-source devices leak. A planted
 fault that leaves out the GREP pull-down is caught by idd_off.
 
 The input network is centred between the extracted core, whose devices drop the kit's estimate
@@ -216,7 +218,7 @@ figures not yet met and parts not yet built.
 | VPPSEL[2:0] | input | CMOS, VDD referred | V_PP tap code, from the V_PP table for the radio's own supply and temperature |
 | ATT[1:0] | input | CMOS, VDD referred | attenuator code, 0 to 9 dB in 3 dB steps (ATT0 3 dB, ATT1 6 dB), 0 for full power |
 | ISENSE | output | current, pin held near 0 V | V_PP sense current for the trim, open in normal use |
-| EN | input | CMOS, VDD referred | high for transmit; low powers the IP down (idle current under 1 uA) |
+| EN | input | CMOS, VDD referred | high for transmit; low powers the IP down (idle current under 1 uA at the four sign-off corners) |
 
 ## Layout of the repository
 

@@ -62,7 +62,9 @@ their 10 kohm feeds, and the V_PP string is opened at its top. No other path fro
 current once the core is off. The supply current falls under 10 uA within 0.12 us of EN falling,
 and after EN rises the idle current comes within 5 % of its settled value in at most 0.56 us
 (ss_cold), in the enable bench of the sign-off run of commit 35554a0 on the extracted pa_core,
-bias_dac and vpp_gen. The trimmed codes stay applied through the off period.
+bias_dac and vpp_gen. The trimmed codes stay applied through the off period. With fast
+transistors at 85 C and 1.35 V the supply current with EN low exceeds 1 uA, because the cascode
+gates stay at VDD and the common-source devices leak.
 
 ![Supply current through power-down at the four corners](datasheet/enable.png)
 
@@ -128,10 +130,13 @@ the process. Figures in bold miss the specification.
 | Isolation with EN low, S21 on less S21 off (dB) | at least 20 | transistors | 62.7 | 59.1 | 61.1 | 68.8 |
 | Psat, top staircase level (dBm) | stretch, at least 10 | transistors | 10.12 | **7.43** | **8.48** | 11.58 |
 | AM-PM after trim (deg) | stretch, at most 3 | model | 2.44 | 0.44 | 0.37 | **3.50** |
-| Peak thick-oxide voltage (V) | stretch, at most 3.3 | transistors | 1.66 | 1.42 | 1.55 | 1.84 |
-| Peak thin-oxide voltage (V) | stretch, at most 1.65 | transistors | 0.87 | 0.92 | 1.00 | 0.84 |
+| Peak thick-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 3.3 | transistors | 1.66 | 1.42 | 1.55 | 1.84 |
+| Peak thin-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 1.65 | transistors | 0.87 | 0.92 | 1.00 | 0.84 |
 | Output noise floor (dBm/Hz) | reported | transistors, .noise | -153.9 | -153.7 | -153.8 | -153.7 |
 | Output noise floor (dBm/Hz) | reported | model | -154.4 | -154.2 | -154.3 | -154.2 |
+
+Larger drive is not covered. Well past compression the thin-oxide devices exceed their 1.65 V
+rating with fast transistors at 1.35 V and 85 C.
 
 The idle current imbalance between the halves is at most 3.3 % over 30 fixed-seed mismatch
 samples at tt (limit 10 %). The least real part of the common-mode impedance at the gates,
