@@ -53,13 +53,13 @@ vpp-ampm: layout
 	signoff sim signoff/amiphase.toml vpp_ampm --corner tt,ss_cold,ff_cold -j 3 --out build/vpp_ampm
 
 # Each block's shortest bench at every corner of bench/crossings.toml, and the trim with its
-# V_PP alignment at sf and fs, outside CI. A failed run or a missed row is recorded in
+# V_PP alignment at sf, fs and ff_hot_high, outside CI. A failed run or a missed row is recorded in
 # runs/crossings.md, so the sims' exit status is left to the script, which exits non-zero after
 # writing the record while anything failed or missed.
 CROSSINGS_BLOCKS := signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio attenuator \
   -j 4 --out build/crossings/blocks
 CROSSINGS_TRIM := signoff sim bench/crossings.toml trim vpp_alignment \
-  --corner sf,fs -j 4 --out build/crossings/trim
+  --corner sf,fs,ff_hot_high -j 4 --out build/crossings/trim
 
 crossings: layout
 	mkdir -p build/crossings
