@@ -20,7 +20,7 @@ OFF_THRESHOLD = 10e-6   # t_off ends when the current stays under this
 ON_BAND = 0.05          # t_on ends when the current stays within this fraction of its settled value
 PIN_CURRENT = "i(lroute)"
 TRTOL = 7
-RELTOL = 1e-3
+RELTOL = 1e-4
 
 
 def last_outside(time, inside, start, stop):
@@ -56,9 +56,8 @@ def main():
     simulator, codes = trim.trimmed(corner)
     trim.at_corner(simulator, corner, bcode=codes.bias_code, vcode=codes.vpp_code, en_fall=EN_FALL, en_rise=EN_RISE)
     # The trim's idle transients loosen the truncation-error tolerance, so this run takes the
-    # default back. At the deck's reltol of 1e-4, gates left floating with EN low (the planted
-    # fault) cut the step to picoseconds at ss_cold and the run never ended, so this one
-    # transient runs at 1e-3, which still resolves 0.1 % of the current at every point.
+    # default back. At reltol 1e-3 the step collapsed 30 ns after EN fell at tt, ss_cold and
+    # ff_cold, while REPD ran down through the level shift, so the transient keeps the deck's 1e-4.
     simulator.command(f"option trtol={TRTOL} reltol={RELTOL}")
     simulator.command(f"save {PIN_CURRENT}")
     simulator.command(f"tran 1n {STOP:g} 0 {MAX_STEP:g}")

@@ -48,13 +48,19 @@ def subckt_block(text, name):
 
 
 def stub_netlist(text, gate_bias):
-    """pa_core replaced by a source that holds GREP at the gate bias, so the networks are seen alone."""
+    """pa_core replaced by a sink at REPD that holds GREP at the gate bias, so the networks are seen alone.
+
+    The sink stands in for the replica with a transconductance of 1 S, so GREP sits within a
+    millivolt of the bias and VREPLICA reads the replica's current.
+    """
     block = subckt_block(text, "pa_core")
     header = block.group(0).splitlines()[0]
-    ports = header.split()[2:]
-    if "GREP" not in [port.upper() for port in ports] or "VSS" not in [port.upper() for port in ports]:
-        raise ModelError(f"pa_core ports {ports} lack GREP or VSS")
-    stub = f"{header}\nVREPLICA GREP VSS {gate_bias:.6f}\n.ends pa_core"
+    ports = [port.upper() for port in header.split()[2:]]
+    missing = [port for port in ("GREP", "REPD", "VSS") if port not in ports]
+    if missing:
+        raise ModelError(f"pa_core ports {ports} lack {', '.join(missing)}")
+    stub = (f"{header}\nVTARGET target VSS {gate_bias:.6f}\nGREPLICA REPD sink GREP target 1\n"
+            f"VREPLICA sink VSS 0\n.ends pa_core")
     return text[:block.start()] + stub + text[block.end():]
 
 
@@ -91,10 +97,11 @@ VDN outn 0 dc {{vdd}} ac 0
 VDD vdd 0 {{vdd}}
 XCASCODE vcasp vcasn vdd 0 casc_bias
 VREPLICA grep 0 {gate_bias:.6f}
+VREPD repd 0 {{vdd}}
 VPP vpp 0 0.9
 VSENSE isense 0 0
 
-XCORE inp inn outp outn vcasp vcasn grep vpp isense 0 pa_core
+XCORE inp inn outp outn vcasp vcasn grep repd vpp isense 0 pa_core
 
 * Short-circuit current of the P cascode node as a voltage, for .noise
 HNOISE xnoise 0 VXP 1

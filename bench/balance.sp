@@ -7,8 +7,8 @@ amiphase idle current balance between the halves
 * each half's drain current can be read.
 VRF rfin 0 0
 Xinput rfin inp inn 0 in_resonator
-Xcore inp inn outp outn vcasp vcasn grep vpp isense 0 pa_core
-Xbias iref bias3 bias2 bias1 bias0 grep inp inn en vdd 0 bias_dac
+Xcore inp inn outp outn vcasp vcasn grep repd vpp isense 0 pa_core
+Xbias iref bias3 bias2 bias1 bias0 grep repd inp inn en vdd 0 bias_dac
 Xcascode vcasp vcasn vdd 0 casc_bias
 Xvpp vppsel2 vppsel1 vppsel0 en vpp vdd 0 vpp_gen
 VOUTP vdd outp 0

@@ -8,7 +8,7 @@ VDRAIN drain 0 {vdd}
 VGATE gate 0 0.5
 VPP vpp 0 0.9
 VSENSE isense 0 0
-XCORE gate 0 drain vdd vcas vcas grep vpp isense 0 pa_core
+XCORE gate 0 drain vdd vcas vcas grep grep vpp isense 0 pa_core
 
 .control
 dc VGATE 0.3 1.2 0.005

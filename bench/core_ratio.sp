@@ -13,15 +13,18 @@ VVPP vpp 0 0.9
 VISENSE isense 0 0
 
 * REPLICA FEED
-* 500 uA is the replica's share of 8 mA. The feed has 100 kohm of output resistance, and
-* both gates follow GREP through 10 kohm.
+* 500 uA is the replica's share of 8 mA. The feed has 100 kohm of output resistance and enters
+* the replica's cascode drain, with GREP on the level-shift divider of bias_dac (eight 4.5 kohm
+* rppd units). Both gates follow GREP through 10 kohm.
 IREP 0 feed 500u
 RREP feed 0 100k
-VREP feed grep 0
+VREP feed repd 0
+XSHIFT feed grep 0 rppd w=1u l=51.9u
+XBLEED grep 0 0 rppd w=1u l=86.5u
 RINP grep inp 10k
 RINN grep inn 10k
 
-Xcore inp inn outp outn vcasp vcasn grep vpp isense 0 pa_core
+Xcore inp inn outp outn vcasp vcasn grep repd vpp isense 0 pa_core
 
 .control
 tran 10p 1n

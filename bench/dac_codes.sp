@@ -4,9 +4,9 @@ dac_codes: bias DAC current into a stand-in replica, all 16 codes
 .param tcode=100n
 
 * REPLICA STAND-IN
-.subckt replica_standin GREP VCAS VSS
+.subckt replica_standin GREP REPD VCAS VSS
 xlv drain GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xhv GREP VCAS drain VSS sg13_hv_nmos w=250u l=0.45u ng=5 as=47.5p ad=47.5p ps=251.9u pd=251.9u
+xhv REPD VCAS drain VSS sg13_hv_nmos w=250u l=0.45u ng=5 as=47.5p ad=47.5p ps=251.9u pd=251.9u
 .ends replica_standin
 
 * SUPPLIES AND REFERENCE
@@ -26,9 +26,9 @@ rcode2 code2 bias2 1k
 rcode3 code3 bias3 1k
 
 * DEVICE UNDER TEST
-xdac iref bias3 bias2 bias1 bias0 grep inp inn vdd vdd 0 bias_dac
-vsense grep grep_replica 0
-xreplica grep_replica vcas 0 replica_standin
+xdac iref bias3 bias2 bias1 bias0 grep repd inp inn vdd vdd 0 bias_dac
+vsense repd repd_replica 0
+xreplica grep repd_replica vcas 0 replica_standin
 cinp inp 0 250f
 cinn inn 0 250f
 

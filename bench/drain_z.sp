@@ -3,6 +3,7 @@ drain_z
 * SUPPLIES AND BIAS
 VDD VDD 0 {vdd}
 VPP VPP 0 0.87
+* replica as a plain diode, its cascode drain (REPD) on GREP
 IREPLICA VDD GREP 500u
 VSENSE ISENSE 0 0
 XFEEDP GREP INP 0 rppd w=1u l=38u
@@ -16,7 +17,7 @@ XBYPASSN VCASN 0 cap_cmim w=129u l=129u
 RSOURCE RFIN 0 50
 RLOAD RFOUT 0 50
 XINPUT RFIN INP INN 0 in_resonator
-XCORE INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE 0 pa_core
+XCORE INP INN OUTP OUTN VCASP VCASN GREP GREP VPP ISENSE 0 pa_core
 XOUTPUT OUTP OUTN RFOUT VDD 0 out_xfmr
 
 * DRAIN INJECTION

@@ -3,6 +3,7 @@ gate_cv
 * SUPPLIES AND BIAS
 VDD VDD 0 {vdd}
 VPP VPP 0 0.87
+* replica as a plain diode, its cascode drain (REPD) on GREP
 IREPLICA VDD GREP 500u
 VSENSE ISENSE 0 0
 
@@ -10,7 +11,7 @@ VSENSE ISENSE 0 0
 VGATEP INP 0 dc 0.6 ac 1
 VGATEN INN 0 0.6
 
-XCORE INP INN VDD VDD VDD VDD GREP VPP ISENSE 0 pa_core
+XCORE INP INN VDD VDD VDD VDD GREP GREP VPP ISENSE 0 pa_core
 
 .control
 op

@@ -27,9 +27,9 @@ V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 PCELL = {"sg13_lv_pmos": "pmos", "sg13_lv_nmos": "nmos"}
 
 # GEOMETRY (um)
-WIDE = {"VDD", "VSS", "GREP"}       # supply and output currents up to 0.8 mA
+WIDE = {"VDD", "VSS", "GREP", "REPD"}   # supply and output currents up to 0.8 mA
 TRACK_GAP, RISER_GAP, UNIT_GAP, DEVICE_GAP, TIE_W = 0.3, 0.4, 0.8, 1.0, 0.8
-CHANNEL = ["GREP", "VSS", "code0_n", "code1_n", "code2_n", "code3_n", "BIAS0", "BIAS1", "BIAS2", "BIAS3",
+CHANNEL = ["GREP", "REPD", "VSS", "code0_n", "code1_n", "code2_n", "code3_n", "BIAS0", "BIAS1", "BIAS2", "BIAS3",
            "EN", "en_n", "en_i", "IREF", "mirror", "VDD", "ped", "cell0", "cell1", "cell2", "cell3"]
 
 def track_w(net):
@@ -181,14 +181,14 @@ for r in range(-1, N + 1):
 # LOWER ROWS (code switches and logic)
 def switches(bits):
     return [Device(f"x{kind}{k}", (drain, f"cell{k}"), gate) for k in bits
-            for kind, drain, gate in (("on", "GREP", f"code{k}_n"), ("off", "VSS", f"BIAS{k}"))]
+            for kind, drain, gate in (("on", "REPD", f"code{k}_n"), ("off", "VSS", f"BIAS{k}"))]
 
-upper_switch = pack([Device("xped_sw", ("GREP", "ped"), "VSS")] + switches([0, 1]) +
+upper_switch = pack([Device("xped_sw", ("REPD", "ped"), "VSS")] + switches([0, 1]) +
                     [Device("xeninvp", ["en_n", "VDD"], "EN"), Device("xenbufp", ["en_i", "VDD"], "en_n"),
                      Device("xrefsp", ["IREF", "mirror", "IREF"], "en_n"), Device("xmiroff", ["mirror", "VDD"], "EN")] +
                     [Device(f"xinvp{k}", [f"code{k}_n", "VDD"], f"BIAS{k}") for k in range(4)], ROWS_X + 2.0)
 lower_switch = pack(switches([2, 3]), ROWS_X + 2.0)
-held[id(upper_switch)] = ["GREP", "ped", "cell0", "cell1", "VSS", "en_n", "en_i", "code0_n", "code1_n", "code2_n",
+held[id(upper_switch)] = ["REPD", "ped", "cell0", "cell1", "VSS", "en_n", "en_i", "code0_n", "code1_n", "code2_n",
                           "code3_n", "VDD", "IREF", "mirror"]
 logic_n = pack([Device("xeninvn", ["en_n", "VSS"], "EN"), Device("xenbufn", ["en_i", "VSS"], "en_n"),
                 Device("xrefsn", ["IREF", "mirror"], "en_i"), Device("xgrepoff", ["GREP", "VSS"], "en_n")] +
@@ -262,6 +262,33 @@ rect(M1, seg_x[4] + 0.3, grep_y, seg_x[4] + 0.7, FEED_Y - 0.13)
 tracks.append(["GREP", grep_y, grep_y + track_w("GREP"), seg_x[4] + 0.3, seg_x[4] + 0.7])
 vias(V1, seg_x[4] + 0.3, grep_y + 0.05, seg_x[4] + 0.7, grep_y + track_w("GREP") - 0.05)
 
+# LEVEL SHIFT
+# Eight equal units in one row between two dummies, joined end to end: the five of the bleed
+# from VSS, then GREP, then the three to REPD. GREP drops onto the feeds' GREP track below.
+CHAIN = ["xbleed5", "xbleed4", "xbleed3", "xbleed2", "xbleed1", "xshift3", "xshift2", "xshift1"]
+div_w, div_l = microns(NET["xshift1"][2]["w"]), microns(NET["xshift1"][2]["l"])
+div_x = [seg_x[-1] + 4.0 + k * SEG_PITCH for k in range(len(CHAIN) + 2)]
+for k, (x, name) in enumerate(zip(div_x, ["xdivdum"] + CHAIN + ["xdivdum"])):
+    place("rppd", x, FEED_Y, w=div_w, l=div_l, b="0")
+    drawn[name].append(("rppd", div_w, div_l))
+    low, high = (FEED_Y - 0.43, FEED_Y - 0.13), (FEED_Y + div_l + 0.13, FEED_Y + div_l + 0.43)
+    if name == "xdivdum":
+        outer = x - 0.6 if k == 0 else x + 1.6
+        for y0, y1 in (low, high):
+            rect(M1, min(outer, x + 0.02), y0, max(outer, x + 0.98), y1)
+        rect(M1, outer - 0.2, low[0], outer + 0.2, TOP)
+    elif k < len(CHAIN):            # to the next unit, at the bottom after odd units
+        y0, y1 = low if k % 2 else high
+        rect(M1, x + 0.02, y0, div_x[k + 1] + 0.98, y1)
+rect(M1, div_x[1] + 0.3, FEED_Y + div_l + 0.13, div_x[1] + 0.7, TOP)                # bleed onto the ring
+tap_x = (div_x[5] + div_x[6] + 1.0) / 2
+rect(M1, tap_x - 0.2, grep_y, tap_x + 0.2, FEED_Y - 0.13)
+vias(V1, tap_x - 0.2, grep_y + 0.05, tap_x + 0.2, grep_y + track_w("GREP") - 0.05)
+repd_y = FEED_Y + div_l + 0.13
+rect(M2, div_x[-2] + 0.02, repd_y, div_x[-2] + 0.98, repd_y + track_w("REPD"))
+vias(V1, div_x[-2] + 0.02, repd_y, div_x[-2] + 0.98, FEED_Y + div_l + 0.43)
+tracks.append(["REPD", repd_y, repd_y + track_w("REPD"), div_x[-2] + 0.02, div_x[-2] + 0.98])
+
 # SUPPLY DECOUPLING
 # Bottom plate (VSS) by a Metal5 tab and the top plate (VDD) by a TopMetal1 tab, each onto a
 # Metal4 bar over the channel
@@ -302,15 +329,15 @@ for tie_net, (a0, b0, a1, b1) in ties:      # the VSS riser onto the bars and th
 for net in CHANNEL:
     rx, rw = riser_x[net], riser_w(net)
     rect(M3, rx, min(reach[net]) - 0.1, rx + rw, max(reach[net]) + 0.1)
-    if net in ("GREP", "VSS", "VDD", "EN", "IREF") or net.startswith("BIAS"):
+    if net in ("GREP", "REPD", "VSS", "VDD", "EN", "IREF") or net.startswith("BIAS"):
         label(M3, net, rx + rw / 2, max(reach[net]))
 
 # NETLIST CHECK
 # LVS compares only each device's total W and L, so every drawn PCell is summed here by
 # instance and compared with the netlist: model, gate, finger width, length and fingers of a
-# MOS, width and summed segment length of a feed, plate size of the capacitor. A finger off the
+# MOS, width and summed segment length of a resistor, plate size of the capacitor. A finger off the
 # 5 nm grid fails here too.
-DROPPED = {"xmirdum", "xfeeddum"}  # dummies that LVS drops, so not in the netlist
+DROPPED = {"xmirdum", "xfeeddum", "xdivdum"}  # dummies that LVS drops, so not in the netlist
 def netlist_view(model, nodes, p):
     if model in ("rppd", "cap_cmim"):
         return model, microns(p["w"]), microns(p["l"])

@@ -152,7 +152,7 @@ class Replica:
     # A dummy a side at the main pitch. The one on the drain side shares the REP strip, so it
     # is shorted on REP rather than on VSS.
     cs = Unit("nmos", ["VSS", "VSS", "REP", "REP"], ["VSS", "GREP", "REP"])
-    cg = Unit("nmosHV", [("GREP", "REP")[k % 2] for k in range(REP_CG_FINGERS + 1)], "VCASP")
+    cg = Unit("nmosHV", [("REPD", "REP")[k % 2] for k in range(REP_CG_FINGERS + 1)], "VCASP")
     side, width = None, cg.width()
 
 left = [[side, len(list(run))] for side, run in groupby("PNNP"[i % 4] for i in range(COLUMNS))]
@@ -198,7 +198,7 @@ CS_BUS = {"INP": CS_TOP + 1.6, "INN": CS_TOP + 4.6}
 TIE_GAP = CS_TOP + 6.2
 CG_BUS_LOW = {"VCASP": CS_TOP + 7.8, "VCASN": CS_TOP + 9.4}
 JOIN_HIGH = {"CASP": CG_BUS_LOW["VCASP"], "CASN": CG_BUS_LOW["VCASN"]}  # Metal5 over the buses
-GREP_JOIN, REP_JOIN = CS_TOP + 11.0, CS_TOP + 11.8                      # Metal4 and Metal3
+REPD_JOIN, REP_JOIN = CS_TOP + 11.0, CS_TOP + 11.8                      # Metal4 and Metal3
 H0, CG_TOP = CS_TOP + 12.4, CS_TOP + 12.4 + CG_W   # cascode row
 CG_BUS_HIGH, TIE_TOP = {"VCASN": CG_TOP + 1.6, "VCASP": CG_TOP + 3.2}, CG_TOP + 5.0
 OUT_Y, OUT_H = {"OUTP": CG_TOP + 7.0, "OUTN": CG_TOP + 12.0}, 3.0       # TopMetal2 tracks
@@ -262,7 +262,7 @@ cg_bands = bands(H0, CG_W, ["CAS", "OUT"] * 6, 2.0)
 for part in order:
     draw_unit(part.cg, H0, CG_W, CG_L, widen=part is replica)
     rect(TGO, part.cg.x - 0.6, H0 - 0.8, part.cg.x + part.cg.width() + 0.6, CG_TOP + 0.8)
-strap(replica.cg, [], 0.20, {"REP", "GREP"})
+strap(replica.cg, [], 0.20, {"REP", "REPD"})
 for column in columns:
     strap(column.cg, [(column.cas if n == "CAS" else column.out, b0, b1) for n, b0, b1 in cg_bands], 0.20)
     outs = strips_of(column.cg, column.out)
@@ -342,20 +342,21 @@ for part in order:
     connect(part.cg, None, lambda g, box, low: stub(box, (CG_BUS_HIGH, CG_BUS_LOW)[low][g]))
 
 # REPLICA NETS
-rep_cs_x, rep_cg_x, grep_x = strips_of(replica.cs, "REP"), strips_of(replica.cg, "REP"), strips_of(replica.cg, "GREP")
+rep_cs_x, rep_cg_x, repd_x = strips_of(replica.cs, "REP"), strips_of(replica.cg, "REP"), strips_of(replica.cg, "REPD")
 rep_x = max(rep_cg_x)
 for b0, b1 in spans(cs_bands, "CAS"):
     rect(M3, rep_cs_x[0] - 0.25, b0, rep_x + 0.25, b1)
     vias(V3, rep_x - 0.1, b0 + 0.1, rep_x + 0.1, b1 - 0.1)
 rect(M4, rep_x - 0.2, spans(cs_bands, "CAS")[0][0], rep_x + 0.2, REP_JOIN)
 stack(2, 3, rep_x, REP_JOIN)
-for xs, y, upper in ((rep_cg_x, REP_JOIN, 2), (grep_x, GREP_JOIN, 3)):
+for xs, y, upper in ((rep_cg_x, REP_JOIN, 2), (repd_x, REPD_JOIN, 3)):
     for x in xs:
         rect(M2, x - 0.2, y, x + 0.2, H0)
         stack(1, upper, x, y)
     rect(METAL[upper], min(xs) - 0.25, y - 0.25, max(xs) + 0.25, y + 0.25)
-rect(M4, -0.25, GREP_LOW - 0.25, 0.25, GREP_JOIN + 0.25)
+rect(M4, -0.25, GREP_LOW - 0.25, 0.25, GREP_TOP + 0.25)
 label(M4, "GREP", 0.0, (TIE_CS + C0) / 2)
+label(M4, "REPD", (min(repd_x) + max(repd_x)) / 2, REPD_JOIN)
 
 # SPINES AND JOINS
 # The columns of one side carry equal currents, so their Metal5 joins carry none and stay thin.

@@ -1,4 +1,4 @@
-.subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS
+.subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP REPD VPP ISENSE VSS
 
 * One instance a finger, as the extraction simulates the drawn core. Every RF finger
 * shares half of each neighbouring diffusion strip, so as = ad = 0.19 um times the width.
@@ -96,9 +96,11 @@ XCNP INP CASN cap_cmim w=8.5u l=8.5u
 XCNN INN CASP cap_cmim w=8.5u l=8.5u
 
 * BIAS REPLICA
-* One common-source finger (1/8 of one side) under five cascode fingers (1/4 of one side).
-* The cascode runs at half the main density, so at ff_cold it stays out of triode with its
-* drain at GREP and the replica's drain sits near the main cascode node.
+* One common-source finger (1/8 of one side) under five cascode fingers (1/4 of one side), the
+* cascode gate on VCASP like the main cascode's. The DAC current enters at REPD, which bias_dac
+* holds 0.6 of GREP above GREP, so the cascode stays in saturation and the replica's drain
+* follows the main common-source drains over supply and temperature. The cascode runs at half
+* the main density, for a smaller saturation voltage at ff with 1.35 V and 85 C.
 XREPCS REP GREP VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=7.6p ps=40.38u pd=40.38u
 * A dummy a side at the main pitch gives it the main fingers' shared diffusion. Each is
 * shorted on the strip it shares, VSS on the source side and REP on the drain side.
@@ -106,11 +108,11 @@ XREPDS VSS VSS VSS VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=13.6p ad=7.6p ps=80.68
 XREPDD REP REP REP VSS sg13_lv_nmos w=40u l=0.13u ng=1 as=7.6p ad=13.6p ps=40.38u pd=80.68u
 * The cascode fingers share VCASP with the main cascode, so the extraction puts them on the
 * RF view, and they are described that way here.
-XREPCG1 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
-XREPCG2 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
-XREPCG3 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
-XREPCG4 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
-XREPCG5 GREP VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG1 REPD VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG2 REPD VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG3 REPD VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG4 REPD VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
+XREPCG5 REPD VCASP REP VSS sg13_hv_nmos w=50u l=0.45u ng=1 as=9.5p ad=9.5p ps=50.38u pd=50.38u rfmode=1
 
 * VPP SENSE
 * One finger of the compensation PMOS, between two dummies shorted on the strip each shares,

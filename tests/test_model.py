@@ -282,7 +282,7 @@ def test_tables_missing_a_field_fail():
 # NETLIST COPIES
 
 CORE = """* cells
-.subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS
+.subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP REPD VPP ISENSE VSS
 X1 casp INP VSS VSS sg13_lv_nmos w=40u l=0.13u
 X2 VPP INP VPP VPP sg13_lv_pmos w=20u l=0.13u
 X3 VPP INN VPP VPP sg13_lv_pmos w=20u l=0.13u
@@ -308,8 +308,14 @@ def test_bare_netlist_without_pmos_fails():
 
 def test_stub_holds_grep_and_keeps_the_ports():
     stub = model_tables.stub_netlist(CORE, 0.48)
-    assert ".subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP VPP ISENSE VSS\nVREPLICA GREP VSS 0.480000\n.ends" in stub
+    assert (".subckt pa_core INP INN OUTP OUTN VCASP VCASN GREP REPD VPP ISENSE VSS\nVTARGET target VSS 0.480000\n"
+            "GREPLICA REPD sink GREP target 1\nVREPLICA sink VSS 0\n.ends") in stub
     assert "sg13_lv_nmos" not in stub and "X9 A INP" in stub
+
+
+def test_stub_without_repd_fails():
+    with pytest.raises(ModelError, match="lack REPD"):
+        model_tables.stub_netlist(CORE.replace(" GREP REPD ", " GREP "), 0.48)
 
 
 def test_stub_without_core_fails():
