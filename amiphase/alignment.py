@@ -33,6 +33,7 @@ def flatness(simulator, temperature, tap, bias):
         simulator.command("ac lin 1 2.44e9 2.44e9")
         current = simulator.complex("i(vgatep)")
         capacitance.append(-current.imag / OMEGA)
+        simulator.command("destroy all")
     capacitance = np.array(capacitance)
     return (capacitance.max() - capacitance.min()) / capacitance.mean()
 

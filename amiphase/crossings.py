@@ -92,7 +92,8 @@ def record(sims):
              f"below; do not edit it by hand. {views(sims[0]['config'])}", "",
              "```", *(sim["command"] for sim in sims), "```", "",
              "Each block's shortest bench runs at every corner of bench/crossings.toml, and the trim and V_PP",
-             "alignment benches at sf and fs, all outside CI. signoff judges the rows of bench/crossings.toml;",
+             f"alignment benches at {', '.join(sims[-1]['corners'][:-1])} and {sims[-1]['corners'][-1]}, all outside CI.",
+             "signoff judges the rows of bench/crossings.toml;",
              "its verdicts and figures are copied here as it printed them. A run that gave no figures is",
              "marked failed, with the reason that signoff gave.", "",
              "## Rows", ""]

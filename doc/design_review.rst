@@ -219,6 +219,12 @@ Cases from a second reading
      - The model takes the cascode's current and admittances against its source and drain
        voltages and solves the drain with Z1 and Z2 of the load.
      - agreement bench at tt (model_gain, model_ampm); tests/test_model.py
+   * - C6
+     - The replica cascode drained into GREP and ran in triode, so ff at 1.35 V and 85 C idled
+       10.2 % over 8 mA.
+     - minor
+     - DAC into REPD, GREP tapped from an rppd divider holding REPD at 1.6 times GREP.
+     - trim_iq at ff_hot_high (bench/crossings.toml); runs/replica_drain/
 
 Review of the first landing and of the revised plan
 ---------------------------------------------------

@@ -30,6 +30,12 @@ the model, maps that sensed code to the V_PP code of least model AM-PM for each 
 1.275, 1.35 V) and temperature (-40, 27, 85 C). The radio applies the bias code as trimmed and the V_PP code for its present supply and
 temperature, and every bench does the same at its corner.
 
+The bias DAC feeds the replica's cascode drain (REPD), and GREP, the replica's gate, taps a divider
+of equal rppd units in bias_dac that holds REPD at 1.6 times GREP. The replica's cascode then
+stays near saturation, and its drain follows the main common-source drains over supply and
+temperature, so the trimmed idle current holds away from the tester condition. At the crossing
+of fast transistors and passives with 1.35 V and 85 C the trim bench reads 0.7 % (runs/replica_drain/).
+
 ## Supply
 
 Every testbench feeds VDD from a model of the PA regulator in bench/pins.inc: 1.34 ohm above a
@@ -39,8 +45,8 @@ decoupling, the impedance at the pin and the figures it moved.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 35554a0 (`signoff run
-signoff/amiphase.toml -j 6`, 10 min 10 s of its spec group on eight cores), with pa_core, bias_dac
+Every figure below is from the sign-off run of commit 9e2234e (`signoff run
+signoff/amiphase.toml -j 6`, 8 min 48 s of its spec group on eight cores), with pa_core, bias_dac
 and vpp_gen simulated from their extracted layouts, the other blocks as schematics, the
 attenuator in its 0 dB state, EN high except in the power-down rows, and VDD fed through the
 regulator model of bench/pins.inc. Each column is one corner of the locked limits. Every corner
@@ -49,39 +55,39 @@ own supply and temperature. Model figures come from amiphase/model.py in the sam
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OP1dB into 50 ohm (dBm) | at least 7 | 9.54 | **4.60** | **4.91** | 11.28 |
-| Small-signal gain (dB) | at least 10 | 15.99 | 15.48 | 17.48 | 17.09 |
-| PAE at OP1dB (%) | at least 15 | 36.8 | 18.9 | 20.9 | 43.4 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.98 | 0.85 | 0.07 | 4.79 |
-| mu, least from 0.1 to 10 GHz | above 1 | 1.097 | 1.092 | 1.094 | 1.103 |
-| mu, least from 0.5 to 10 GHz | project row, at least 1.05 | 1.097 | 1.095 | 1.097 | 1.103 |
-| S11 at 2.44 GHz (dB) | at most -7 | -7.84 | -8.28 | -9.23 | -8.21 |
-| DC power at OP1dB (mW) | at most 35 at tt | 23.9 | | | |
-| Quiescent current error after trim (%) | at most 10 | 3.0 | 0.2 | 0.4 | 2.3 |
+| OP1dB into 50 ohm (dBm) | at least 7 | 9.41 | **4.62** | **5.05** | 11.44 |
+| Small-signal gain (dB) | at least 10 | 16.41 | 15.42 | 17.26 | 16.62 |
+| PAE at OP1dB (%) | at least 15 | 36.2 | 19.0 | 21.5 | 44.0 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.28 | 0.95 | 0.33 | 4.15 |
+| mu, least from 0.1 to 10 GHz | above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
+| mu, least from 0.5 to 10 GHz | project row, at least 1.05 | 1.094 | 1.086 | 1.087 | 1.101 |
+| S11 at 2.44 GHz (dB) | at most -7 | -7.93 | -8.26 | -9.17 | -7.72 |
+| DC power at OP1dB (mW) | at most 35 at tt | 23.5 | | | |
+| Quiescent current error after trim (%) | at most 10 | 2.1 | 0.8 | 3.6 | 2.6 |
 | Supply current with EN low (uA) | project row, at most 1 | 0.092 | 0.094 | 0.013 | 0.122 |
-| EN rising to idle current within 5 % (us) | project row, at most 2 | 0.45 | 0.53 | 0.56 | 0.37 |
-| EN falling to supply current under 10 uA (us) | project row, at most 2 | 0.089 | 0.111 | 0.065 | 0.064 |
-| Isolation with EN low, S21 on less S21 off (dB) | project row, at least 20 | 62.7 | 59.1 | 61.1 | 68.8 |
-| Psat, top level (dBm) | stretch, at least 10 | 10.12 | **7.43** | **8.48** | 11.58 |
-| AM-PM from the model, after trim (deg) | stretch, at most 3 | 2.44 | 0.44 | 0.37 | **3.50** |
-| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 3.21 / 3.29 | 1.05 / 1.07 | 0.88 / 0.88 | 4.19 / 3.81 |
-| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.27 / 0.96 | | | |
-| Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.27** | | | |
-| Peak thick-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 3.3 | | | | 1.84 |
-| Peak thin-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 1.65 | | | | 0.84 |
-| Output noise floor (dBm/Hz) | reported | -153.9 | -153.7 | -153.8 | -153.7 |
-| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.77 | -8.85 | -7.84 | -8.49 |
-| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.34 | 10.18 | 11.64 | 12.61 |
+| EN rising to idle current within 5 % (us) | project row, at most 2 | 0.47 | 0.62 | 0.69 | 0.38 |
+| EN falling to supply current under 10 uA (us) | project row, at most 2 | 0.089 | 0.111 | 0.064 | 0.064 |
+| Isolation with EN low, S21 on less S21 off (dB) | project row, at least 20 | 63.2 | 59.1 | 60.9 | 68.3 |
+| Psat, top level (dBm) | stretch, at least 10 | 10.17 | **7.42** | **8.45** | 11.51 |
+| AM-PM from the model, after trim (deg) | stretch, at most 3 | 1.96 | 0.50 | 0.33 | **4.04** |
+| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 2.67 / 2.73 | 1.14 / 1.15 | 1.22 / 1.22 | 4.04 / 4.24 |
+| Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.26 / 0.91 | | | |
+| Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.28** | | | |
+| Peak thick-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 3.3 | | | | 1.83 |
+| Peak thin-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 1.65 | | | | 0.83 |
+| Output noise floor (dBm/Hz) | reported | -153.5 | -153.8 | -154.0 | -154.1 |
+| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.62 | -8.87 | -7.89 | -9.19 |
+| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.76 | 10.12 | 11.42 | 12.42 |
 | mu with the kit's pre-layout estimate | project row, above 1 | 1.102 | 1.092 | 1.094 | 1.114 |
-| Common-mode real part, least (ohm) | project row, above 0 | 0.38 | 0.34 | 0.33 | 0.41 |
+| Common-mode real part, least (ohm) | project row, above 0 | 0.38 | 0.34 | 0.33 | 0.42 |
 | Attenuator step error (dB) | project row, at most 0.5 at tt | 0.05 | | | |
-| Attenuator S11, worst state (dB) | project row, at most -7 | -7.84 | -8.28 | -9.23 | -8.21 |
+| Attenuator S11, worst state (dB) | project row, at most -7 | -7.93 | -8.26 | -9.17 | -7.72 |
 | Attenuator mu, least over the states | project row, above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
-| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.51 | 0.54 | 0.25 | 3.44 |
+| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.03 | 0.61 | 0.40 | 3.96 |
 | V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | 1 | 1 |
-| Bias code, V_PP code applied | | 5, 2 | 6, 4 | 6, 6 | 5, 2 |
+| Bias code, V_PP code applied | | 7, 2 | 7, 4 | 7, 6 | 6, 0 |
 
-The idle current imbalance between the halves is at most 3.3 % over 30 mismatch samples at tt
+The idle current imbalance between the halves is at most 3.4 % over 30 mismatch samples at tt
 (limit 10 %). signoff/pa_core.toml ends in SIGNOFF PASS on the same core: DRC clean, LVS match
 (87 devices), and one half's idle current against 8 times the replica's within 5 % at every
 corner on the extracted netlist. Figures in bold miss their limit and stand in signoff/pending.
@@ -90,29 +96,29 @@ device leaves saturation at the current peak there, and seven recorded attempts 
 runs/op1db/. The model's supply current is about 9 % low under drive, while its gain and AM-PM
 agree (doc/failures.md).
 
-The thinnest row is AM-PM at ff_cold, 4.79 deg against 5. With the three cells drawn, the
-DAC's shorter units and the regenerated V_PP table, the trim there picks bias code 5 for 4 and the
-table applies V_PP code 2 for 0, which took 0.63 deg of its margin (runs/ampm/drawn_cells.md).
-Ten fixed-seed mismatch samples at ff_cold trim to codes 4 or 5 and stay within 4.87 deg, but a
-part one bias code above its trim reads 5.31 deg and one V_PP code below the table's 5.01 deg
-(ampm_bias_step in signoff/pending). The ss_hot margins, the gate termination's tolerance and the
+The thinnest row is AM-PM at ff_cold, 4.15 deg against 5, where the trim picks bias code 6 and
+the table applies V_PP code 0. Ten fixed-seed mismatch samples at ff_cold trim to codes 6 or 7
+and stay within 4.40 deg, and a part one bias code above its trim reads 4.36 deg, but one bias
+code below reads 5.15 deg (runs/ampm/drawn_cells.md, ampm_bias_step in signoff/pending). The ss_hot margins, the gate termination's tolerance and the
 attenuator states were last run by `make margins` on commit 8015448, before these changes
 (runs/mismatch.md, runs/ampm/). In-band mu stays over 1.05 with the neutralising caps 15 % either
 way (runs/stability.md), and the common-mode kick rings down at ff_cold and ss_cold
 (runs/cm_kick.md), both on the earlier design as well.
 
 The power-down rows are met with wide margins at every sign-off corner: under 0.13 uA with EN low,
-on within 0.56 us and off within 0.12 us, and 59 dB of isolation at the least (runs/enable.md).
+on within 0.70 us and off within 0.12 us, and 59 dB of isolation at the least (runs/enable.md).
 With fast transistors at 85 C and 1.35 V the supply current with EN low exceeds 1 uA, because
-the cascode gates stay at VDD and the common-source devices leak. A planted
-fault that leaves out the GREP pull-down is caught by idd_off.
+the cascode gates stay at VDD and the common-source devices leak. A planted fault that leaves
+out the GREP pull-down is not caught, because the bleed of the replica's level shift also
+discharges the gates, only more slowly (signoff/pending).
 
 The input network is centred between the extracted core, whose devices drop the kit's estimate
 of the capacitance next to each gate, and the same netlist with that estimate restored
 (runs/device_capacitance.md, runs/centring/). Both views meet S11, gain and mu at every corner,
 and the rows on the restored view stand in for the capacitance that the extraction leaves out.
-The price is S11 margin: 0.84 dB at the locked corners, and one crossing misses -7 dB
-(runs/crossings.md, on commit 8015448). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
+The price is S11 margin: 0.72 dB at the locked corners, and two crossings with fast passives
+at 85 C miss -7 dB, ss_rc_fast by 0.29 dB and ff_hot_high by 0.06 dB (runs/crossings.md, on
+commit 9e2234e). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
 four times finer (runs/budgets.md). The datasheet is doc/datasheet.md.
 
 ## Model
@@ -140,7 +146,8 @@ interleaved column by column about one centroid, with the replica and the sense 
 centre, and every gate is contacted at both ends of its fingers. The replica's common-source
 finger and the sense PMOS each sit between two dummies at the main fingers' pitch and share
 their diffusion, so they have the main fingers' junction areas. P-tap rings surround each half,
-the replica and the PMOS n-well, and a tie row runs under the common-source row. OUTP and OUTN
+the replica and the PMOS n-well, and a tie row runs under the common-source row. The replica's
+cascode drains join on their own Metal4 bar, the REPD port, apart from GREP. OUTP and OUTN
 rise from their columns to a TopMetal2 track each and are mirror images, within 1.5 % of each
 other in resistance from the port to the drains (runs/extracted_vs_schematic.md).
 
@@ -153,33 +160,34 @@ Magic extracts them as shields and the wiring capacitance would fall from 1.34 t
 
 The cell is clean in the kit's KLayout DRC, matches netlist/pa_core.spice in LVS, and every
 bench simulates its extracted netlist. signoff/pa_core.toml judges the cell alone: one half's
-idle current against 8 times the replica's, within 5 % at every corner. At commit 35554a0
+idle current against 8 times the replica's, within 5 % at every corner. At commit 9e2234e
 `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS with 87 devices matched and the ratio
-error between 0.96 % (tt) and 3.93 % (ff_cold) on the extracted netlist.
+error between 1.64 % (ff_cold) and 3.64 % (ss_hot) on the extracted netlist.
 
 ![pa_core layout, generated by layout/plot.py](doc/pa_core_layout.png)
 
-bias_dac is drawn by layout/bias_dac.py, 136 um by 151 um. Its 49 mirror fingers (5 um by 1 um,
+bias_dac is drawn by layout/bias_dac.py, 138 um by 151 um. Its 49 mirror fingers (5 um by 1 um,
 ten units each) sit in a 7 x 7 grid about one centroid: a pedestal finger in the centre, the two
 reference fingers beside it, and every other finger paired with its point image, so each bit's
 centroid is the centre. A ring of 32 dummy fingers surrounds the grid in one n-well, with n-tap
 bars between the rows. The mirror line runs only beside VDD, the pedestal and IREF, because a
 code line beside it kicked the line at each code edge and read as DNL. The two 10 kohm feeds are
-interleaved segments with a dummy at each end. vpp_gen is drawn by layout/vpp_gen.py, 209 um by
+interleaved segments with a dummy at each end, and beside them the replica's level shift is one
+row of eight equal rppd units between two dummies, joined end to end from VSS through GREP to
+REPD. vpp_gen is drawn by layout/vpp_gen.py, 209 um by
 106 um: the 51 string units in one row with a dummy at each end, each tap's selector beside its
 taps, and the bypass plates beside the V_PP line.
 
 Each script reads the sizes of netlist/CELL.spice and stops on a drawn device that differs from
-it. At commit 35554a0 `signoff run signoff/bias_dac.toml` and `signoff run signoff/vpp_gen.toml`
-end in SIGNOFF PASS: DRC clean, LVS match (34 and 97 devices), and each block's own row at every
-corner on its extracted netlist. The DAC's worst DNL over the 16 codes is at most 0.0099 LSB
-(ss_hot, limit 0.5), and the worst V_PP tap step is at most 0.33 % off the string's ideal step
+it. At commit 9e2234e `signoff run signoff/bias_dac.toml` and `signoff run signoff/vpp_gen.toml`
+end in SIGNOFF PASS: DRC clean, LVS match (42 and 97 devices), and each block's own row at every
+corner on its extracted netlist. The DAC's worst DNL over the 16 codes is at most 0.064 LSB
+(ss_cold, limit 0.5), and the worst V_PP tap step is at most 0.33 % off the string's ideal step
 (ss_cold, limit 10 % of a step). The extraction writes every finger as its own device, so the
-DAC's fingers are wide: the extracted cell holds 143 devices. The staircase took 139 to 143 CPU-s
-per corner in the sign-off run of commit b062525 and 179 to 184 CPU-s on the same circuit in the
-run of commit 35554a0 (196 to 205 CPU-s in the CI run of commit 8b8b1ff), against its 180 s
-budget, as the figure moves with the machine's load
-(runs/budgets.md, staircase_cpu in signoff/pending).
+DAC's fingers are wide: the extracted cell holds 153 devices. The staircase took 148 to 152 CPU-s
+per corner in the sign-off run of commit 9e2234e, 179 to 184 CPU-s in the run of commit 35554a0
+and 196 to 205 CPU-s in the CI run of commit 8b8b1ff, against its 180 s budget, as the figure
+moves with the machine's load (runs/budgets.md, staircase_cpu in signoff/pending).
 
 ![bias_dac layout, generated by layout/plot.py](doc/bias_dac_layout.png)
 

@@ -469,7 +469,7 @@ With the GREP pull-down left out (tests/faults/en_feed_switch.patch), the gates 
 through the off period at ss_cold, and from about 1.5 us after EN fell the transient crept on in
 steps of a few picoseconds at the deck's reltol of 1e-4. The bench had not finished after 30
 minutes, so the fault check had no value at ss_cold and counted the fault as not caught (sign-off
-run of commit b062525). The enable transient now runs at reltol 1e-3 and saves only the pin
+run of commit b062525). The enable transient was moved to reltol 1e-3 and saves only the pin
 current. Under the fault it then finishes in about 100 CPU-s, and idd_off reads 2.61 uA at ss_cold
 and 4.34 uA at ff_cold. On the design itself the figures moved in the fourth digit at most.
 
@@ -524,3 +524,36 @@ found Metal1 spacing errors, and Magic's extraction found only 40 nodes and ran 
 minutes. Gate tracks below a row and strip tracks above it now have separate maps. Two smaller DRC
 fixes came with it: a Via4 array larger than 3 by 3 needs 0.29 um spacing (V4.b1), and the row
 tap bar sits 0.3 um above the last track (M1.b).
+
+## Idle current 10 % over at ff with 1.35 V and 85 C
+
+With the trimmed codes held (bias 5, sensed 1, V_PP 7), fast transistors and fast passives at
+1.35 V and 85 C drew 8.81 mA with ISENSE open, 10.1 % over 8 mA, and the trim bench, which holds
+ISENSE at 0 V, read 12.36 % (crossing ff_hot_high, commit 614dd69, runs/replica_drain/). The
+replica's cascode had its drain on GREP, so it ran in triode and held the replica drain just under
+GREP (0.38 V), while the main common-source drains follow the supply through their cascodes
+(0.53 V). The sign-off corners have no fast, hot, high-supply case, so no row saw it. The DAC
+now enters the replica cascode's drain (REPD), and GREP taps a divider of equal rppd units that
+holds REPD at 1.6 times GREP, so the replica drain follows the main drains. A larger ratio
+starves the DAC at ss with 1.2 V and -40 C. The trim bench reads 0.72 % at ff_hot_high on the
+extracted cells with the regenerated V_PP table (commit 9e2234e, make crossings). The divider's bleed now discharges the gates with EN low, so
+the planted fault that leaves out the GREP pull-down no longer raises idd_off (t_off 0.38 us
+against 0.09 us at tt) and stands in signoff/pending as not caught.
+
+## Enable transient stopped after EN fell, with the level shift
+
+With the level shift in bias_dac, the enable transient at reltol 1e-3 stopped on a too-small
+step 30 ns after EN fell at tt, ss_cold and ff_cold (ngspice blamed the regulator's internal node)
+while REPD ran down through the divider. The same deck at reltol 1e-4 runs through in about
+135 CPU-s, against about 110 s at 1e-3 before. The planted EN fault no longer leaves the gates
+floating, so the stall that had moved the bench to 1e-3 does not return (108 CPU-s at ss_cold
+under the fault).
+
+## Alignment bench ran out of memory
+
+In `make crossings` on commit 9e2234e the V_PP alignment bench at sf was killed by the kernel's
+out-of-memory handler twice, at about 9.5 GB, with four benches side by side on the 24 GB machine.
+Its gate C(V) sweep runs 184 one-point AC analyses in one ngspice session, and every analysis
+kept its plot, so the process grew by about 50 MB an analysis. Each plot is now destroyed once its
+current is read, and the bench at sf finishes in under 4 minutes without growing.
+

@@ -2,23 +2,25 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the sign-off run of commit 35554a0
+The cpu_s figure that each command bench prints, from the sign-off run of commit 9e2234e
 (`signoff run signoff/amiphase.toml -j 6` on the eight cores), every bench on the extracted
 pa_core, bias_dac and vpp_gen with the other blocks as schematics, one ngspice thread each. The
 balance and core_ratio rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 179.1 s | 180.9 s | 183.8 s | 181.5 s | 180 s |
-| model | 61.2 s | 56.0 s | 54.3 s | 61.4 s | 60 s |
-| agreement | 190.4 s | | | | 240 s at tt |
-| attenuator | 65.3 s | 67.4 s | 68.4 s | 75.4 s | 120 s |
-| enable | 109.8 s | 115.2 s | 107.0 s | 124.7 s | |
+| staircase | 152.0 s | 148.3 s | 149.2 s | 152.0 s | 180 s |
+| model | 55.8 s | 54.0 s | 50.5 s | 54.3 s | 60 s |
+| agreement | 167.4 s | | | | 240 s at tt |
+| attenuator | 61.9 s | 63.0 s | 58.2 s | 67.3 s | 120 s |
+| enable | 90.3 s | 91.6 s | 92.2 s | 88.2 s | |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-The staircase misses its 3 CPU-minute budget at ss_hot, ss_cold and ff_cold in this run, and the
-model its minute at tt and ff_cold (staircase_cpu in signoff/pending). The same circuit took 138.6
+Every bench holds its budget in this run. In the sign-off run of commit 35554a0, on the circuit
+before the replica's level shift (ten more extracted devices since), the staircase took 179.1 to
+183.8 s and the model 54.3 to 61.4 s, so the staircase missed its budget at ss_hot, ss_cold and
+ff_cold and the model its minute at tt and ff_cold (staircase_cpu in signoff/pending). The same circuit took 138.6
 to 143.2 s (staircase) and 45.7 to 56.4 s (model) in the sign-off run of commit b062525, an hour
 earlier on the same machine, and a single staircase at tt took 172.7 s on commit 35554a0
 beside the run's fault checks. In the CI run of commit 8b8b1ff (`bash .ci/run` on a clean clone, every
@@ -28,7 +30,7 @@ configuration in turn) the staircase took 196.3, 197.2, 198.3 and 204.9 s and th
 drawing the two blocks added about 35 s. The extraction writes every finger as its own device,
 and each costs about 0.4 CPU-s of a staircase: bias_dac drawn with 0.5 um mirror fingers
 extracted to 932 devices and took 460 to 510 s at tt, so its units were put ten to a 5 um finger
-(143 devices, runs/enable.md). vpp_gen extracts to as many devices as its schematic holds, and
+(143 devices, runs/enable.md, and 153 since the replica's level shift). vpp_gen extracts to as many devices as its schematic holds, and
 moved the staircase at tt from 116.9 to 123.6 s in single runs on commit 487ad22.
 
 ## Staircase
