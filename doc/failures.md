@@ -553,7 +553,7 @@ under the fault).
 
 In `make crossings` on commit 9e2234e the V_PP alignment bench at sf was killed by the kernel's
 out-of-memory handler twice, at about 9.5 GB, with four benches side by side on the 24 GB machine.
-Its gate C(V) sweep runs 184 one-point AC analyses in one ngspice session, and every analysis
+Its gate C(V) sweep runs 184 one-point AC analyses in one ngspice run, and every analysis
 kept its plot, so the process grew by about 50 MB an analysis. Each plot is now destroyed once its
 current is read, and the bench at sf finishes in under 4 minutes without growing.
 
