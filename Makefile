@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup typical test pytest signoff layout layout-png cascode-f1 vpp-table vpp-ampm crossings margins datasheet clean
+.PHONY: setup typical test pytest signoff layout latchup layout-png cascode-f1 vpp-table vpp-ampm crossings margins datasheet clean
 
 setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
@@ -14,7 +14,7 @@ setup:
 typical: setup layout
 	signoff sim signoff/amiphase.toml staircase --corner tt
 
-test: setup pytest signoff
+test: setup pytest latchup signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +33,11 @@ KLAYOUT := scratch=$$(mktemp -d) && TMPDIR=$$scratch klayout -zz -r
 layout:
 	mkdir -p build/gds
 	for cell in $(DRAWN); do ( $(KLAYOUT) layout/$$cell.py; status=$$?; rm -rf $$scratch; exit $$status ) || exit 1; done
+
+# Latch-up spacing (LU.b) of every part of the drawn cells' NMOS diffusion, which the kit's deck
+# judges only shape by shape
+latchup: layout
+	$(PYTHON) layout/latchup.py $(DRAWN:%=build/gds/%.gds)
 
 # doc/CELL_layout.png for each drawn cell is generated here and committed
 layout-png: layout

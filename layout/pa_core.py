@@ -306,9 +306,10 @@ riser_ma = max(COLUMN_MA * c.size / c.riser_w for c in columns)
 assert spine_ma <= J_METAL_MA_UM and riser_ma <= J_TOPMETAL1_MA_UM and PEAK_MA <= J_TOPMETAL2_MA_UM * OUT_H
 
 # SUBSTRATE TIES
-# Rings around each half, the replica and the n-well, sharing sides
+# Rings around the n-well, every column and the replica, sharing sides, so that no part of an
+# NMOS lies more than 20 um from a tie (LU.b)
 PTAP_X, RING_X = XA + 2.0, NTAP_X + 1.9
-uprights = [PTAP_X + TIE_W / 2, replica.x1 + COLUMN_GAP / 2]
+uprights = [PTAP_X + TIE_W / 2] + [part.x1 + COLUMN_GAP / 2 for part in order[len(left):-1]]
 for y in (TIE_CS, TIE_GAP, TIE_TOP):
     tie(-PTAP_X - TIE_W, y, PTAP_X + TIE_W, y + TIE_W)
 for y in (RING_LOW, TIE_PMOS):
