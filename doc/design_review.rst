@@ -414,9 +414,9 @@ the records. The margins of the circuit (T9 to T13) follow with the work on them
      - One tie strip between the rows, 11 um of untied substrate beside the n-well, no ring
        around the RF devices.
      - serious
-     - P-tap rings around each half, the replica and the n-well, and a tie row under the
-       common-source row.
-     - drc and lvs (signoff/pa_core.toml); doc/pa_core_layout.png
+     - P-tap rings around every column, the replica and the n-well, and a tie row under the
+       common-source row (T14).
+     - drc and lvs (signoff/pa_core.toml); make latchup; doc/pa_core_layout.png
    * - T5
      - OUTN crossed on a narrow TopMetal1 bridge, 3.46 against 2.24 ohm from port to drains;
        no no-fill layers.
@@ -490,3 +490,11 @@ the records. The margins of the circuit (T9 to T13) follow with the work on them
        bench/pins.inc, which every testbench includes. OP1dB fell by 0.11 to 0.16 dB and PAE at
        OP1dB by 0.3 to 0.9 points, from the regulator's droop under drive.
      - every bench; runs/supply.md
+   * - T14
+     - The middle of the two double columns lay up to 22 um from a substrate tie, in four
+       places (LU.b, 20 um). The kit's KLayout deck judges each N+ Activ shape whole and passed it.
+     - serious
+     - A tie upright in every gap between columns, so every column has a ring of its own. A
+       project check, layout/latchup.py, measures every part of N+ Activ outside NWell in the
+       three drawn cells.
+     - make latchup (make test); the column_ties fault (signoff/pa_core.toml)

@@ -45,8 +45,8 @@ decoupling, the impedance at the pin and the figures it moved.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 9e2234e (`signoff run
-signoff/amiphase.toml -j 6`, 8 min 48 s of its spec group on eight cores), with pa_core, bias_dac
+Every figure below is from the sign-off run of commit c55ba00 (`signoff run
+signoff/amiphase.toml -j 6`, 16 min 19 s of its spec group on eight cores), with pa_core, bias_dac
 and vpp_gen simulated from their extracted layouts, the other blocks as schematics, the
 attenuator in its 0 dB state, EN high except in the power-down rows, and VDD fed through the
 regulator model of bench/pins.inc. Each column is one corner of the locked limits. Every corner
@@ -56,12 +56,12 @@ own supply and temperature. Model figures come from amiphase/model.py in the sam
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | OP1dB into 50 ohm (dBm) | at least 7 | 9.41 | **4.62** | **5.05** | 11.44 |
-| Small-signal gain (dB) | at least 10 | 16.41 | 15.42 | 17.26 | 16.62 |
+| Small-signal gain (dB) | at least 10 | 16.42 | 15.42 | 17.27 | 16.62 |
 | PAE at OP1dB (%) | at least 15 | 36.2 | 19.0 | 21.5 | 44.0 |
-| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.28 | 0.95 | 0.33 | 4.15 |
+| AM-PM to OP1dB, after trim (deg) | at most 5 | 2.29 | 0.96 | 0.33 | 4.14 |
 | mu, least from 0.1 to 10 GHz | above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
 | mu, least from 0.5 to 10 GHz | project row, at least 1.05 | 1.094 | 1.086 | 1.087 | 1.101 |
-| S11 at 2.44 GHz (dB) | at most -7 | -7.93 | -8.26 | -9.17 | -7.72 |
+| S11 at 2.44 GHz (dB) | at most -7 | -7.95 | -8.28 | -9.19 | -7.74 |
 | DC power at OP1dB (mW) | at most 35 at tt | 23.5 | | | |
 | Quiescent current error after trim (%) | at most 10 | 2.1 | 0.8 | 3.6 | 2.6 |
 | Supply current with EN low (uA) | project row, at most 1 | 0.092 | 0.094 | 0.013 | 0.122 |
@@ -69,21 +69,21 @@ own supply and temperature. Model figures come from amiphase/model.py in the sam
 | EN falling to supply current under 10 uA (us) | project row, at most 2 | 0.089 | 0.111 | 0.064 | 0.064 |
 | Isolation with EN low, S21 on less S21 off (dB) | project row, at least 20 | 63.2 | 59.1 | 60.9 | 68.3 |
 | Psat, top level (dBm) | stretch, at least 10 | 10.17 | **7.42** | **8.45** | 11.51 |
-| AM-PM from the model, after trim (deg) | stretch, at most 3 | 1.96 | 0.50 | 0.33 | **4.04** |
-| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 2.67 / 2.73 | 1.14 / 1.15 | 1.22 / 1.22 | 4.04 / 4.24 |
+| AM-PM from the model, after trim (deg) | stretch, at most 3 | 1.96 | 0.50 | 0.33 | **4.03** |
+| AM-PM from the model, untrimmed / uncompensated (deg) | reported | 2.68 / 2.74 | 1.14 / 1.16 | 1.23 / 1.23 | 4.03 / 4.25 |
 | Model against transistors, gain / AM-PM error | 0.5 dB / 1.5 deg at tt | 0.26 / 0.91 | | | |
 | Model against transistors, supply current error (%) | project row, at most 5 at tt | **9.28** | | | |
 | Peak thick-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 3.3 | | | | 1.83 |
 | Peak thin-oxide voltage up to -4 dBm available (top staircase level) (V) | stretch, at most 1.65 | | | | 0.83 |
-| Output noise floor (dBm/Hz) | reported | -153.5 | -153.8 | -154.0 | -154.1 |
-| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.62 | -8.87 | -7.89 | -9.19 |
-| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.76 | 10.12 | 11.42 | 12.42 |
+| Output noise floor (dBm/Hz) | reported | -153.5 | -153.7 | -154.0 | -154.1 |
+| S11 with the kit's pre-layout estimate (dB) | project row, at most -7 | -9.60 | -8.85 | -7.87 | -9.17 |
+| S21 with the kit's pre-layout estimate (dB) | project row, at least 10 | 11.76 | 10.11 | 11.41 | 12.42 |
 | mu with the kit's pre-layout estimate | project row, above 1 | 1.102 | 1.092 | 1.094 | 1.114 |
 | Common-mode real part, least (ohm) | project row, above 0 | 0.38 | 0.34 | 0.33 | 0.42 |
 | Attenuator step error (dB) | project row, at most 0.5 at tt | 0.05 | | | |
-| Attenuator S11, worst state (dB) | project row, at most -7 | -7.93 | -8.26 | -9.17 | -7.72 |
+| Attenuator S11, worst state (dB) | project row, at most -7 | -7.95 | -8.28 | -9.19 | -7.74 |
 | Attenuator mu, least over the states | project row, above 1 | 1.094 | 1.086 | 1.087 | 1.101 |
-| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.03 | 0.61 | 0.40 | 3.96 |
+| AM-PM in every attenuator state, model (deg) | project row, at most 5 | 2.03 | 0.61 | 0.41 | 3.97 |
 | V_PP table code equals the model's least-AM-PM code | project row, 1 | 1 | 1 | 1 | 1 |
 | Bias code, V_PP code applied | | 7, 2 | 7, 4 | 7, 6 | 6, 0 |
 
@@ -96,7 +96,7 @@ device leaves saturation at the current peak there, and seven recorded attempts 
 runs/op1db/. The model's supply current is about 9 % low under drive, while its gain and AM-PM
 agree (doc/failures.md).
 
-The thinnest row is AM-PM at ff_cold, 4.15 deg against 5, where the trim picks bias code 6 and
+The thinnest row is AM-PM at ff_cold, 4.14 deg against 5, where the trim picks bias code 6 and
 the table applies V_PP code 0. Ten fixed-seed mismatch samples at ff_cold trim to codes 6 or 7
 and stay within 4.40 deg, and a part one bias code above its trim reads 4.36 deg, but one bias
 code below reads 5.15 deg (runs/ampm/drawn_cells.md, ampm_bias_step in signoff/pending). The ss_hot margins, the gate termination's tolerance and the
@@ -116,9 +116,9 @@ The input network is centred between the extracted core, whose devices drop the 
 of the capacitance next to each gate, and the same netlist with that estimate restored
 (runs/device_capacitance.md, runs/centring/). Both views meet S11, gain and mu at every corner,
 and the rows on the restored view stand in for the capacitance that the extraction leaves out.
-The price is S11 margin: 0.72 dB at the locked corners, and two crossings with fast passives
-at 85 C miss -7 dB, ss_rc_fast by 0.29 dB and ff_hot_high by 0.06 dB (runs/crossings.md, on
-commit 9e2234e). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
+The price is S11 margin: 0.74 dB at the locked corners, and two crossings with fast passives
+at 85 C miss -7 dB, ss_rc_fast by 0.28 dB and ff_hot_high by 0.04 dB (runs/crossings.md, on
+commit c55ba00). The staircase runs on a held trapezoidal step, which reads AM-PM within 0.05 degrees of a step
 four times finer (runs/budgets.md). The datasheet is doc/datasheet.md.
 
 ## Model
@@ -145,8 +145,9 @@ is drawn by layout/pa_core.py (`make layout`) from the kit's PCells. The two hal
 interleaved column by column about one centroid, with the replica and the sense device in the
 centre, and every gate is contacted at both ends of its fingers. The replica's common-source
 finger and the sense PMOS each sit between two dummies at the main fingers' pitch and share
-their diffusion, so they have the main fingers' junction areas. P-tap rings surround each half,
-the replica and the PMOS n-well, and a tie row runs under the common-source row. The replica's
+their diffusion, so they have the main fingers' junction areas. P-tap rings surround every
+column, the replica and the PMOS n-well, and a tie row runs under the common-source row, so that
+no part of an NMOS lies more than 20 um from a substrate tie (rule LU.b). The replica's
 cascode drains join on their own Metal4 bar, the REPD port, apart from GREP. OUTP and OUTN
 rise from their columns to a TopMetal2 track each and are mirror images, within 1.5 % of each
 other in resistance from the port to the drains (runs/extracted_vs_schematic.md).
@@ -159,8 +160,11 @@ Magic extracts them as shields and the wiring capacitance would fall from 1.34 t
 (signoff/pending).
 
 The cell is clean in the kit's KLayout DRC, matches netlist/pa_core.spice in LVS, and every
-bench simulates its extracted netlist. signoff/pa_core.toml judges the cell alone: one half's
-idle current against 8 times the replica's, within 5 % at every corner. At commit 9e2234e
+bench simulates its extracted netlist. The kit's deck judges LU.b on each N+ Activ shape whole,
+so a long device with one end near a tie passes it; `make latchup` (layout/latchup.py, part of
+`make test`) measures every part of the three drawn cells instead and finds none farther than
+20 um. signoff/pa_core.toml judges the cell alone: one half's
+idle current against 8 times the replica's, within 5 % at every corner. At commit c55ba00
 `signoff run signoff/pa_core.toml` ends in SIGNOFF PASS with 87 devices matched and the ratio
 error between 1.64 % (ff_cold) and 3.64 % (ss_hot) on the extracted netlist.
 
@@ -184,8 +188,9 @@ end in SIGNOFF PASS: DRC clean, LVS match (42 and 97 devices), and each block's 
 corner on its extracted netlist. The DAC's worst DNL over the 16 codes is at most 0.064 LSB
 (ss_cold, limit 0.5), and the worst V_PP tap step is at most 0.33 % off the string's ideal step
 (ss_cold, limit 10 % of a step). The extraction writes every finger as its own device, so the
-DAC's fingers are wide: the extracted cell holds 153 devices. The staircase took 148 to 152 CPU-s
-per corner in the sign-off run of commit 9e2234e, 179 to 184 CPU-s in the run of commit 35554a0
+DAC's fingers are wide: the extracted cell holds 153 devices. The staircase took 281 to 292 CPU-s
+per corner in the sign-off run of commit c55ba00, where every bench took 1.6 to 2.1 times as long
+as on the same extracted netlist before, 148 to 152 CPU-s in the run of commit 9e2234e, 179 to 184 CPU-s in the run of commit 35554a0
 and 196 to 205 CPU-s in the CI run of commit 8b8b1ff, against its 180 s budget, as the figure
 moves with the machine's load (runs/budgets.md, staircase_cpu in signoff/pending).
 
@@ -201,7 +206,7 @@ library, KLayout, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, and signo
 | Command | What it does |
 |---|---|
 | `make typical` | installs the Python packages, draws pa_core, bias_dac and vpp_gen, then trims and runs the six-level staircase of the whole circuit at tt on the extracted cells, and prints its figures |
-| `make test` | installs the Python packages, runs pytest, draws the three cells, then `signoff run` on every configuration in signoff/ |
+| `make test` | installs the Python packages, runs pytest, draws the three cells, checks their latch-up spacing (`make latchup`), then `signoff run` on every configuration in signoff/ |
 
 `make typical` prints every figure and then ends with a make error while any printed row is
 unmet at tt, because `signoff sim` exits non-zero then. The rows are judged by `signoff run`.
@@ -233,7 +238,7 @@ figures not yet met and parts not yet built.
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file, and the IP top amiphase.spice with the estimated loads of the routes outside the drawn cells |
-| layout/ | the klayout.db script of each drawn cell (pa_core, bias_dac, vpp_gen), the boxes, vias and PCell placement they share (canvas.py), the script of their pictures and the port-resistance script |
+| layout/ | the klayout.db script of each drawn cell (pa_core, bias_dac, vpp_gen), the boxes, vias and PCell placement they share (canvas.py), the script of their pictures, the latch-up check and the port-resistance script |
 | bench/ | ngspice decks (balance, core_ratio and design benches) and the configurations of the crossings, the V_PP table grid and the datasheet grid |
 | amiphase/ | measurement, contour script, trim, model, V_PP table generator, datasheet plots and the command benches |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |

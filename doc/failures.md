@@ -557,3 +557,12 @@ Its gate C(V) sweep runs 184 one-point AC analyses in one ngspice run, and every
 kept its plot, so the process grew by about 50 MB an analysis. Each plot is now destroyed once its
 current is read, and the bench at sf finishes in under 4 minutes without growing.
 
+
+## Latch-up spacing inside the core's double columns
+
+The core had tie rings only around each half and beside the replica, so the middle of the two
+double columns lay up to 22 um from a substrate tie, in four places of the common-source and
+cascode rows (LU.b asks for 20 um). The kit's KLayout deck judges LU.b on each N+ Activ shape
+whole, and a multi-finger device with one end near a tie passed it. A tie upright now runs in
+every gap between columns, and layout/latchup.py (`make latchup`) measures every part of N+
+Activ outside NWell in the three drawn cells.

@@ -2,22 +2,29 @@
 
 ## CPU time per bench
 
-The cpu_s figure that each command bench prints, from the sign-off run of commit 9e2234e
+The cpu_s figure that each command bench prints, from the sign-off run of commit c55ba00
 (`signoff run signoff/amiphase.toml -j 6` on the eight cores), every bench on the extracted
 pa_core, bias_dac and vpp_gen with the other blocks as schematics, one ngspice thread each. The
 balance and core_ratio rows are the earlier single runs under /usr/bin/time at commit 440ecac.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
-| staircase | 152.0 s | 148.3 s | 149.2 s | 152.0 s | 180 s |
-| model | 55.8 s | 54.0 s | 50.5 s | 54.3 s | 60 s |
-| agreement | 167.4 s | | | | 240 s at tt |
-| attenuator | 61.9 s | 63.0 s | 58.2 s | 67.3 s | 120 s |
-| enable | 90.3 s | 91.6 s | 92.2 s | 88.2 s | |
+| staircase | 281.3 s | 291.8 s | 290.0 s | 285.2 s | 180 s |
+| model | 86.5 s | 90.1 s | 84.0 s | 91.5 s | 60 s |
+| agreement | 345.6 s | | | | 240 s at tt |
+| attenuator | 124.1 s | 116.5 s | 111.0 s | 126.4 s | 120 s |
+| enable | 187.0 s | 186.0 s | 179.2 s | 172.9 s | |
 | balance | 74 s | | | | |
 | core_ratio | 4 s | | | | |
 
-Every bench holds its budget in this run. In the sign-off run of commit 35554a0, on the circuit
+No command bench holds its budget in this run. Commit c55ba00 only adds substrate ties to
+pa_core, and its extracted netlist (`signoff extract signoff/pa_core.toml pa_core`) holds the
+same 87 devices and 64 capacitors as at commit 0d51d77, with only their values moved. The
+sign-off run of commit 9e2234e, on the same netlist but for those values, took 148.3 to 152.0 s
+(staircase), 50.5 to 55.8 s (model), 167.4 s (agreement), 58.2 to 67.3 s (attenuator) and
+88.2 to 92.2 s (enable), every bench inside its budget. Every bench took 1.6 to 2.1 times as
+long in the run of commit c55ba00 on this machine (a Xeon at 2.0 GHz), and its spec group 979 s
+against 528 s. In the sign-off run of commit 35554a0, on the circuit
 before the replica's level shift (ten more extracted devices since), the staircase took 179.1 to
 183.8 s and the model 54.3 to 61.4 s, so the staircase missed its budget at ss_hot, ss_cold and
 ff_cold and the model its minute at tt and ff_cold (staircase_cpu in signoff/pending). The same circuit took 138.6

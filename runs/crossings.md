@@ -5,7 +5,7 @@ below; do not edit it by hand. Every figure is from the extracted pa_core, bias_
 
 ```
 signoff sim bench/crossings.toml cascode_f1 dac_codes vpp_taps drain_z core_ratio attenuator -j 4 --out build/crossings/blocks
-signoff sim bench/crossings.toml trim vpp_alignment --corner sf,fs,ff_hot_high -j 1 --out build/crossings/trim
+signoff sim bench/crossings.toml trim vpp_alignment --corner sf,fs,ff_hot_high -j 4 --out build/crossings/trim
 ```
 
 Each block's shortest bench runs at every corner of bench/crossings.toml, and the trim and V_PP
@@ -17,10 +17,10 @@ marked failed, with the reason that signoff gave.
 ## Rows
 
 ```
-row replica_ratio, met: 3.63353 % (at most 5) at ss_rc_fast; 7 values from 0.72798 to 3.6335
-row att_s11, missed on the schematic: -6.708 dB (at most -7) at ss_rc_fast; 7 values from -9.1895 to -6.708, 2 outside
-row att_mu, met on the schematic: 1.07984 (at least 1) at ss_cold_high; 7 values from 1.0798 to 1.1056
-row trim_iq, met on the schematic: 2.95 % (at most 10) at fs; 3 values from 0.716 to 2.95
+row replica_ratio, met: 3.633583 % (at most 5) at ss_rc_fast; 7 values from 0.72801 to 3.6336
+row att_s11, missed on the schematic: -6.7231 dB (at most -7) at ss_rc_fast; 7 values from -9.2052 to -6.7231, 2 outside
+row att_mu, met on the schematic: 1.07976 (at least 1) at ss_cold_high; 7 values from 1.0798 to 1.1055
+row trim_iq, met on the schematic: 2.951 % (at most 10) at fs; 3 values from 0.716 to 2.951
 row vpp_alignment, missed on the schematic: 7 taps (at most 0.5) at ff_hot_high; 3 values from 4 to 7, 3 outside
 ```
 
@@ -121,14 +121,14 @@ Drain impedances at f0 and 2f0 of out_xfmr, with in_resonator and the core in pl
 
 | Figure | sf | fs | ff_hot | ff_hot_high | ss_cold_high | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|---|
-| z1p_re | 84.7 | 84.613 | 82.95 | 82.763 | 82.592 | 83.323 | 82.598 |
-| z1p_im | 5.1642 | 5.4315 | 18.043 | 18.447 | -7.426 | 17.428 | -6.9275 |
-| z1n_re | 84.556 | 84.485 | 83.209 | 83.031 | 82.282 | 83.547 | 82.295 |
-| z1n_im | 4.6696 | 4.9211 | 17.604 | 18.009 | -7.6604 | 16.984 | -7.1831 |
-| z2p_re | 0.469 | 0.48503 | 0.6322 | 0.6182 | 0.36811 | 0.5872 | 0.39628 |
-| z2p_im | -21.201 | -21.23 | -23.616 | -23.644 | -19.236 | -23.518 | -19.27 |
-| z2n_re | 0.45951 | 0.47533 | 0.62012 | 0.60595 | 0.36034 | 0.57552 | 0.38822 |
-| z2n_im | -21.184 | -21.213 | -23.596 | -23.623 | -19.222 | -23.497 | -19.256 |
+| z1p_re | 84.703 | 84.617 | 82.949 | 82.762 | 82.6 | 83.322 | 82.606 |
+| z1p_im | 5.1763 | 5.4433 | 18.054 | 18.458 | -7.4151 | 17.439 | -6.917 |
+| z1n_re | 84.56 | 84.489 | 83.208 | 83.03 | 82.29 | 83.546 | 82.303 |
+| z1n_im | 4.682 | 4.9333 | 17.615 | 18.021 | -7.6494 | 16.996 | -7.1725 |
+| z2p_re | 0.47003 | 0.48608 | 0.63348 | 0.6195 | 0.369 | 0.58843 | 0.39718 |
+| z2p_im | -21.202 | -21.23 | -23.617 | -23.644 | -19.236 | -23.519 | -19.27 |
+| z2n_re | 0.46055 | 0.47638 | 0.6214 | 0.60726 | 0.36123 | 0.57676 | 0.38912 |
+| z2n_im | -21.185 | -21.213 | -23.596 | -23.624 | -19.222 | -23.498 | -19.256 |
 
 ## core_ratio
 
@@ -138,7 +138,7 @@ The core (pa_core) alone, one half's idle current against the replica's.
 |---|---|---|---|---|---|---|---|
 | ihalf | 0.0036458 | 0.0036859 | 0.0036917 | 0.0037661 | 0.0036552 | 0.0035948 | 0.0037241 |
 | irep | 0.00046857 | 0.000472 | 0.00047385 | 0.00047422 | 0.00046714 | 0.00046629 | 0.00047327 |
-| ratio_error_pct | 2.7396 | 2.3868 | 2.6141 | 0.72798 | 2.1923 | 3.6335 | 1.6377 |
+| ratio_error_pct | 2.7396 | 2.3869 | 2.6142 | 0.72801 | 2.1924 | 3.6336 | 1.6378 |
 
 ## attenuator
 
@@ -148,7 +148,7 @@ The attenuator in the trimmed whole circuit, S11 and mu in each of its four stat
 |---|---|---|---|---|---|---|---|
 | idle_27c_code7_ma | 8.0896 | 8.2405 | 8.2564 | 8.2564 | 8.0514 | 7.985 | 8.307 |
 | idle_27c_code3_ma | 6.1716 | 6.2875 | 6.3043 | 6.3043 | 6.1466 | not printed | 6.3515 |
-| idle_27c_code5_ma | 7.1325 | 7.2653 | 7.2811 | 7.2811 | 7.1017 | not printed | 7.33 |
+| idle_27c_code5_ma | 7.1325 | 7.2653 | 7.2811 | 7.2811 | 7.1017 | not printed | 7.3301 |
 | idle_27c_code6_ma | 7.6116 | 7.7533 | 7.7689 | 7.7689 | 7.5773 | not printed | 7.8188 |
 | idle_27c_code8_ma | 8.5665 | 8.7271 | 8.7434 | 8.7434 | 8.5241 | 8.4571 | 8.7947 |
 | isense_27c_code0_ua | 0.0316 | 0.0139 | 0.7083 | 0.7083 | 0.0003 | 0.0003 | 0.6833 |
@@ -157,28 +157,28 @@ The attenuator in the trimmed whole circuit, S11 and mu in each of its four stat
 | isense_27c_code3_ua | 4.413 | 3.3477 | 13.795 | 13.795 | 0.2389 | 0.2433 | 12.214 |
 | isense_27c_code4_ua | 10.451 | 8.8441 | 23.234 | 23.234 | 1.5574 | 1.6343 | 20.429 |
 | isense_27c_code5_ua | 20.527 | 18.246 | 37.83 | 37.83 | 6.0388 | 6.5709 | 33.215 |
-| isense_27c_code6_ua | 39.173 | 35.552 | 64.578 | 64.578 | 16.314 | 17.983 | 56.967 |
+| isense_27c_code6_ua | 39.173 | 35.553 | 64.578 | 64.578 | 16.314 | 17.983 | 56.967 |
 | isense_27c_code7_ua | 88.601 | 80.156 | 136.72 | 136.72 | 43.514 | 47.225 | 123.19 |
 | bias_code | 7 | 7 | 6 | 6 | 7 | 7 | 6 |
 | sensed_code | 2 | 3 | 1 | 1 | 4 | 4 | 1 |
 | vpp_code_tester | 2 | 3 | 1 | 1 | 4 | 4 | 1 |
 | vpp_code | 2 | 3 | 0 | 0 | 4 | 4 | 0 |
-| state0_s11_db | -7.9349 | -8.1895 | -7.1392 | -6.9418 | -8.545 | -6.708 | -9.1895 |
-| state0_s21_db | 16.43 | 16.52 | 14.313 | 14.745 | 17.757 | 14.43 | 17.31 |
-| state0_mu_min | 1.0924 | 1.0949 | 1.1056 | 1.1022 | 1.0798 | 1.1026 | 1.0867 |
-| state1_s11_db | -14.753 | -15.057 | -12.146 | -11.954 | -17.829 | -11.655 | -18.589 |
-| state1_s21_db | 13.382 | 13.476 | 11.598 | 11.978 | 14.445 | 11.736 | 14.028 |
-| state1_mu_min | 1.0995 | 1.1009 | 1.1069 | 1.1043 | 1.0938 | 1.1048 | 1.0938 |
-| state2_s11_db | -20.092 | -20.4 | -16.512 | -16.249 | -24.929 | -16.126 | -25.756 |
-| state2_s21_db | 10.427 | 10.521 | 8.6957 | 9.0554 | 11.466 | 8.8349 | 11.051 |
-| state2_mu_min | 1.101 | 1.1021 | 1.1073 | 1.1049 | 1.0938 | 1.1054 | 1.0938 |
-| state3_s11_db | -25.196 | -25.602 | -19.908 | -19.56 | -40.379 | -19.532 | -48.595 |
-| state3_s21_db | 7.3861 | 7.4833 | 5.9117 | 6.2134 | 8.2202 | 6.0695 | 7.8272 |
-| state3_mu_min | 1.102 | 1.1022 | 1.1077 | 1.1054 | 1.0938 | 1.1059 | 1.0938 |
-| att_state1_db | 3.0482 and 6 more | 3.0445 and 6 more | 2.7156 and 6 more | 2.7674 and 6 more | 3.3126 and 6 more | 2.6934 | 3.282 and 6 more |
+| state0_s11_db | -7.9527 | -8.208 | -7.1557 | -6.9581 | -8.5606 | -6.7231 | -9.2052 |
+| state0_s21_db | 16.435 | 16.526 | 14.319 | 14.751 | 17.762 | 14.436 | 17.314 |
+| state0_mu_min | 1.0923 | 1.0949 | 1.1055 | 1.1021 | 1.0798 | 1.1025 | 1.0866 |
+| state1_s11_db | -14.779 | -15.084 | -12.164 | -11.973 | -17.858 | -11.672 | -18.616 |
+| state1_s21_db | 13.386 | 13.481 | 11.603 | 11.983 | 14.449 | 11.742 | 14.032 |
+| state1_mu_min | 1.0994 | 1.1008 | 1.1068 | 1.1043 | 1.0938 | 1.1048 | 1.0938 |
+| state2_s11_db | -20.118 | -20.426 | -16.528 | -16.264 | -24.958 | -16.14 | -25.78 |
+| state2_s21_db | 10.432 | 10.526 | 8.701 | 9.0608 | 11.471 | 8.8406 | 11.055 |
+| state2_mu_min | 1.1009 | 1.1021 | 1.1072 | 1.1048 | 1.0938 | 1.1053 | 1.0938 |
+| state3_s11_db | -25.225 | -25.632 | -19.922 | -19.574 | -40.514 | -19.545 | -48.633 |
+| state3_s21_db | 7.3908 | 7.4879 | 5.9165 | 6.2182 | 8.2247 | 6.0747 | 7.8311 |
+| state3_mu_min | 1.102 | 1.1022 | 1.1076 | 1.1053 | 1.0938 | 1.1058 | 1.0938 |
+| att_state1_db | 3.0489 and 6 more | 3.0451 and 6 more | 2.7164 and 6 more | 2.7682 and 6 more | 3.3129 and 6 more | 2.6942 | 3.2822 and 6 more |
 | idle_27c_code11_ma | not printed | not printed | not printed | not printed | not printed | 9.864 | not printed |
 | idle_27c_code9_ma | not printed | not printed | not printed | not printed | not printed | 8.9276 | not printed |
-| att_state2_db | not printed | not printed | not printed | not printed | not printed | 5.5946 and 5 more | not printed |
+| att_state2_db | not printed | not printed | not printed | not printed | not printed | 5.5952 and 5 more | not printed |
 
 ## trim
 
@@ -197,14 +197,14 @@ The whole circuit trimmed as on the tester, then its idle current at the corner.
 | isense_27c_code3_ua | 4.413 | 3.3477 | 13.795 |
 | isense_27c_code4_ua | 10.451 | 8.8441 | 23.234 |
 | isense_27c_code5_ua | 20.527 | 18.246 | 37.83 |
-| isense_27c_code6_ua | 39.173 | 35.552 | 64.578 |
+| isense_27c_code6_ua | 39.173 | 35.553 | 64.578 |
 | isense_27c_code7_ua | 88.601 | 80.156 | 136.72 |
 | bias_code | 7 | 7 | 6 |
 | sensed_code | 2 | 3 | 1 |
 | vpp_code_tester | 2 | 3 | 1 |
 | vpp_code | 2 | 3 | 0 |
-| iq_ma | 8.0822 | 8.236 | 8.0573 |
-| iq_error_pct | 1.028 | 2.95 | 0.716 |
+| iq_ma | 8.0822 | 8.2361 | 8.0573 |
+| iq_error_pct | 1.028 | 2.951 | 0.716 |
 
 ## vpp_alignment
 
@@ -223,7 +223,7 @@ The whole circuit trimmed, then the applied V_PP tap against the tap of flattest
 | isense_27c_code3_ua | 4.413 | 3.3477 | 13.795 |
 | isense_27c_code4_ua | 10.451 | 8.8441 | 23.234 |
 | isense_27c_code5_ua | 20.527 | 18.246 | 37.83 |
-| isense_27c_code6_ua | 39.173 | 35.552 | 64.578 |
+| isense_27c_code6_ua | 39.173 | 35.553 | 64.578 |
 | isense_27c_code7_ua | 88.601 | 80.156 | 136.72 |
 | bias_code | 7 | 7 | 6 |
 | sensed_code | 2 | 3 | 1 |

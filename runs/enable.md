@@ -18,7 +18,7 @@ runs at the deck's reltol of 1e-4 with a 1 ns step limit. At 1e-3 it stopped on 
 
 ## Figures
 
-Sign-off run of commit 9e2234e (`signoff run signoff/amiphase.toml -j 6`), with pa_core, bias_dac
+Sign-off run of commit c55ba00 (`signoff run signoff/amiphase.toml -j 6`), with pa_core, bias_dac
 and vpp_gen simulated from their extracted layouts and the other blocks as schematics.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -30,7 +30,7 @@ and vpp_gen simulated from their extracted layouts and the other blocks as schem
 | S21 with EN high (dB) | | 16.40 | 15.41 | 17.26 | 16.60 |
 | S21 with EN low (dB) | | -46.76 | -43.66 | -43.62 | -51.71 |
 | Isolation, EN high less EN low (dB) | at least 20 | 63.16 | 59.06 | 60.87 | 68.31 |
-| Enable bench CPU (s) | | 90.3 | 91.6 | 92.2 | 88.2 |
+| Enable bench CPU (s) | | 187.0 | 186.0 | 179.2 | 172.9 |
 
 The current settles back to the value it had before EN fell within 0.1 uA at every corner, so the
 off period leaves no trace on the bias. t_on is set by the RF gates charging through their feeds
@@ -47,7 +47,7 @@ shift between REPD and GREP, and t_off by the gates discharging through the same
   the extracted DAC had 932 devices, because the extraction writes every finger as its own
   device, and the staircase at tt took 460 to 510 CPU-s against its budget of 180.
 - The units now sit ten to a 5 um finger, with 10 um switch fingers. The extracted cell had 143
-  devices before the level shift (153 with it), the staircase takes 139 to 184 CPU-s with the machine's load (runs/budgets.md), and t_on is
+  devices before the level shift (153 with it), the staircase takes 139 to 292 CPU-s with the machine (runs/budgets.md), and t_on is
   as above. The reference diode was
   narrowed to 3.05 um in two fingers, because at 3.3 um the wider output fingers put code 7
   7.6 % low at tt. Code 7 is now 502.0 uA at tt against 504.5 uA with the 2 by 4 um units, and
@@ -61,6 +61,6 @@ schematic alike. Before the replica's level shift the gates then discharged only
 replica's diode, and the fault check read idd_off at 5.12, 5.44, 2.61 and 4.31 uA at tt, ss_hot,
 ss_cold and ff_cold (sign-off run of commit 35554a0). The level shift's 22.5 kohm bleed from GREP
 to VSS now discharges the gates as well, so in the fault check of the sign-off run of commit
-9e2234e idd_off reads 0.094, 0.098, 0.015 and 0.123 uA and t_off 0.38, 0.47, 0.27 and 0.27 us at tt, ss_hot, ss_cold and
+c55ba00 idd_off reads 0.094, 0.098, 0.015 and 0.123 uA and t_off 0.38, 0.47, 0.27 and 0.27 us at tt, ss_hot, ss_cold and
 ff_cold on the patched tree. The fault is not caught and stands in signoff/pending. The switch stays,
 because it turns the stage off four times faster.
